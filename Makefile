@@ -1,0 +1,43 @@
+# extraguard -- guard-ringed logic cells for IHP SG13G2 (see README.md)
+#
+#   make cell C=exg_inv_2          layout -> GDS, LEF, LVS and parasitic netlists (build/<cell>/)
+#   make drc  C=exg_inv_2          kit DRC (cell + abutment array) and the own deck (rules/)
+#   make lvs  C=exg_inv_2          kit LVS and netgen against netlist/<cell>.cdl
+#   make char C=exg_inv_2 CORNER=tt|ss   Liberty from ngspice into lib/exg_<corner>/
+#   make upset C=exg_inv_2         Qcrit per sensitive node, ours beside the kit's cell
+#   make block                     Yosys + OpenROAD block with the cells, kit DRC/LVS, STA
+#   make corners                   Liberty at the other cornerMOSlv.lib corners (ff, sf, fs)
+#   make signoff                   all of the above for every cell, the main job
+#   make test                      the test suite (tests/run.tcl)
+#   make bench                     wall time of each step for exg_inv_2 -> doc/bench.md
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+TOP         := $(abspath .)
+KIT         ?= ihp-sg13g2
+PDK_ROOT    ?= /opt/pdk
+PYTHON_EXE  ?= /opt/eda/bin/python3
+BUILD       ?= $(TOP)/build
+C           ?= exg_inv_2
+CORNER      ?= tt
+CELLS       := $(sort $(basename $(notdir $(wildcard layout/*.mag))))
+export KIT PDK_ROOT PYTHON_EXE
+
+# Every recipe starts here: an unknown or missing kit stops with "nokit" before anything is written.
+KITCHECK = tclsh $(TOP)/scripts/kit.tcl check
+KITPATH  = $(shell tclsh $(TOP)/scripts/kit.tcl path $(1) 2>/dev/null)
+
+.PHONY: cell drc lvs char upset block corners signoff test bench views
+
+cell:
+	@$(KITCHECK)
+	@echo "== cell $(C): Magic -> $(BUILD)/$(C)/"
+	@test -f layout/$(C).mag || { echo "cell: no layout/$(C).mag" >&2; exit 1; }
+	@rm -rf $(BUILD)/$(C) && mkdir -p $(BUILD)/$(C)
+	@cd $(BUILD)/$(C) && EXG_CELL=$(C) EXG_OUT=$(BUILD)/$(C) EXG_TOP=$(TOP) \
+	  magic -dnull -noconsole -rcfile $(call KITPATH,magicrc) $(TOP)/scripts/cell.tcl \
+	  > $(BUILD)/$(C)/magic.log 2>&1 || { tail -20 $(BUILD)/$(C)/magic.log; exit 1; }
+	@grep '^cell.tcl:' $(BUILD)/$(C)/magic.log
+	@klayout -b -r scripts/lvs_marks.py -rd src=$(BUILD)/$(C)/$(C).magic.gds -rd dst=$(BUILD)/$(C)/$(C).gds
+	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
+	@echo "== cell $(C): done; GDS $(BUILD)/$(C)/$(C).gds, LEF lef/$(C).lef"

@@ -1,0 +1,52 @@
+# lib.tcl -- the little test harness that tests/run.tcl and every tests/test_*.tcl use.
+#
+#   test NAME BODY      register a test; BODY passes by returning, fails by `error`
+#   sh CMD...           run a command (no shell), return its stdout+stderr; error on exit != 0
+#   sh_status CMD...    run a command, return {exit_code output}
+#   make_ok ARGS...     `make ARGS` in the repo; error with the tail of its output on failure
+#   rundir NAME         a fresh folder build/tests/NAME (one run folder per test)
+#   near A B REL ABS    true when |A-B| <= max(REL*|B|, ABS)
+#   check COND MSG      error MSG unless COND (an expr) holds
+#   slurp FILE, spit FILE DATA
+set ::top [file dirname [file dirname [file normalize [info script]]]]
+set ::tests {}
+
+proc test {name body} { lappend ::tests $name $body }
+
+proc sh {args} {
+    lassign [sh_status {*}$args] code out
+    if {$code != 0} {
+        error "command failed ($code): [join $args { }]\n[tail $out 25]"
+    }
+    return $out
+}
+
+proc sh_status {args} {
+    set code [catch {exec {*}$args 2>@1} out opts]
+    if {$code == 0} { return [list 0 $out] }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [list [lindex $ec 2] $out] }
+    return [list 1 $out]
+}
+
+proc make_ok {args} { return [sh make -C $::top --no-print-directory {*}$args] }
+
+proc tail {text n} { return [join [lrange [split $text \n] end-[expr {$n-1}] end] \n] }
+
+proc rundir {name} {
+    set d [file join $::top build tests $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+proc near {a b rel abs} {
+    return [expr {abs($a - $b) <= max($rel * abs($b), $abs)}]
+}
+
+proc check {cond msg} {
+    if {![uplevel 1 [list expr $cond]]} { error $msg }
+}
+
+proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
+proc spit {f data} { set h [open $f w]; puts -nonewline $h $data; close $h }
