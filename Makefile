@@ -29,15 +29,23 @@ KITPATH  = $(shell tclsh $(TOP)/scripts/kit.tcl path $(1) 2>/dev/null)
 
 .PHONY: cell drc lvs char upset block corners signoff test bench views
 
+# The cell's build views; other steps depend on $(BUILD)/<cell>/cell.done.
 cell:
 	@$(KITCHECK)
-	@echo "== cell $(C): Magic -> $(BUILD)/$(C)/"
-	@test -f layout/$(C).mag || { echo "cell: no layout/$(C).mag" >&2; exit 1; }
-	@rm -rf $(BUILD)/$(C) && mkdir -p $(BUILD)/$(C)
-	@cd $(BUILD)/$(C) && EXG_CELL=$(C) EXG_OUT=$(BUILD)/$(C) EXG_TOP=$(TOP) \
-	  magic -dnull -noconsole -rcfile $(call KITPATH,magicrc) $(TOP)/scripts/cell.tcl \
-	  > $(BUILD)/$(C)/magic.log 2>&1 || { tail -20 $(BUILD)/$(C)/magic.log; exit 1; }
-	@grep '^cell.tcl:' $(BUILD)/$(C)/magic.log
-	@klayout -b -r scripts/lvs_marks.py -rd src=$(BUILD)/$(C)/$(C).magic.gds -rd dst=$(BUILD)/$(C)/$(C).gds
+	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
-	@echo "== cell $(C): done; GDS $(BUILD)/$(C)/$(C).gds, LEF lef/$(C).lef"
+
+$(BUILD)/%/cell.done: layout/%.mag scripts/cell.tcl scripts/lvs_marks.py
+	@$(KITCHECK)
+	@echo "== cell $*: Magic -> $(BUILD)/$*/"
+	@rm -rf $(BUILD)/$* && mkdir -p $(BUILD)/$*
+	@cd $(BUILD)/$* && EXG_CELL=$* EXG_OUT=$(BUILD)/$* EXG_TOP=$(TOP) \
+	  magic -dnull -noconsole -rcfile $(call KITPATH,magicrc) $(TOP)/scripts/cell.tcl \
+	  > $(BUILD)/$*/magic.log 2>&1 || { tail -20 $(BUILD)/$*/magic.log; exit 1; }
+	@grep '^cell.tcl:' $(BUILD)/$*/magic.log
+	@klayout -b -r scripts/lvs_marks.py -rd src=$(BUILD)/$*/$*.magic.gds -rd dst=$(BUILD)/$*/$*.gds
+	@touch $@
+	@echo "== cell $*: done; GDS $(BUILD)/$*/$*.gds, netlists $(BUILD)/$*/$*_{lvs,pex}.spice"
+
+# Each area of the flow adds its targets in a fragment of its own.
+-include mk/*.mk
