@@ -1,0 +1,88 @@
+# lvs.tcl -- LVS of one cell on both paths, each read strictly.
+#
+#   tclsh scripts/lvs.tcl CELL OUTDIR ?-gds F? ?-spice F? ?-cdl F?
+#
+# 1. the kit's run_lvs.py (KLayout) on the GDS against the CDL; verdict from the deck log AND the
+#    cross-reference (scripts/lvsdb_check.py): every device and net paired as Match, pins paired,
+#    no logged mismatch. Never --ignore_top_ports_mismatch.
+# 2. netgen with the kit's setup on Magic's LVS netlist against the same CDL; verdict from
+#    "Final result" AND the -json file (no bad nets, bad elements, pin or property differences).
+# Both tools exit 0 on a mismatch; only these readings count. Exit 0 when both pass.
+set here [file dirname [file normalize [info script]]]
+set top [file dirname $here]
+source [file join $here kit.tcl]
+package require json
+
+lassign $argv cell out
+if {$cell eq "" || $out eq ""} { puts stderr "usage: tclsh scripts/lvs.tcl CELL OUTDIR ?-gds F? ?-spice F? ?-cdl F?"; exit 2 }
+set opts [dict create -gds [file join $top build $cell $cell.gds] \
+                      -spice [file join $top build $cell ${cell}_lvs.spice] \
+                      -cdl [file join $top netlist $cell.cdl]]
+foreach {k v} [lrange $argv 2 end] { dict set opts $k [file normalize $v] }
+set lvs_py [kit::path lvs]
+set netgen_setup [kit::path netgen]
+foreach k {-gds -spice -cdl} {
+    if {![file exists [dict get $opts $k]]} { puts stderr "lvs.tcl: missing [dict get $opts $k] (run make cell C=$cell)"; exit 1 }
+}
+file delete -force $out
+file mkdir $out
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set report {}
+set failed 0
+proc note {msg} { global report; lappend report $msg; puts "lvs.tcl: $msg" }
+proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
+
+# --- 1. kit LVS ------------------------------------------------------------------------------
+note "kit run_lvs.py on [dict get $opts -gds] (run folder $out/kit)"
+set code [catch {exec $python $lvs_py --layout=[dict get $opts -gds] --netlist=[dict get $opts -cdl] \
+    --topcell=$cell --run_dir=$out/kit > $out/kit_run_lvs.log 2>@1} msg]
+if {$code} { note "run_lvs.py stopped: [string range $msg 0 300]"; incr failed }
+set decklog [lindex [glob -nocomplain -directory $out/kit *.log] 0]
+set verdict "no deck log"
+foreach f [glob -nocomplain -directory $out/kit *.log] {
+    set t [slurp $f]
+    if {[string match "*Congratulations! Netlists match.*" $t]} { set verdict match }
+    if {[string match "*ERROR : Netlists don't match*" $t]} { set verdict mismatch ; break }
+}
+note "kit deck verdict: $verdict"
+if {$verdict ne "match"} { incr failed }
+set lvsdb [lindex [glob -nocomplain -directory $out/kit *.lvsdb] 0]
+if {$lvsdb eq ""} {
+    note "kit LVS wrote no .lvsdb" ; incr failed
+} else {
+    set code [catch {exec klayout -b -r [file join $here lvsdb_check.py] -rd lvsdb=$lvsdb -rd cell=$cell \
+        -rd report=$out/kit_xref.txt 2>@1} msg]
+    foreach line [split [string trim $msg] \n] { note "  $line" }
+    if {$code} { incr failed }
+}
+
+# --- 2. netgen -------------------------------------------------------------------------------
+note "netgen on [dict get $opts -spice] (run folder $out/netgen)"
+file mkdir $out/netgen
+set code [catch {exec netgen -batch lvs "[dict get $opts -spice] $cell" "[dict get $opts -cdl] $cell" \
+    $netgen_setup $out/netgen/netgen.rpt -json > $out/netgen/netgen.log 2>@1} msg]
+set rpt [expr {[file exists $out/netgen/netgen.rpt] ? [slurp $out/netgen/netgen.rpt] : ""}]
+set final [regexp -all -inline {Final result: [^\n]*} $rpt]
+note "netgen: [expr {$final eq {} ? {no final result} : [lindex $final end]}]"
+if {[llength $final] == 0 || ![string match "*Circuits match uniquely.*" [lindex $final end]]} { incr failed }
+if {[regexp {Property errors were found} $rpt]} { note "netgen: property errors" ; incr failed }
+set jf $out/netgen/netgen.json
+if {![file exists $jf]} {
+    note "netgen wrote no JSON" ; incr failed
+} else {
+    foreach c [json::json2dict [slurp $jf]] {
+        if {[lindex [dict get $c name] 0] ne $cell} continue
+        foreach k {badnets badelements properties} {
+            if {[dict exists $c $k] && [llength [dict get $c $k]] > 0} { note "netgen: $k not empty" ; incr failed }
+        }
+        lassign [dict get $c pins] p1 p2
+        if {[lsort $p1] ne [lsort $p2] || "" in $p1} { note "netgen: pins differ: {$p1} vs {$p2}" ; incr failed }
+        lassign [dict get $c devices] d1 d2
+        note "netgen: devices [join [lmap d $d1 {join $d :}] { }] / [join [lmap d $d2 {join $d :}] { }]"
+    }
+}
+
+note [expr {$failed ? "LVS $cell: FAIL ($failed finding(s))" : "LVS $cell: PASS (kit LVS and netgen)"}]
+set h [open $out/lvs_report.txt w] ; puts $h [join $report \n] ; close $h
+puts "lvs.tcl: report $out/lvs_report.txt"
+exit [expr {$failed ? 1 : 0}]

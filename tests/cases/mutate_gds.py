@@ -1,0 +1,26 @@
+# mutate_gds.py -- KLayout: a damaged copy of a cell's GDS for the gate tests.
+#
+#   klayout -b -r tests/cases/mutate_gds.py -rd src=<gds> -rd dst=<gds> -rd cell=<name> -rd ops="<ops>"
+#
+# ops: ';'-separated edits in um, applied in order to the cell's own shapes (flat cell):
+#   add L/D x0 y0 x1 y1     paint a box on layer L/D
+#   cut L/D x0 y0 x1 y1     erase a box from layer L/D (shapes are merged first)
+import pya
+
+ly = pya.Layout()
+ly.read(src)
+c = ly.cell(cell)
+for op in [o.strip() for o in ops.split(";") if o.strip()]:
+    w = op.split()
+    kind, (l, d) = w[0], map(int, w[1].split("/"))
+    box = pya.DBox(*[float(v) for v in w[2:6]])
+    li = ly.layer(l, d)
+    if kind == "add":
+        c.shapes(li).insert(box)
+    elif kind == "cut":
+        r = pya.Region(c.shapes(li)) - pya.Region(box.to_itype(ly.dbu))
+        c.shapes(li).clear()
+        c.shapes(li).insert(r)
+    else:
+        raise SystemExit("mutate_gds: unknown op " + op)
+ly.write(dst)
