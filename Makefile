@@ -19,8 +19,9 @@ PDK_ROOT    ?= /opt/pdk
 PYTHON_EXE  ?= /opt/eda/bin/python3
 BUILD       ?= $(TOP)/build
 C           ?= exg_inv_2
+LAYOUT      ?= $(TOP)/layout
 CORNER      ?= tt
-CELLS       := $(sort $(basename $(notdir $(wildcard layout/*.mag))))
+CELLS       := $(sort $(basename $(notdir $(wildcard $(TOP)/layout/*.mag))))
 export KIT PDK_ROOT PYTHON_EXE
 
 # Every recipe starts here: an unknown or missing kit stops with "nokit" before anything is written.
@@ -35,11 +36,11 @@ cell:
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
 
-$(BUILD)/%/cell.done: layout/%.mag scripts/cell.tcl scripts/lvs_marks.py
+$(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py
 	@$(KITCHECK)
 	@echo "== cell $*: Magic -> $(BUILD)/$*/"
 	@rm -rf $(BUILD)/$* && mkdir -p $(BUILD)/$*
-	@cd $(BUILD)/$* && EXG_CELL=$* EXG_OUT=$(BUILD)/$* EXG_TOP=$(TOP) \
+	@cd $(BUILD)/$* && EXG_CELL=$* EXG_OUT=$(BUILD)/$* EXG_TOP=$(TOP) EXG_LAYOUT=$(LAYOUT) \
 	  magic -dnull -noconsole -rcfile $(call KITPATH,magicrc) $(TOP)/scripts/cell.tcl \
 	  > $(BUILD)/$*/magic.log 2>&1 || { tail -20 $(BUILD)/$*/magic.log; exit 1; }
 	@grep '^cell.tcl:' $(BUILD)/$*/magic.log

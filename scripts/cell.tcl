@@ -1,7 +1,8 @@
 # cell.tcl -- Magic batch script: one layout/<cell>.mag to its build views.
 #
 #   magic -dnull -noconsole -rcfile <kit magicrc> scripts/cell.tcl
-#   environment: EXG_CELL (cell name), EXG_OUT (build folder for the cell), EXG_TOP (repo)
+#   environment: EXG_CELL (cell name), EXG_OUT (build folder for the cell), EXG_TOP (repo),
+#                EXG_LAYOUT (folder of the .mag, default EXG_TOP/layout; tests point it at a damaged copy)
 #
 # Writes into EXG_OUT:
 #   <cell>.magic.gds   GDS as Magic writes it (scripts/lvs_marks.py adds the kit's LVS text)
@@ -12,14 +13,13 @@
 set cell $env(EXG_CELL)
 set out  $env(EXG_OUT)
 set top  $env(EXG_TOP)
+set layout [expr {[info exists env(EXG_LAYOUT)] && $env(EXG_LAYOUT) ne "" ? $env(EXG_LAYOUT) : [file join $top layout]}]
 
 proc fail {msg} { puts stderr "cell.tcl: $msg"; quit -noprompt; exit 1 }
 proc step {msg} { puts "cell.tcl: $msg" }
 
-if {[catch {load [file join $top layout $cell.mag]} e]} { fail "cannot load layout/$cell.mag: $e" }
-if {[cellname list self] eq "" || [lsearch [cellname list allcells] $cell] < 0} {
-    fail "layout/$cell.mag does not define cell $cell"
-}
+if {[catch {load [file join $layout $cell.mag]} e]} { fail "cannot load $layout/$cell.mag: $e" }
+if {[lsearch [cellname list allcells] $cell] < 0} { fail "$layout/$cell.mag does not define cell $cell" }
 select top cell
 expand
 

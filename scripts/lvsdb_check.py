@@ -57,8 +57,8 @@ if not found:
 
 # Port-mismatch log entries are not in the Python API: read them from the file text.
 text = open(lvsdb).read()
-for m in re.finditer(r"M\(E B\('([^']*)'\)\)", text):
-    fails.append("log: " + m.group(1))
+for m in re.finditer(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", text):
+    fails.append("log: " + m.group(1).replace("\\'", "'"))
 
 out.append("paired: %d devices, %d nets, %d pins" % (counts["devices"], counts["nets"], counts["pins"]))
 out += ["FAIL " + f for f in fails]
