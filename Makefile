@@ -35,6 +35,8 @@ cell:
 	@$(KITCHECK)
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
+	@klayout -b -r scripts/lef_check.py -rd lef=lef/$(C).lef -rd gds=$(BUILD)/$(C)/$(C).gds \
+	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt
 
 $(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py
 	@$(KITCHECK)

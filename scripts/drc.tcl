@@ -6,6 +6,7 @@
 #    kit cells on both sides in both row parities, read from the kit at run time) into one GDS;
 #    the kit's run_drc.py --no_density must report zero (counted from its .lyrdb, not its exit code).
 # 2. rules/exg_rules.drc (the project's own template rules) on the cell's GDS must report zero.
+# 3. scripts/kit_xor.py: the cell equals no kit cell in Activ, GatPoly and Metal1 (any orientation).
 # Writes OUTDIR/drc_report.txt; exit 0 when both are clean.
 set here [file dirname [file normalize [info script]]]
 set top [file dirname $here]
@@ -69,7 +70,13 @@ if {$deck in {own both}} {
         -rd report=$out/own.lyrdb 2>@1
     judge "own deck" $out/own.lyrdb
 }
-note [expr {$failed ? "DRC $cell: FAIL" : "DRC $cell: PASS (kit deck on cell + array, own deck)"}]
+if {$deck eq "both"} {
+    set code [catch {exec klayout -b -r [file join $here kit_xor.py] -rd gds=$gds -rd kitgds=$kitgds \
+        -rd report=$out/kit_xor.txt 2>@1} msg]
+    note [lindex [split [string trim $msg] \n] end]
+    if {$code} { incr failed }
+}
+note [expr {$failed ? "DRC $cell: FAIL" : "DRC $cell: PASS (kit deck on cell + array, own deck, kit XOR)"}]
 set h [open $out/drc_report.txt w] ; puts $h [join $report \n] ; close $h
 puts "drc.tcl: report $out/drc_report.txt"
 exit [expr {$failed ? 1 : 0}]

@@ -1,15 +1,17 @@
 # views.tcl -- keep a committed view equal to the one the flow regenerates.
 #
-#   tclsh scripts/views.tcl lef CELL BUILT_LEF [update]
+#   tclsh scripts/views.tcl lef CELL BUILT_LEF ?update? ?-committed FILE?
 #
-# Without "update": exit 1 when lef/CELL.lef is missing or differs from BUILT_LEF.
+# Without "update": exit 1 when lef/CELL.lef (or FILE) is missing or differs from BUILT_LEF.
 # With "update": copy BUILT_LEF to lef/CELL.lef.
 set top [file dirname [file dirname [file normalize [info script]]]]
-lassign $argv kind cell built mode
+lassign $argv kind cell built
+set mode [expr {"update" in $argv ? "update" : ""}]
+set at [lsearch $argv -committed]
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 switch -- $kind {
     lef {
-        set committed [file join $top lef $cell.lef]
+        set committed [expr {$at >= 0 ? [lindex $argv $at+1] : [file join $top lef $cell.lef]}]
         if {$mode eq "update"} {
             file copy -force $built $committed
             puts "views: lef/$cell.lef updated from $built"
