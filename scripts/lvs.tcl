@@ -52,7 +52,7 @@ if {$lvsdb eq ""} {
 } else {
     set code [catch {exec klayout -b -r [file join $here lvsdb_check.py] -rd lvsdb=$lvsdb -rd cell=$cell \
         -rd report=$out/kit_xref.txt 2>@1} msg]
-    foreach line [split [string trim $msg] \n] { note "  $line" }
+    foreach line [split [string trim $msg] \n] { if {$line ne "child process exited abnormally"} { note "  $line" } }
     if {$code} { incr failed }
 }
 
