@@ -1,0 +1,24 @@
+# layout_png.py -- KLayout: a picture of a cell for the docs, in the kit's layer colours.
+#
+#   klayout -zz -r scripts/layout_png.py -rd gds=<gds> -rd cell=<name> -rd png=<file> ?-rd width=800?
+#
+# The layer properties come from the ORFS ihp-sg13g2 platform (read in place) when present.
+import os
+import pya
+
+lv = pya.LayoutView()
+lv.load_layout(gds, True)
+lv.set_config("background-color", "#ffffff")
+lv.set_config("grid-visible", "false")
+lv.set_config("text-visible", "true")
+lyp = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/ihp-sg13g2/sg13g2.lyp")
+if os.path.exists(lyp):
+    lv.load_layer_props(lyp)
+ly = lv.active_cellview().layout()
+lv.active_cellview().cell = ly.cell(cell)
+lv.max_hier()
+lv.zoom_fit()
+w = int(globals().get("width", "800"))
+b = ly.cell(cell).dbbox()
+h = int(w * b.height() / b.width())
+lv.save_image(png, w, h)
