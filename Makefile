@@ -8,7 +8,7 @@
 #   make block                     Yosys + OpenROAD block with the cells, kit DRC/LVS, STA
 #   make corners                   Liberty at the other cornerMOSlv.lib corners (ff, sf, fs)
 #   make signoff                   all of the above for every cell, the main job
-#   make test                      the test suite (tests/run.tcl)
+#   make test                      the test suite (tests/run.tcl); T='glob' runs some tests only
 #   make bench                     wall time of each step for exg_inv_2 -> doc/bench.md
 
 SHELL       := /bin/bash
@@ -22,7 +22,9 @@ C           ?= exg_inv_2
 LAYOUT      ?= $(TOP)/layout
 CORNER      ?= tt
 CELLS       := $(sort $(basename $(notdir $(wildcard $(TOP)/layout/*.mag))))
-export KIT PDK_ROOT PYTHON_EXE
+# The kit's own ngspice/KLayout set-up reads PDK; on this machine PDK names another kit.
+PDK         := $(KIT)
+export KIT PDK PDK_ROOT PYTHON_EXE
 
 # Every recipe starts here: an unknown or missing kit stops with "nokit" before anything is written.
 KITCHECK = tclsh $(TOP)/scripts/kit.tcl check
@@ -49,6 +51,33 @@ $(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py
 	@klayout -b -r scripts/lvs_marks.py -rd src=$(BUILD)/$*/$*.magic.gds -rd dst=$(BUILD)/$*/$*.gds
 	@touch $@
 	@echo "== cell $*: done; GDS $(BUILD)/$*/$*.gds, netlists $(BUILD)/$*/$*_{lvs,pex}.spice"
+
+# The main job: every cell through every sign-off step, then the block. Each step compares what
+# it regenerates with the committed view and stops on a difference or a failed check.
+signoff:
+	@bash scripts/setup.sh
+	@$(KITCHECK)
+	@for c in $(CELLS); do \
+	  echo "==== signoff $$c"; \
+	  $(MAKE) --no-print-directory cell C=$$c && \
+	  $(MAKE) --no-print-directory drc C=$$c && \
+	  $(MAKE) --no-print-directory lvs C=$$c && \
+	  $(MAKE) --no-print-directory char C=$$c CORNER=tt && \
+	  $(MAKE) --no-print-directory char C=$$c CORNER=ss && \
+	  tclsh scripts/verilog.tcl -check $$c verilog/$$c.v && \
+	  $(MAKE) --no-print-directory function C=$$c CORNER=tt && \
+	  $(MAKE) --no-print-directory function C=$$c CORNER=ss && \
+	  $(MAKE) --no-print-directory upset C=$$c && \
+	  $(MAKE) --no-print-directory datasheet C=$$c || exit 1; \
+	done
+	@echo "==== signoff block"
+	@$(MAKE) --no-print-directory block
+	@echo "==== signoff: every cell and the block passed (reports under $(BUILD)/)"
+
+# The test suite; its first test runs the main job (make signoff).
+test:
+	@bash scripts/setup.sh
+	@tclsh tests/run.tcl $(T)
 
 # Each area of the flow adds its targets in a fragment of its own.
 -include mk/*.mk

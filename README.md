@@ -1,0 +1,90 @@
+# extraguard
+
+Guard-ringed, wide-spaced logic cells for IHP SG13G2. They sit in sg13g2_stdcell rows, for designs
+that need more single-event upset margin without leaving the kit's library or flow. Every NMOS sits in
+a p+ ring and every PMOS in an n+ ring in its own NWell. The cells are double height (7.56 um), with VSS
+on both outer rails and VDD in the middle. A cell counts only when it is clean in the kit's DRC and LVS,
+works after extraction, abuts, and routes in a real block. Area, delay, power and Qcrit are always set
+beside the kit's own cell.
+
+Cells so far: **exg_inv_2** (inverter, drive 2): [datasheet](doc/exg_inv_2.md). The template and the
+project's rules are in [doc/template.md](doc/template.md).
+
+## Start here
+
+On a fresh machine of the `chip` kind (kit in `/opt/pdk/ihp-sg13g2`, tools on PATH), from the repository:
+
+```sh
+make signoff     # the main job: set-up, then build and sign off every cell and the block
+make test        # the tests (their first test runs the main job); ends with "N passed, N failed"
+```
+
+Both start with `scripts/setup.sh`. It checks every tool and installs what is missing: Debian packages
+with apt-get, and the kit scripts' Python modules (klayout, docopt) with pip into `$PYTHON_EXE`. CI runs
+`.ci/run`, which does the same set-up and then `make test`. It prints the unmet list
+(`tests/unmet.tsv`) and ends with `N passed, N failed`.
+
+Settings: `PDK_ROOT` (default `/opt/pdk`), `KIT` (only `ihp-sg13g2` is known; anything else, or a
+missing kit, stops every step with `nokit: ...` before anything is written), `PYTHON_EXE` (default
+`/opt/eda/bin/python3`), `FLOW_HOME` (ORFS, default `/opt/orfs/flow`). `$PDK` is ignored: the Makefile
+sets it to the kit for the kit's own scripts.
+
+## Steps
+
+| command | what it does | report |
+|---|---|---|
+| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C). `scripts/lvs_marks.py` adds the `sub!` text the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it) and must agree with the GDS and the CDL (`scripts/lef_check.py`) | `build/<cell>/` |
+| `make drc C=...` | the kit's `run_drc.py --no_density` on the cell plus an abutment array (itself in all orientations, kit cells on both sides in both row parities); the own deck `rules/exg_rules.drc`; a KLayout XOR against every kit cell | `build/drc/<cell>/drc_report.txt` |
+| `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` | `build/lvs/<cell>/lvs_report.txt` |
+| `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power, leakage per state, limits. Table indices are the kit twin's. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps) | `build/char/` |
+| `make corners C=...` | the same at `mos_ff` (1.32 V, -40 C), `mos_sf` and `mos_fs` (1.20 V, 25 C); not in CI | `lib/exg_{ff,sf,fs}/` |
+| `make verilog` | `verilog/<cell>.v`: function plus specify delays from the tt Liberty at the point the file states | |
+| `make function C=... CORNER=...` | post-layout function: every input vector on the extracted netlist in ngspice against the Verilog model in Icarus | `build/resim/` |
+| `make resim C=... CORNER=...` | an independent bench re-simulates every Liberty entry type | `build/resim/` |
+| `make upset C=...` | double-exponential strikes on every sensitive node in every state at tt and ss, Qcrit by bisection; the same bench on the kit twin; drain spacing measured from both GDS files | `doc/upset/<cell>.md` |
+| `make datasheet C=...` | the one-page datasheet beside the kit twin | `doc/<cell>.md` |
+| `make block` | Yosys, then OpenROAD (`-site CoreSite -additional_sites exg_site`), placed and routed. Then the merged GDS through the kit's DRC and LVS, a rail audit, and OpenSTA at tt and ss. Everything follows `block/spec.tcl` | `block/report.md` |
+| `make bench` | wall time of each step for exg_inv_2 and the ngspice transient count | `doc/bench.md` |
+
+Every long step prints what it is doing and where its report lies. Generated files go to `build/`;
+git holds sources, LEF, Liberty, Verilog and short reports only (no GDS, extraction output, DEF/SPEF,
+waveforms or logs).
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| `layout/` | hand-placed Magic layouts, one cell a file |
+| `netlist/` | hand-written CDL, written before the layout; `cells.tsv` names each cell's kit twin and function |
+| `lef/` | `exg_site.lef` (the double-height site) and each cell's LEF |
+| `lib/exg_<corner>/` | Liberty from our own ngspice runs |
+| `verilog/` | functional models with specify delays from the Liberty |
+| `doc/` | template, datasheets, upset reports, bench |
+| `rules/` | the own KLayout DRC deck (Ruby) |
+| `scripts/` | the flow: Magic and plain Tcl, KLayout Python |
+| `block/` | the test block, its spec and its flow |
+| `tests/` | `run.tcl`, the tests (`test_*.tcl`), `cases/` (inputs the project writes), `fixtures/`, `unmet.tsv` |
+
+## The gates
+
+Every gate has a damaged case just past its limit that must fail:
+
+- kit DRC and the own deck: `tests/cases/drc_cases.tsv`. For each own rule there is a case at the limit
+  that passes and one 5 nm past it that fails. Kit M1.b is cut in x and in y.
+- LVS on both paths: a ring's only strap cut, the ntap ring's strap removed, the only contact of a node
+  removed, pins swapped, a pin label missing, a wrong W in the CDL (`tests/cases/lvs_cases.tsv`).
+- LEF: a pin moved off its shape, one grid step out, off the tracks, a wrong direction, and a committed
+  LEF that differs from the regenerated one.
+- Liberty, Verilog, upset, block: see `tests/test_char.tcl`, `test_resim.tcl`, `test_function.tcl`,
+  `test_upset.tcl`, `test_block.tcl`.
+- No cell may equal a kit cell (KLayout XOR of Activ, GatPoly, Metal1); an unknown kit gives `nokit`.
+
+Figures not yet met are rows of `tests/unmet.tsv`. No release is cut while it holds a row.
+
+## Packages
+
+Every package and tool the mission names is served on this machine kind: Magic 8.3, netgen 1.5,
+KLayout 0.30, ngspice-45, Yosys 0.69 (with `read_slang` built in), OpenROAD/OpenSTA, Icarus Verilog,
+and tcllib for Tcl. No substitute was needed. The flow never copies a kit or ORFS file into the
+repository: the kit's decks, models and cells, and ORFS's `def2stream.py`, platform `pdn.tcl` and layer
+map, are used where they lie.
