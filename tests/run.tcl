@@ -15,7 +15,8 @@ foreach {name body} $::tests {
     puts "---- $name"
     flush stdout
     set t0 [clock milliseconds]
-    set code [catch {uplevel #0 $body} msg]
+    # each body in a scope of its own, so that its variables never touch the runner's
+    set code [catch {apply [list {} $body]} msg]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     if {$code == 0 || $code == 2} {
         incr passed
