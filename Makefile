@@ -81,3 +81,8 @@ test:
 
 # Each area of the flow adds its targets in a fragment of its own.
 -include mk/*.mk
+
+# A benchmark, not a test: wall time of each step for one cell -> doc/bench.md
+bench:
+	@$(KITCHECK)
+	@tclsh scripts/bench.tcl $(C) doc/bench.md

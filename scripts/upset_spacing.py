@@ -1,0 +1,130 @@
+# upset_spacing.py -- KLayout: drain-to-drain and drain-to-tap spacing of a cell's output nets.
+#
+#   klayout -b -r scripts/upset_spacing.py -rd gds=<file> -rd cell=<top cell> -rd nets=Y[,Q..] -rd out=<tsv>
+#
+# Geometry from the SG13G2 GDS layers (Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0 + pin 8/2,
+# Metal1 text 8/25, NWell 31/0, pSD 14/0):
+#   diffusion    = Activ - GatPoly (the gates split each Activ into source/drain pieces)
+#   n drain      = diffusion - pSD - NWell   (n+ in the substrate: NMOS source/drain)
+#   p drain      = diffusion & pSD & NWell   (p+ in the well: PMOS source/drain)
+#   p tap        = diffusion & pSD - NWell   (substrate tie, the NMOS body contact / ring)
+#   n tap        = diffusion - pSD & NWell   (well tie, the PMOS body contact / ring)
+# The drains of a net are the n/p drain pieces that KLayout's netlist extraction connects to the
+# Metal1 label of that net (diffusion - Cont - Metal1). Distances are edge to edge (Euclidean,
+# 0 when touching), in um, on the cell alone (no neighbours: a tap of an abutting cell is not seen).
+#
+# Output rows (tab separated):
+#   drain   NET  n|p  x1 y1 x2 y2  TAPGAP      one row per merged drain piece; TAPGAP = distance to
+#                                              the nearest same-body tap (n drain -> p tap, p -> n tap)
+#   npgap   NET  -    -  -  -  -   GAP         min distance between an n drain and a p drain of NET
+# A net without n or p drains gives "none" in place of a number.
+import pya
+import math
+
+NONE = "none"
+
+
+def seg_point(ax, ay, bx, by, px, py):
+    """Distance from point P to segment AB."""
+    dx, dy = bx - ax, by - ay
+    ll = dx * dx + dy * dy
+    t = 0.0 if ll == 0 else max(0.0, min(1.0, ((px - ax) * dx + (py - ay) * dy) / ll))
+    return math.hypot(ax + t * dx - px, ay + t * dy - py)
+
+
+def poly_gap(a, b):
+    """Edge-to-edge distance of two polygons in dbu; 0 when they touch or overlap."""
+    if pya.Region(a).interacting(pya.Region(b)).count() > 0:
+        return 0.0
+    best = None
+    for ea in a.each_edge():
+        for eb in b.each_edge():
+            # Two segments that do not cross: the minimum lies at one of the four endpoints.
+            d = min(seg_point(ea.p1.x, ea.p1.y, ea.p2.x, ea.p2.y, eb.p1.x, eb.p1.y),
+                    seg_point(ea.p1.x, ea.p1.y, ea.p2.x, ea.p2.y, eb.p2.x, eb.p2.y),
+                    seg_point(eb.p1.x, eb.p1.y, eb.p2.x, eb.p2.y, ea.p1.x, ea.p1.y),
+                    seg_point(eb.p1.x, eb.p1.y, eb.p2.x, eb.p2.y, ea.p2.x, ea.p2.y))
+            best = d if best is None else min(best, d)
+    return best
+
+
+def region_gap(ra, rb):
+    best = None
+    for a in ra.each():
+        for b in rb.each():
+            d = poly_gap(a, b)
+            best = d if best is None else min(best, d)
+    return best
+
+
+def um(v, dbu):
+    return NONE if v is None else "%.3f" % (v * dbu)
+
+
+ly = pya.Layout()
+ly.read(gds)
+top = ly.cell(cell) if cell else ly.top_cell()
+if top is None:
+    raise RuntimeError("upset_spacing: no cell %s in %s" % (cell, gds))
+dbu = ly.dbu
+
+l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(ly, top, []))
+l2n.name = top.name
+
+
+def layer(ln, dt, name):
+    return l2n.make_polygon_layer(ly.layer(ln, dt), name)
+
+
+activ = layer(1, 0, "activ")
+poly = layer(5, 0, "poly")
+cont = layer(6, 0, "cont")
+metal1 = layer(8, 0, "metal1")
+m1pin = layer(8, 2, "metal1_pin")
+nwell = layer(31, 0, "nwell")
+psd = layer(14, 0, "psd")
+m1text = l2n.make_text_layer(ly.layer(8, 25), "metal1_text")
+
+m1 = metal1 + m1pin
+diff = activ - poly
+ndrain = (diff - psd) - nwell
+pdrain = (diff & psd) & nwell
+ptap = (diff & psd) - nwell
+ntap = (diff - psd) & nwell
+for r, n in ((m1, "m1"), (ndrain, "ndrain"), (pdrain, "pdrain"), (ptap, "ptap"), (ntap, "ntap")):
+    l2n.register(r, n)
+
+for r in (m1, ndrain, pdrain, ptap, ntap, cont, poly):
+    l2n.connect(r)
+for r in (ndrain, pdrain, ptap, ntap, poly):
+    l2n.connect(r, cont)
+l2n.connect(cont, m1)
+l2n.connect(m1, m1text)
+l2n.extract_netlist()
+
+circuit = l2n.netlist().circuit_by_name(top.name)
+ptap_all = ptap.merged()
+ntap_all = ntap.merged()
+rows = []
+for netname in [n for n in nets.split(",") if n]:
+    net = circuit.net_by_name(netname) if circuit else None
+    if net is None:
+        raise RuntimeError("upset_spacing: no net labelled %s in %s/%s" % (netname, gds, top.name))
+    pieces = {}
+    for kind, reg, taps in (("n", ndrain, ptap_all), ("p", pdrain, ntap_all)):
+        mine = l2n.shapes_of_net(net, reg, True).merged()
+        pieces[kind] = mine
+        # Sorted by position so the row order is the same on every run.
+        for poly_ in sorted(mine.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+            bb = poly_.bbox()
+            gap = region_gap(pya.Region(poly_), taps)
+            rows.append(["drain", netname, kind, "%.3f" % (bb.left * dbu), "%.3f" % (bb.bottom * dbu),
+                         "%.3f" % (bb.right * dbu), "%.3f" % (bb.top * dbu), um(gap, dbu)])
+    gap = region_gap(pieces["n"], pieces["p"])
+    rows.append(["npgap", netname, "-", "-", "-", "-", "-", um(gap, dbu)])
+
+with open(out, "w") as f:
+    f.write("# upset_spacing %s cell %s (um, edge to edge)\n" % (gds, top.name))
+    for r in rows:
+        f.write("\t".join(r) + "\n")
+print("upset_spacing: %s/%s -> %s (%d rows)" % (gds, top.name, out, len(rows)))
