@@ -1,0 +1,1099 @@
+# resim.tcl -- independent re-simulation of a cell's Liberty, and the post-layout function test.
+#
+# Written apart from char.tcl on purpose (own decks, own input waveform, own measurement code), so
+# that a fault in one shows up against the other. Only the Liberty reader (scripts/liberty.tcl) is
+# shared. Combinational cells only, for now (a sequential cell stops with a message).
+#
+#   tclsh scripts/resim.tcl measure  CELL CORNER ?-kit? ?-netlist F? ?-dir D?
+#       ngspice on the cell (default build/CELL/CELL_pex.spice; -kit: the kit twin's schematic
+#       netlist) at the kit twin's table points -> D/meas.dict (default build/resim/CELL_CORNER/)
+#   tclsh scripts/resim.tcl compare  CELL CORNER MEAS LIB ?-kit? ?-gate? ?-report F?
+#       every Liberty entry type of LIB against MEAS, one PASS/FAIL line per figure (exit 1 on a
+#       failure); -gate: only the 5 % / 2 ps gate on the delay and transition tables
+#   tclsh scripts/resim.tcl check    CELL CORNER ?LIB? ?-kit? ?-netlist F? ?-dir D?
+#       measure, then compare (default LIB lib/exg_CORNER/CELL.lib); report D/report.txt
+#   tclsh scripts/resim.tcl function CELL CORNER ?-netlist F? ?-verilog F? ?-dir D?
+#       every input vector through ngspice on the extracted netlist and through iverilog on the
+#       Verilog model (default verilog/CELL.v); exit 1 unless they agree vector by vector (and
+#       with cells.tsv); table D/function.txt
+#
+# Input edge, driver-shaped: a kit inverter (sg13g2_inv_4) fed a linear ramp of the index slew
+# drives a capacitor tuned (2-3 rounds) so its output slew is near the index slew; that waveform is
+# recorded per slew and edge, time-scaled so its 20-80 % time is exactly the index slew, and
+# applied to the cell as a PWL source (the cell's Miller kick does not bend it; every load sees the
+# same edge). One ngspice session per corner holds every operating point and transient.
+# What is measured, per table point and edge (SI in meas.dict, Liberty units in the comparison):
+#   delay        input 50 % -> output 50 %;  transition  output 20-80 % (slew_derate 1)
+#   energy       VDD/2 (Q_VDD + Q_VSS - Q_load) over the edge's window, static current taken out:
+#                the supplies' charge with the load's C*VDD^2/2 removed, the two edges weighted
+#                alike: the kit's split (its inv_2 tables agree with it within ~20 % up to 0.216 pF
+#                and ~35 % at their non-monotonic large-load points; char.tcl's within 3 %)
+#   capacitance  charge into the pin over its own edge (0 -> 100 %) / VDD; the Liberty's
+#                rise/fall_capacitance against the mean over the grid, _range against min and max
+#   leakage      per input vector, DC: power delivered by VDD and by the inputs held high (gate
+#                leakage; the kit's inv_2 agrees with this sum within 8 % (tt) / 2 % (ss), while
+#                VDD alone is 34 % low in the state A=1)
+#   timing_sense from the operating points over all vectors, confirmed by the transients
+# Tolerances: see resim::tol below.
+
+set ::resim_top [file dirname [file dirname [file normalize [info script]]]]
+source [file join $::resim_top scripts kit.tcl]
+source [file join $::resim_top scripts liberty.tcl]
+
+namespace eval resim {
+    # corner -> kit model section, supply, temperature, kit Liberty giving the twin's table index
+    variable corners {
+        tt {model mos_tt vdd 1.20 temp 25  lib libtt}
+        ss {model mos_ss vdd 1.08 temp 125 lib libss}
+        ff {model mos_ff vdd 1.32 temp -40 lib libff}
+        sf {model mos_sf vdd 1.20 temp 25  lib libtt}
+        fs {model mos_fs vdd 1.20 temp 25  lib libtt}
+    }
+    variable driver sg13g2_inv_4
+    # Settling time after an edge before the next one: base + per pF of load (checked afterwards).
+    variable settle_base 2e-9
+    variable settle_per_pf 25e-9
+    # largest transient step = edge time / step_div (see measure)
+    variable step_div 10.0
+    # gear: the supply-charge integrals (internal power) settle at a coarser step than with trap
+    variable spice_options "method=gear"
+}
+
+proc resim::log {msg} { puts "resim: $msg"; flush stdout }
+proc resim::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
+proc resim::spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
+
+proc resim::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} { error "unknown corner '$name' (known: [dict keys $corners])" }
+    return [dict get $corners $name]
+}
+
+# ---------------------------------------------------------------------------------------------
+# cells.tsv and Liberty-syntax functions
+
+proc resim::cell_row {cell} {
+    foreach line [split [slurp [file join $::resim_top netlist cells.tsv]] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        set f [split $line \t]
+        if {[lindex $f 0] eq $cell} { return [dict create twin [lindex $f 1] function [lindex $f 2]] }
+    }
+    error "cell '$cell' is not in netlist/cells.tsv"
+}
+
+# "Y=!A" or "Y=...;Z=..." -> dict output -> expression (Liberty syntax)
+proc resim::outputs_of {function} {
+    set d {}
+    foreach item [split $function ";,"] {
+        set item [string trim $item]
+        if {$item eq ""} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $item -> o e]} { error "bad function '$item'" }
+        dict set d $o $e
+    }
+    return $d
+}
+
+# Inputs of a Liberty-syntax expression, in order of appearance.
+proc resim::fn_inputs {e} {
+    set ins {}
+    foreach t [liberty::fn_tokens $e] {
+        if {[regexp {^[A-Za-z_]} $t] && $t ni $ins} { lappend ins $t }
+    }
+    return $ins
+}
+
+proc resim::fn_eval {e values} { return [liberty::fn_eval $e $values] }
+
+# All input vectors in binary order (first input is the most significant bit).
+proc resim::vectors {inputs} {
+    set n [llength $inputs]
+    set vs {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set v {}
+        for {set b 0} {$b < $n} {incr b} {
+            dict set v [lindex $inputs $b] [expr {($k >> ($n - 1 - $b)) & 1}]
+        }
+        lappend vs $v
+    }
+    return $vs
+}
+
+# ---------------------------------------------------------------------------------------------
+# Netlists and decks
+
+# Port list of a subckt in a SPICE file (case-insensitive name).
+proc resim::ports {file subckt} {
+    set text [string map {"\n+" " "} [slurp $file]]
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+([string map {. \\.} $subckt])\\s+(.*)$" $line -> n rest]} {
+            set p {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend p $w } }
+            return $p
+        }
+    }
+    error "no .subckt $subckt in $file"
+}
+
+# Instance line: connect each port by name through NODEMAP (port -> node); VDD/VSS by name.
+proc resim::instance {name subckt ports nodemap} {
+    set nodes {}
+    foreach p $ports {
+        set key [string toupper $p]
+        if {![dict exists $nodemap $key]} { error "no node for port $p of $subckt" }
+        lappend nodes [dict get $nodemap $key]
+    }
+    return "x$name [join $nodes] $subckt"
+}
+
+proc resim::deck_head {title corner includes} {
+    set c [corner $corner]
+    set s "* $title\n"
+    append s ".lib [kit::path models] [dict get $c model]\n"
+    foreach f $includes { append s ".include $f\n" }
+    variable spice_options
+    append s ".temp [dict get $c temp]\n.options nomod $spice_options\n"
+    return $s
+}
+
+proc resim::control_head {} {
+    return ".control\npre_osdi [kit::path osdi]\nset num_threads=1\n"
+}
+
+# Run one ngspice deck in DIR; return the "RES ..." lines as a list of dicts.
+proc resim::ngspice {dir name deck} {
+    set f [file join $dir $name.cir]
+    spit $f $deck
+    set log [file join $dir $name.log]
+    # run inside DIR: ngspice reads a .spiceinit from its working folder, and there is none here
+    set here [pwd]
+    cd $dir
+    set code [catch {exec env OMP_NUM_THREADS=1 ngspice -b $f > $log 2>@1} err]
+    cd $here
+    set res {}
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^RES (.*)$} $line -> kv]} {
+            set d {}
+            foreach pair $kv {
+                lassign [split $pair =] k v
+                dict set d $k $v
+            }
+            lappend res $d
+        }
+    }
+    if {[llength $res] == 0} { error "ngspice $f gave no results (see $log)" }
+    return $res
+}
+
+# A measured number, or an error naming what failed (ngspice leaves 9e99 when a meas fails).
+proc resim::num {d key what} {
+    set v [dict get $d $key]
+    if {![string is double -strict $v] || abs($v) > 1e90} { error "measurement $key failed: $what" }
+    return $v
+}
+
+# ---------------------------------------------------------------------------------------------
+# Driver-shaped edges
+
+# Times at which a sampled monotonic-ish waveform first reaches each level (fractions 0..1),
+# searching forward so the list stays ordered; DIR rise or fall.
+proc resim::level_times {tv vdd dir levels} {
+    set out {}
+    set k 1
+    set n [llength $tv]
+    foreach L $levels {
+        set y [expr {$dir eq "rise" ? $L * $vdd : (1.0 - $L) * $vdd}]
+        while {$k < $n} {
+            lassign [lindex $tv [expr {$k - 1}]] t0 v0
+            lassign [lindex $tv $k] t1 v1
+            if {($dir eq "rise" && $v0 < $y && $v1 >= $y) || ($dir eq "fall" && $v0 > $y && $v1 <= $y)} {
+                lappend out [expr {$t0 + ($y - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+                break
+            }
+            incr k
+        }
+        if {$k >= $n} { error "waveform never reaches level $L ($dir)" }
+    }
+    return $out
+}
+
+proc resim::read_wrdata {file} {
+    set tv {}
+    foreach line [split [slurp $file] \n] {
+        if {[llength $line] >= 2 && [string is double -strict [lindex $line 0]]} {
+            lappend tv [list [lindex $line 0] [lindex $line 1]]
+        }
+    }
+    return $tv
+}
+
+# One edge per slew and direction, as {dt fraction} pairs with the 50 % point at dt=0 and the
+# 20-80 % time equal to the slew. Returns dict "rise|fall,slew" -> pairs.
+proc resim::driver_edges {dir corner slews} {
+    variable driver
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    set spice [kit::path stdspice]
+    set dports [ports $spice $driver]
+    # Capacitance per ns of slew, first guess (refined below from what the driver gives).
+    set cap {}
+    foreach s $slews {
+        dict set cap rise,$s [expr {$s * 0.8e-12}]
+        dict set cap fall,$s [expr {$s * 1.05e-12}]
+    }
+    set levels {}
+    for {set p 1} {$p <= 99} {incr p} { lappend levels [expr {$p / 100.0}] }
+    for {set round 1} {$round <= 4} {incr round} {
+        set d [deck_head "resim driver calibration, round $round" $corner [list $spice]]
+        append d "vdd vdd 0 $vdd\nvdin din 0 pwl(0 0 1 0)\n"
+        append d "[instance drv $driver $dports {Y dout A din VDD vdd VSS 0}]\ncd dout 0 1f\n"
+        append d [control_head]
+        foreach s $slews {
+            # the driver's own input: a linear ramp of the same 20-80 % time
+            set tr [expr {$s * 1e-9 / 0.6}]
+            set t0 [expr {0.05e-9 + $tr}]
+            set tstop [expr {$t0 + $tr + 8 * $s * 1e-9 + 0.2e-9}]
+            set tmax [expr {$s * 1e-9 / 50.0}]
+            foreach e {rise fall} {
+                # output rise <- input fall
+                if {$e eq "rise"} { set a $vdd; set b 0 } else { set a 0; set b $vdd }
+                append d "alter @vdin\[pwl\] = \[ 0 $a $t0 $a [expr {$t0 + $tr}] $b \]\n"
+                append d "alter cd [dict get $cap $e,$s]\n"
+                append d "tran [expr {$tmax}] $tstop 0 $tmax\n"
+                set lo [expr {0.2 * $vdd}]
+                set hi [expr {0.8 * $vdd}]
+                if {$e eq "rise"} {
+                    append d "meas tran ta when v(dout)=$lo rise=1\nmeas tran tb when v(dout)=$hi rise=1\n"
+                } else {
+                    append d "meas tran ta when v(dout)=$hi fall=1\nmeas tran tb when v(dout)=$lo fall=1\n"
+                }
+                append d "let sl = tb - ta\n"
+                append d "wrdata [file join $dir drv_${e}_$s.dat] v(dout)\n"
+                append d "echo RES edge=$e slew=$s cap=[dict get $cap $e,$s] got=\$&sl\n"
+            }
+        }
+        append d ".endc\n.end\n"
+        set res [ngspice $dir drv_round$round $d]
+        set worst 0
+        foreach r $res {
+            set e [dict get $r edge]
+            set s [dict get $r slew]
+            set got [num $r got "driver slew $e $s"]
+            set want [expr {$s * 1e-9}]
+            set err [expr {abs($got / $want - 1)}]
+            set worst [expr {max($worst, $err)}]
+            # slew is about proportional to the load for a given driver; keep the cap positive
+            set cnew [expr {[dict get $cap $e,$s] * $want / $got}]
+            dict set cap $e,$s [expr {max(0.0, $cnew)}]
+        }
+        # the shape is kept and time-scaled to the exact slew: a few % off is fine
+        if {$worst < 0.08} break
+    }
+    log "driver edges: $round round(s), slews within [format %.1f [expr {$worst * 100}]] % before time-scaling"
+    set edges {}
+    foreach s $slews {
+        foreach e {rise fall} {
+            set tv [read_wrdata [file join $dir drv_${e}_$s.dat]]
+            set ts [level_times $tv $vdd $e $levels]
+            set t20 [lindex $ts 19]
+            set t50 [lindex $ts 49]
+            set t80 [lindex $ts 79]
+            set k [expr {$s * 1e-9 / ($t80 - $t20)}]
+            set pairs {}
+            # end points: one level step beyond 1 % and 99 %, linearly
+            lappend pairs [list [expr {($t50 - (2 * [lindex $ts 0] - [lindex $ts 1])) * -$k}] 0.0]
+            foreach t $ts L $levels { lappend pairs [list [expr {($t - $t50) * $k}] $L] }
+            lappend pairs [list [expr {(2 * [lindex $ts end] - [lindex $ts end-1] - $t50) * $k}] 1.0]
+            dict set edges $e,$s $pairs
+        }
+    }
+    return $edges
+}
+
+# PWL text for the input: low, rise edge centred at TR, high, fall edge centred at TF.
+proc resim::pwl_points {rise fall tr tf vdd {lo_first 1}} {
+    set p [list 0 [expr {$lo_first ? 0 : $vdd}]]
+    foreach {edge tc up} [list $rise $tr $lo_first $fall $tf [expr {!$lo_first}]] {
+        foreach pr $edge {
+            lassign $pr dt L
+            lappend p [format %.6e [expr {$tc + $dt}]] [format %.6g [expr {$up ? $L * $vdd : (1 - $L) * $vdd}]]
+        }
+    }
+    return $p
+}
+
+proc resim::edge_span {pairs} {
+    return [list [lindex $pairs 0 0] [lindex $pairs end 0]]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Measurement
+
+# The bench drives combinational cells only (one vector per step, arcs from the function);
+# a sequential cell (its kit twin has an ff, latch or statetable group) stops here.
+proc resim::combinational_only {twin libname} {
+    set text [liberty::slice [slurp [kit::path $libname]] [list $twin]]
+    if {[regexp {\m(ff|ff_bank|latch|latch_bank|statetable)\s*\(} $text -> g]} {
+        error "$twin is sequential (its kit Liberty has a $g group): resim.tcl does not handle sequential cells yet"
+    }
+}
+
+# Arcs of a combinational cell: for every output and every input it depends on, the first
+# side-input vector (binary order) under which the input flips the output.
+proc resim::arcs_of {function} {
+    set arcs {}
+    dict for {o e} [outputs_of $function] {
+        set ins [fn_inputs $e]
+        foreach i $ins {
+            set others [lsearch -all -inline -not -exact $ins $i]
+            foreach side [vectors $others] {
+                set v0 [dict merge $side [dict create $i 0]]
+                set v1 [dict merge $side [dict create $i 1]]
+                if {[fn_eval $e $v0] != [fn_eval $e $v1]} {
+                    lappend arcs [dict create out $o in $i side $side]
+                    break
+                }
+            }
+        }
+    }
+    return $arcs
+}
+
+# The bench proper. Returns the measurement dict (SI units) and writes it to DIR/meas.dict.
+proc resim::measure {cell corner args} {
+    set opt [dict merge {-kit 0 -netlist "" -dir ""} $args]
+    set row [cell_row $cell]
+    set twin [dict get $row twin]
+    set function [dict get $row function]
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    if {[dict get $opt -kit]} {
+        set netlist [kit::path stdspice]
+        set subckt $twin
+    } else {
+        set netlist [dict get $opt -netlist]
+        if {$netlist eq ""} { set netlist [file join $::resim_top build $cell ${cell}_pex.spice] }
+        set subckt $cell
+    }
+    if {![file exists $netlist]} { error "no netlist $netlist (run make cell C=$cell)" }
+    set dir [dict get $opt -dir]
+    if {$dir eq ""} {
+        set dir [file join $::resim_top build resim ${cell}_$corner[expr {[dict get $opt -kit] ? "_kit" : ""}]]
+    }
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set ports [ports $netlist $subckt]
+    set t0 [clock milliseconds]
+    log "measure $subckt from $netlist at $corner ([dict get $c model], $vdd V, [dict get $c temp] C) in $dir"
+
+    # table points: the kit twin's index at this corner
+    combinational_only $twin [dict get $c lib]
+    set kit [liberty::read [kit::path [dict get $c lib]] [list $twin]]
+    set arcs [arcs_of $function]
+    set slews {}
+    set meas [dict create cell $cell subckt $subckt netlist $netlist dir $dir corner $corner vdd $vdd \
+                  temp [dict get $c temp] model [dict get $c model] arcs {} leakage {}]
+    foreach a $arcs {
+        set t [liberty::table $kit $twin [dict get $a out] [dict get $a in] cell_rise]
+        dict set a slews [dict get $t index_1]
+        dict set a loads [dict get $t index_2]
+        lappend arcs2 $a
+        foreach s [dict get $t index_1] { if {$s ni $slews} { lappend slews $s } }
+    }
+    set arcs $arcs2
+    log "driver edges: $::resim::driver, [llength $slews] slews, both edges"
+    set edges [driver_edges $dir $corner $slews]
+
+    set inputs [fn_inputs [join [dict values [outputs_of $function]] " "]]
+    set outs [dict keys [outputs_of $function]]
+    # deck: inputs from PWL sources, outputs loaded, supplies through their own sources
+    set nodemap [dict create VDD vdd VSS vss]
+    foreach i $inputs { dict set nodemap [string toupper $i] in_$i }
+    foreach o $outs { dict set nodemap [string toupper $o] out_$o }
+    set d [deck_head "resim bench $subckt $corner" $corner [list $netlist]]
+    append d "vdd vdd 0 $vdd\nvss vss 0 0\n"
+    foreach i $inputs { append d "v$i in_$i 0 pwl(0 0 1 0)\n" }
+    # the load returns through an ammeter, so its charge is integrated on the same time points
+    foreach o $outs { append d "cl_$o out_$o ol_$o 1f\nvcl_$o ol_$o 0 0\n" }
+    append d "[instance dut $subckt $ports $nodemap]\n"
+    append d [control_head]
+
+    # leakage: one operating point per input vector
+    foreach v [vectors $inputs] {
+        dict for {i x} $v { append d "alter @v$i\[pwl\] = \[ 0 [expr {$x * $vdd}] 1 [expr {$x * $vdd}] \]\n" }
+        append d "op\n"
+        set outv ""
+        foreach o $outs { append d "let vo_$o = v(out_$o)\n"; append outv " v_$o=\$&vo_$o" }
+        set inv ""
+        foreach i $inputs { append d "let ii_$i = i(v$i)\n"; append inv " i_$i=\$&ii_$i" }
+        append d "let ivdd = i(vdd)\nlet ivss = i(vss)\n"
+        append d "echo RES kind=leak vec=[join [dict values $v] {}] ivdd=\$&ivdd ivss=\$&ivss$outv$inv\n"
+    }
+
+    # transients: per arc and slew, one PWL with a rising then a falling input edge; loads altered
+    set lo [expr {0.2 * $vdd}]
+    set mid [expr {0.5 * $vdd}]
+    set hi [expr {0.8 * $vdd}]
+    foreach a $arcs {
+        set i [dict get $a in]
+        set o [dict get $a out]
+        dict for {si x} [dict get $a side] {
+            append d "alter @v$si\[pwl\] = \[ 0 [expr {$x * $vdd}] 1 [expr {$x * $vdd}] \]\n"
+        }
+        foreach s [dict get $a slews] {
+            set re [dict get $edges rise,$s]
+            set fe [dict get $edges fall,$s]
+            lassign [edge_span $re] r0 r1
+            lassign [edge_span $fe] f0 f1
+            foreach C [dict get $a loads] {
+                variable settle_base
+                variable settle_per_pf
+                set settle [expr {$settle_base + $settle_per_pf * $C + 2 * ($r1 - $r0)}]
+                set tr [expr {0.1e-9 - $r0}]
+                set ws_r [expr {$tr + $r0}]
+                set tf [expr {$tr + $r1 + $settle - $f0}]
+                set ws_f [expr {$tf + $f0}]
+                set tend [expr {$tf + $f1 + $settle}]
+                set pts [pwl_points $re $fe $tr $tf $vdd]
+                # largest time step: a fraction of the slower of the input edge and a rough output
+                # edge (the PWL corners are breakpoints, and ngspice's truncation-error control
+                # refines the step where the waveforms bend)
+                variable step_div
+                set tmax [expr {max($s * 1e-9, 20e-12 + 2e-9 * $C) / $step_div}]
+                append d "alter @v$i\[pwl\] = \[ $pts \]\n"
+                append d "alter cl_$o [format %.6g [expr {$C * 1e-12}]]\n"
+                append d "tran [format %.4g $tmax] [format %.6e $tend] 0 [format %.4g $tmax]\n"
+                append d "let qdd = i(vdd)\nlet qss = i(vss)\nlet qin = i(v$i)\nlet qcl = i(vcl_$o)\n"
+                set res "RES kind=arc out=$o in=$i slew=$s load=$C"
+                foreach {w ws we tc e} [list R $ws_r $ws_f $tr $re F $ws_f $tend $tf $fe] {
+                    lassign [edge_span $e] e0 e1
+                    set ie0 [expr {$tc + $e0}]
+                    set ie1 [expr {$tc + $e1}]
+                    # input and output 50 % crossings, output 20/80 %, levels before/after
+                    foreach {n expr} [list \
+                        tin50 "when v(in_$i)=$mid cross=1 from=$ws to=$we" \
+                        tin20 "when v(in_$i)=$lo cross=1 from=$ws to=$we" \
+                        tin80 "when v(in_$i)=$hi cross=1 from=$ws to=$we" \
+                        to50 "when v(out_$o)=$mid cross=1 from=$ws to=$we" \
+                        to20 "when v(out_$o)=$lo cross=1 from=$ws to=$we" \
+                        to80 "when v(out_$o)=$hi cross=1 from=$ws to=$we" \
+                        vob "find v(out_$o) at=$ws" \
+                        voe "find v(out_$o) at=[expr {$we - 1e-3 * ($we - $ws)}]" \
+                        qdd "integ qdd from=$ws to=$we" \
+                        qss "integ qss from=$ws to=$we" \
+                        qcl "integ qcl from=$ws to=$we" \
+                        qinr "integ qin from=$ie0 to=$ie1" \
+                        qinw "integ qin from=$ws to=$we" \
+                        idde "find i(vdd) at=[expr {$we - 1e-3 * ($we - $ws)}]" \
+                        isse "find i(vss) at=[expr {$we - 1e-3 * ($we - $ws)}]"] {
+                        append d "let $w$n = 9e99\nmeas tran $w$n $expr\n"
+                        # echo prints 6 digits: give times relative to the window start
+                        if {[string match "when *" $expr]} { append d "let $w$n = $w$n - [format %.9e $ws]\n" }
+                        append res " $w$n=\$&$w$n"
+                    }
+                    append res " ${w}len=[format %.6e [expr {$we - $ws}]]"
+                }
+                append d "echo $res\n"
+            }
+        }
+        dict for {si x} [dict get $a side] {
+            append d "alter @v$si\[pwl\] = \[ 0 0 1 0 \]\n"
+        }
+    }
+    append d ".endc\n.end\n"
+    log "bench: [llength $arcs] arc(s) x [llength $slews] slews x [llength [dict get [lindex $arcs 0] loads]] loads, both edges"
+    set res [ngspice $dir bench $d]
+    set want [expr {(1 << [llength $inputs]) + [tcl::mathop::+ {*}[lmap a $arcs {expr {[llength [dict get $a slews]] * [llength [dict get $a loads]]}}]]}]
+    if {[llength $res] != $want} { error "ngspice gave [llength $res] of $want results (see $dir/bench.log)" }
+
+    # leakage per vector (power from VDD, and from the inputs for the record)
+    set leak {}
+    foreach r $res {
+        if {[dict get $r kind] ne "leak"} continue
+        set v [dict create]
+        foreach i $inputs b [split [dict get $r vec] ""] { dict set v $i $b }
+        foreach o $outs {
+            set vo [num $r v_$o "output $o at vector [dict get $r vec]"]
+            dict set v $o [expr {$vo > $vdd / 2 ? 1 : 0}]
+        }
+        set p [expr {-[num $r ivdd leak] * $vdd}]
+        set pin 0.0
+        foreach i $inputs { set pin [expr {$pin - [num $r i_$i leak] * [dict get $v $i] * $vdd}] }
+        lappend leak [dict create state $v power $p input_power $pin ivss [num $r ivss leak]]
+    }
+    dict set meas leakage $leak
+
+    # arcs
+    set arcres {}
+    foreach a $arcs {
+        set o [dict get $a out]
+        set i [dict get $a in]
+        set slist [dict get $a slews]
+        set llist [dict get $a loads]
+        set tabs {}
+        set senses {}
+        foreach r $res {
+            if {[dict get $r kind] ne "arc" || [dict get $r out] ne $o || [dict get $r in] ne $i} continue
+            set s [dict get $r slew]
+            set C [dict get $r load]
+            foreach w {R F} {
+                set what "$o<-$i input [expr {$w eq "R" ? "rise" : "fall"}] slew $s load $C"
+                set vb [num $r ${w}vob $what]
+                set ve [num $r ${w}voe $what]
+                # the output must have settled to a rail by the end of the window
+                if {abs($ve) > 0.02 * $vdd && abs($ve - $vdd) > 0.02 * $vdd} {
+                    error "output did not settle ($ve V) for $what: raise settle_per_pf"
+                }
+                set odir [expr {$ve > $vb ? "rise" : "fall"}]
+                if {abs($ve - $vb) < 0.5 * $vdd} { error "output does not switch for $what" }
+                lappend senses [expr {($w eq "R") == ($odir eq "rise") ? "positive_unate" : "negative_unate"}]
+                set tin50 [num $r ${w}tin50 $what]
+                set delay [expr {[num $r ${w}to50 $what] - $tin50}]
+                set trans [expr {abs([num $r ${w}to80 $what] - [num $r ${w}to20 $what])}]
+                set inslew [expr {abs([num $r ${w}tin80 $what] - [num $r ${w}tin20 $what])}]
+                # the edge the cell saw must be the index slew (time-scaled PWL, so to rounding)
+                if {abs($inslew / ($s * 1e-9) - 1) > 0.005} {
+                    error "input slew [format %.4g $inslew] s is not the index $s ns for $what"
+                }
+                set len [dict get $r ${w}len]
+                # charges delivered: VDD into the cell, cell into VSS (leakage at the end subtracted)
+                set qdd [expr {-[num $r ${w}qdd $what] + [num $r ${w}idde $what] * $len}]
+                set qss [expr {[num $r ${w}qss $what] - [num $r ${w}isse $what] * $len}]
+                set qin [expr {abs([num $r ${w}qinr $what])}]
+                set qinw [expr {abs([num $r ${w}qinw $what])}]
+                set key $odir
+                set ikey [expr {$w eq "R" ? "rise" : "fall"}]
+                # charge that went into (or came out of) the load capacitor
+                set qcl [expr {abs([num $r ${w}qcl $what])}]
+                dict set tabs $key,$s,$C [dict create delay $delay trans $trans inslew $inslew \
+                    qdd $qdd qss $qss qcl $qcl load $C]
+                dict set tabs in_$ikey,$s,$C [dict create qin $qin qinw $qinw]
+            }
+        }
+        # timing_sense from the simulated operating points over every vector: does the output
+        # only follow the input, only oppose it, or both (non_unate)? The transients of the
+        # simulated side vector must agree with it.
+        set up 0
+        set down 0
+        foreach st $leak {
+            set v [dict get $st state]
+            if {[dict get $v $i] != 0} continue
+            foreach st1 $leak {
+                set v1 [dict get $st1 state]
+                set same 1
+                foreach x $inputs { if {$x ne $i && [dict get $v $x] != [dict get $v1 $x]} { set same 0 } }
+                if {!$same || [dict get $v1 $i] != 1} continue
+                if {[dict get $v1 $o] > [dict get $v $o]} { incr up }
+                if {[dict get $v1 $o] < [dict get $v $o]} { incr down }
+            }
+        }
+        set sense [expr {$up && !$down ? "positive_unate" : (!$up && $down ? "negative_unate" : "non_unate")}]
+        set su [lsort -unique $senses]
+        if {[llength $su] != 1 || ($sense ne "non_unate" && $su ne $sense)} {
+            error "$o<-$i: transients say [join $su /], operating points say $sense"
+        }
+        # tables, rows = slew, columns = load
+        set out [dict create out $o in $i side [dict get $a side] sense $sense slews $slist loads $llist]
+        foreach {name key field} {cell_rise rise delay cell_fall fall delay rise_transition rise trans
+                                   fall_transition fall trans input_slew_r rise inslew input_slew_f fall inslew} {
+            set rows {}
+            foreach s $slist {
+                set row {}
+                foreach C $llist { lappend row [dict get $tabs $key,$s,$C $field] }
+                lappend rows $row
+            }
+            dict set out $name $rows
+        }
+        # internal energy per output edge: half the charge through both rails at VDD, less the
+        # half of C*V^2 that belongs to the load (the kit's split; see compare)
+        foreach {name key} {rise_power rise fall_power fall} {
+            set rows {}
+            foreach s $slist {
+                set row {}
+                foreach C $llist {
+                    set t [dict get $tabs $key,$s,$C]
+                    # 0.5*V*Qload (= C V^2 / 2) integrated like the rails, so step errors cancel
+                    set qsum [expr {[dict get $t qdd] + [dict get $t qss] - [dict get $t qcl]}]
+                    lappend row [expr {0.5 * $vdd * $qsum}]
+                }
+                lappend rows $row
+            }
+            dict set out $name $rows
+            # raw charges too, for other conventions
+            foreach q {qdd qss qcl} {
+                set rows {}
+                foreach s $slist {
+                    set row {}
+                    foreach C $llist { lappend row [dict get $tabs $key,$s,$C $q] }
+                    lappend rows $row
+                }
+                dict set out ${key}_$q $rows
+            }
+        }
+        # input charge over the input edge -> capacitance per point
+        foreach {name key} {rise_capacitance in_rise fall_capacitance in_fall} {
+            set rows {}
+            set roww {}
+            foreach s $slist {
+                set row {}
+                set rw {}
+                foreach C $llist {
+                    lappend row [expr {[dict get $tabs $key,$s,$C qin] / $vdd}]
+                    lappend rw [expr {[dict get $tabs $key,$s,$C qinw] / $vdd}]
+                }
+                lappend rows $row
+                lappend roww $rw
+            }
+            dict set out $name $rows
+            dict set out ${name}_window $roww
+        }
+        lappend arcres $out
+    }
+    dict set meas arcs $arcres
+    dict set meas seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    spit [file join $dir meas.dict] $meas
+    log "measured in [dict get $meas seconds] s -> [file join $dir meas.dict]"
+    return $meas
+}
+
+# ---------------------------------------------------------------------------------------------
+# Comparison of a Liberty file with a measurement
+#
+# Tolerances per entry type: |lib - sim| <= max(rel * |sim|, abs), abs in the Liberty's units
+# (ns, pJ, pF, pW). Loose enough for the honest differences seen between this bench and char.tcl
+# on exg_inv_2 (delay 1.2 %, transition 1.5 %, power 2.9 %, capacitance 7.3 % from a different
+# charge window, leakage 0 %), tight enough that x2, /2, min-for-max and, where rise and fall
+# differ, rise<->fall show up. exg_inv_2 is well balanced: its rise and fall transitions differ
+# by at most 4.8 % (tt) / 6.6 % (ss) and its rise and fall energies by 10.9 % / 7.6 %, so those
+# two tolerances sit below half of that; its rise and fall capacitance differ by ~2 %, so a swap
+# of those two numbers cannot be told from the bench (reported by tests/test_resim.tcl).
+namespace eval resim {
+    variable tol {
+        delay       {rel 0.05  abs 0.002}
+        transition  {rel 0.025 abs 0.001}
+        power       {rel 0.05  abs 0.0001}
+        capacitance {rel 0.15  abs 0.0002}
+        cap_range   {rel 0.10  abs 0.0002}
+        leakage     {rel 0.15  abs 2.0}
+        index       {rel 1e-4  abs 0}
+    }
+    # the gate of item 1: delay and transition tables, 5 % or 2 ps
+    variable gate {rel 0.05 abs 0.002}
+}
+
+# Unit of a Liberty unit attribute in SI: "1ns" -> 1e-9, {1 pf} -> 1e-12
+proc resim::unit_value {text} {
+    set text [string tolower [string map {\" "" , " "} $text]]
+    if {[llength $text] == 2} { set text "[lindex $text 0][lindex $text 1]" }
+    if {![regexp {^([0-9.eE+-]+)\s*([a-z]*?)(s|f|w|v|a|ohm)$} $text -> num pre base]} { error "unit '$text'" }
+    set scale [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 k 1e3} $pre]
+    return [expr {$num * $scale}]
+}
+
+proc resim::tolerates {kind sim lib {tolset ""}} {
+    variable tol
+    set t [expr {$tolset eq "" ? [dict get $tol $kind] : $tolset}]
+    return [expr {abs($lib - $sim) <= max([dict get $t rel] * abs($sim), [dict get $t abs])}]
+}
+
+# compare: returns a list of rows {ok 0|1 kind K where W lib L sim S note N}
+proc resim::compare {cell corner meas libfile args} {
+    variable tol
+    variable gate
+    set opt [dict merge {-kit 0 -gate 0} $args]
+    set row [cell_row $cell]
+    set name [expr {[dict get $opt -kit] ? [dict get $row twin] : $cell}]
+    set L [liberty::read $libfile [list $name]]
+    set h [dict get $L attrs]
+    set cg [dict get $L cells $name]
+    set pins [dict get $cg pins]
+    set vdd [dict get $meas vdd]
+    set rows {}
+    set add {{ok kind where lib sim {note ""}} {
+        upvar rows rows
+        lappend rows [dict create ok $ok kind $kind where $where lib $lib sim $sim note $note]
+    }}
+    set get {{d k} { expr {[dict exists $d $k] ? [dict get $d $k] : ""} }}
+
+    # header: units, thresholds and conditions must be the ones the bench measures in
+    set tu [unit_value [apply $get $h time_unit]]
+    set cu [unit_value [lindex [apply $get [dict get $L complex] capacitive_load_unit] 0]]
+    set vu [unit_value [expr {[dict exists $h voltage_unit] ? [dict get $h voltage_unit] : "1V"}]]
+    set lu [unit_value [apply $get $h leakage_power_unit]]
+    set eu [expr {$cu * $vu * $vu}]
+    foreach {a want} {input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50
+                      output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+                      slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80} {
+        set v [apply $get $h $a]
+        apply $add [expr {$v ne "" && $v == $want}] header $a $v $want
+    }
+    set v [expr {[dict exists $h slew_derate_from_library] ? [dict get $h slew_derate_from_library] : 1}]
+    apply $add [expr {$v == 1}] header slew_derate_from_library $v 1
+    set v [apply $get $h nom_voltage]
+    apply $add [expr {$v ne "" && abs($v - $vdd) < 1e-6}] header nom_voltage $v $vdd
+    set v [apply $get $h nom_temperature]
+    apply $add [expr {$v ne "" && abs($v - [dict get $meas temp]) < 1e-6}] header nom_temperature $v [dict get $meas temp]
+
+    set inputs {}
+    foreach a [dict get $meas arcs] {
+        set o [dict get $a out]
+        set i [dict get $a in]
+        if {$i ni $inputs} { lappend inputs $i }
+        set arc "$o<-$i"
+        set pin [apply $get $pins $o]
+        set tg ""
+        set ip ""
+        if {$pin ne ""} {
+            foreach t [dict get $pin timing] { if {[apply $get [dict get $t attrs] related_pin] eq $i} { set tg $t; break } }
+            foreach t [dict get $pin internal_power] { if {[apply $get [dict get $t attrs] related_pin] eq $i} { set ip $t; break } }
+        }
+        apply $add [expr {$tg ne ""}] structure "$arc timing" [expr {$tg ne "" ? "present" : "missing"}] present
+        if {$tg eq ""} continue
+        set slews [dict get $a slews]
+        set loads [dict get $a loads]
+        set ts [apply $get [dict get $tg attrs] timing_sense]
+        apply $add [expr {$ts eq [dict get $a sense]}] timing_sense $arc $ts [dict get $a sense]
+        set tables {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
+        if {![dict get $opt -gate]} { lappend tables rise_power power fall_power power }
+        foreach {tname kind} $tables {
+            set src [expr {$kind eq "power" ? $ip : $tg}]
+            if {$src eq "" || ![dict exists $src tables $tname]} { apply $add 0 structure "$arc $tname" missing present; continue }
+            set t [dict get $src tables $tname]
+            set idx_ok 1
+            foreach {ix want} [list index_1 $slews index_2 $loads] {
+                set got [apply $get $t $ix]
+                set same [expr {[llength $got] == [llength $want]}]
+                foreach x $got y $want { if {$same && !([string is double -strict $x] && [tolerates index $y $x])} { set same 0 } }
+                if {!$same} { set idx_ok 0 }
+                apply $add $same index "$arc $tname $ix" $got $want
+            }
+            if {!$idx_ok} continue
+            set simunit [expr {$kind eq "power" ? $eu : $tu}]
+            set tolset [expr {[dict get $opt -gate] ? $gate : [dict get $tol $kind]}]
+            for {set r 0} {$r < [llength $slews]} {incr r} {
+                for {set c 0} {$c < [llength $loads]} {incr c} {
+                    set lv [lindex [dict get $t values] $r $c]
+                    set sv [expr {[lindex [dict get $a $tname] $r $c] / $simunit}]
+                    set ok [expr {[string is double -strict $lv] && [tolerates $kind $sv $lv $tolset]}]
+                    apply $add $ok $kind "$arc $tname ($r,$c) slew [lindex $slews $r] load [lindex $loads $c]" $lv $sv
+                }
+            }
+        }
+        if {[dict get $opt -gate]} continue
+        # limits: the table's ends, the right way round
+        set pa [dict get $pin attrs]
+        set mc [apply $get $pa max_capacitance]
+        apply $add [expr {$mc ne "" && [tolerates index [lindex $loads end] $mc]}] limit "$o max_capacitance" $mc [lindex $loads end]
+        if {[dict exists $pa min_capacitance]} {
+            set v [dict get $pa min_capacitance]
+            apply $add [tolerates index [lindex $loads 0] $v] limit "$o min_capacitance" $v [lindex $loads 0]
+        }
+        set mt [expr {[dict exists $pins $i] ? [apply $get [dict get $pins $i attrs] max_transition] : ""}]
+        apply $add [expr {$mt ne "" && [tolerates index [lindex $slews end] $mt]}] limit "$i max_transition" $mt [lindex $slews end]
+    }
+    if {[dict get $opt -gate]} { return $rows }
+
+    # input pin capacitance: the charge into the pin over its own edge, over the whole grid
+    foreach i $inputs {
+        if {![dict exists $pins $i]} { apply $add 0 structure "pin $i" missing present; continue }
+        set pa [dict get $pins $i attrs]
+        set pc [dict get $pins $i complex]
+        set all {}
+        foreach e {rise fall} {
+            set vals {}
+            foreach a [dict get $meas arcs] {
+                if {[dict get $a in] eq $i} { set vals [concat $vals {*}[dict get $a ${e}_capacitance]] }
+            }
+            set vals [lmap x $vals {expr {$x / $cu}}]
+            set all [concat $all $vals]
+            set mean [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
+            set lo [tcl::mathfunc::min {*}$vals]
+            set hi [tcl::mathfunc::max {*}$vals]
+            set v [apply $get $pa ${e}_capacitance]
+            if {$v ne ""} { apply $add [tolerates capacitance $mean $v] capacitance "$i ${e}_capacitance" $v $mean "grid mean" }
+            set rg [apply $get $pc ${e}_capacitance_range]
+            if {$rg ne ""} {
+                lassign $rg rlo rhi
+                apply $add [tolerates cap_range $lo $rlo] cap_range "$i ${e}_capacitance_range min" $rlo $lo "grid min"
+                apply $add [tolerates cap_range $hi $rhi] cap_range "$i ${e}_capacitance_range max" $rhi $hi "grid max"
+            }
+        }
+        set mean [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]
+        set v [apply $get $pa capacitance]
+        apply $add [expr {$v ne "" && [tolerates capacitance $mean $v]}] capacitance "$i capacitance" $v $mean "grid mean, both edges"
+    }
+
+    # leakage per state: power delivered by every source (VDD and the inputs held high; gate
+    # leakage makes the two differ from V * I(VSS))
+    set states [dict get $meas leakage]
+    set sum 0.0
+    foreach st $states {
+        set p [expr {([dict get $st power] + [dict get $st input_power]) / $lu}]
+        set sum [expr {$sum + $p}]
+        set hits {}
+        foreach g [dict get $cg leakage] {
+            set w [dict get $g when]
+            if {$w ne "" && [fn_eval $w [dict get $st state]]} { lappend hits [dict get $g value] }
+        }
+        set where "when [join [lmap {k v} [dict get $st state] {string cat $k=$v}] ,]"
+        if {[llength $hits] != 1} {
+            apply $add 0 leakage $where "[llength $hits] matching groups" $p
+        } else {
+            apply $add [tolerates leakage $p [lindex $hits 0]] leakage $where [lindex $hits 0] $p
+        }
+    }
+    set mean [expr {$sum / [llength $states]}]
+    set v [apply $get [dict get $cg attrs] cell_leakage_power]
+    apply $add [expr {$v ne "" && [tolerates leakage $mean $v]}] leakage cell_leakage_power $v $mean "mean of states"
+    return $rows
+}
+
+# Print a comparison; return the number of failures.
+proc resim::report {rows {file ""}} {
+    set out ""
+    set fails 0
+    set worst {}
+    foreach r $rows {
+        set ok [dict get $r ok]
+        if {!$ok} { incr fails }
+        set lib [dict get $r lib]
+        set sim [dict get $r sim]
+        set err ""
+        if {[string is double -strict $lib] && [string is double -strict $sim] && $sim != 0} {
+            set e [expr {($lib - $sim) / abs($sim) * 100}]
+            set err [format "%+.2f%%" $e]
+            set k [dict get $r kind]
+            if {![dict exists $worst $k] || abs($e) > abs([dict get $worst $k])} { dict set worst $k $e }
+            set sim [format %.6g $sim]
+        }
+        append out [format "%s %-12s %-60s lib=%-12s sim=%-12s %s %s\n" [expr {$ok ? "PASS" : "FAIL"}] \
+            [dict get $r kind] [dict get $r where] $lib $sim $err [dict get $r note]]
+    }
+    append out "worst relative difference per kind:"
+    dict for {k e} $worst { append out [format " %s %+.2f%%" $k $e] }
+    append out "\n[llength $rows] checks, $fails failed\n"
+    if {$file ne ""} { spit $file $out }
+    return [list $fails $out]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Post-layout function: every input vector through ngspice (extracted netlist) and iverilog
+# (Verilog model), compared vector by vector, and both with the function in cells.tsv.
+
+# Port names and directions of module CELL in a Verilog file: dict port -> input|output|inout
+proc resim::verilog_ports {file cell} {
+    set text [slurp $file]
+    regsub -all {//[^\n]*} $text "" text
+    regsub -all {/\*.*?\*/} $text "" text
+    if {![regexp "module\\s+$cell\\s*\\((\[^)\]*)\\)\\s*;(.*?)endmodule" $text -> plist body]} {
+        error "no module $cell in $file"
+    }
+    set dirs {}
+    foreach p [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $plist] {
+        if {$p in {input output inout wire reg supply0 supply1}} continue
+        dict set dirs $p ""
+    }
+    # ANSI or classic declarations
+    foreach {- dir names} [regexp -all -inline {\m(input|output|inout)\M(?:\s+(?:wire|reg|tri))?\s+([^;]+)} "$plist;$body"] {
+        foreach n [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $names] {
+            if {[dict exists $dirs $n]} { dict set dirs $n $dir }
+        }
+    }
+    return $dirs
+}
+
+proc resim::function {cell corner args} {
+    set opt [dict merge [dict create -netlist "" -verilog "" -dir ""] $args]
+    set row [cell_row $cell]
+    set funcs [outputs_of [dict get $row function]]
+    set inputs [fn_inputs [join [dict values $funcs] " "]]
+    set outs [dict keys $funcs]
+    set c [corner $corner]
+    set vdd [dict get $c vdd]
+    set netlist [dict get $opt -netlist]
+    if {$netlist eq ""} { set netlist [file join $::resim_top build $cell ${cell}_pex.spice] }
+    set vfile [dict get $opt -verilog]
+    if {$vfile eq ""} { set vfile [file join $::resim_top verilog $cell.v] }
+    combinational_only [dict get $row twin] [dict get $c lib]
+    set dir [dict get $opt -dir]
+    if {$dir eq ""} { set dir [file join $::resim_top build resim function_${cell}_$corner] }
+    file mkdir $dir
+    set dir [file normalize $dir]
+    foreach f [list $netlist $vfile] { if {![file exists $f]} { error "missing $f" } }
+    log "function $cell at $corner: $netlist against $vfile in $dir"
+    set vecs [vectors $inputs]
+
+    # ngspice: one vector per 2 ns step, 50 ps edges, 5 fF on each output; outputs read at the
+    # end of each step and called 0 below 10 % of VDD, 1 above 90 %, X between
+    set step 2e-9
+    set edge 50e-12
+    set ports [ports $netlist $cell]
+    set nodemap [dict create VDD vdd VSS vss]
+    foreach i $inputs { dict set nodemap [string toupper $i] in_$i }
+    foreach o $outs { dict set nodemap [string toupper $o] out_$o }
+    set d [deck_head "resim function $cell $corner" $corner [list $netlist]]
+    append d "vdd vdd 0 $vdd\nvss vss 0 0\n"
+    foreach i $inputs {
+        set pts {}
+        set k 0
+        foreach v $vecs {
+            set lvl [expr {[dict get $v $i] * $vdd}]
+            lappend pts [format %.4e [expr {$k * $step + ($k ? $edge : 0)}]] $lvl [format %.4e [expr {($k + 1) * $step}]] $lvl
+            incr k
+        }
+        append d "v$i in_$i 0 pwl([join $pts])\n"
+    }
+    foreach o $outs { append d "cl_$o out_$o 0 5f\n" }
+    append d "[instance dut $cell $ports $nodemap]\n"
+    append d [control_head]
+    append d "tran 2p [format %.4e [expr {[llength $vecs] * $step}]]\n"
+    set k 0
+    foreach v $vecs {
+        set t [format %.4e [expr {($k + 1) * $step - 0.1e-9}]]
+        set res "RES vec=$k"
+        foreach o $outs { append d "meas tran o${k}_$o find v(out_$o) at=$t\n"; append res " $o=\$&o${k}_$o" }
+        append d "echo $res\n"
+        incr k
+    }
+    append d ".endc\n.end\n"
+    set spice {}
+    foreach r [ngspice $dir function $d] {
+        set vals {}
+        foreach o $outs {
+            set x [num $r $o "output $o at vector [dict get $r vec]"]
+            lappend vals [expr {$x < 0.1 * $vdd ? 0 : ($x > 0.9 * $vdd ? 1 : "X")}]
+        }
+        dict set spice [dict get $r vec] $vals
+    }
+
+    # iverilog: the same vectors, 10 ns apart, printed after each
+    set vports [verilog_ports $vfile $cell]
+    set conns {}
+    dict for {p pdir} $vports {
+        if {$p in $inputs || $p in $outs} {
+            lappend conns ".$p\($p\)"
+        } elseif {[string toupper $p] in {VDD VPWR}} {
+            lappend conns ".$p\(1'b1\)"
+        } elseif {[string toupper $p] in {VSS VGND}} {
+            lappend conns ".$p\(1'b0\)"
+        } else {
+            error "Verilog port $p of $cell is neither an input nor an output of the function"
+        }
+    }
+    foreach p [concat $inputs $outs] {
+        if {![dict exists $vports $p]} { error "Verilog model $vfile has no port $p" }
+    }
+    set tb "`timescale 1ns/1ps\nmodule resim_tb;\n"
+    foreach i $inputs { append tb "  reg $i;\n" }
+    foreach o $outs { append tb "  wire $o;\n" }
+    append tb "  $cell dut ([join $conns {, }]);\n  initial begin\n"
+    set k 0
+    foreach v $vecs {
+        foreach i $inputs { append tb "    $i = 1'b[dict get $v $i];\n" }
+        append tb "    #10 \$display(\"VEC $k[join [lmap o $outs {string cat " %b"}] {}]\"[join [lmap o $outs {string cat ", " $o}] {}]);\n"
+        incr k
+    }
+    append tb "    \$finish;\n  end\nendmodule\n"
+    spit [file join $dir tb.v] $tb
+    set vvp [file join $dir tb.vvp]
+    if {[catch {exec iverilog -gspecify -o $vvp [file join $dir tb.v] $vfile 2>@1} err]} { error "iverilog: $err" }
+    set sim {}
+    foreach line [split [exec vvp -n $vvp] \n] {
+        if {[regexp {^VEC (\d+) (.*)$} $line -> k vals]} { dict set sim $k [string toupper $vals] }
+    }
+
+    # vector by vector
+    set ok 1
+    set table "vector [join $inputs {}] | spice [join $outs] | verilog [join $outs] | cells.tsv\n"
+    set k 0
+    foreach v $vecs {
+        set want [lmap o $outs {fn_eval [dict get $funcs $o] $v}]
+        set s [expr {[dict exists $spice $k] ? [dict get $spice $k] : "none"}]
+        set g [expr {[dict exists $sim $k] ? [dict get $sim $k] : "none"}]
+        set good [expr {$s eq $g && $s eq $want}]
+        if {!$good} { set ok 0 }
+        append table [format "%6d %s | %s | %s | %s %s\n" $k [join [dict values $v] {}] $s $g $want [expr {$good ? "ok" : "MISMATCH"}]]
+        incr k
+    }
+    spit [file join $dir function.txt] $table
+    puts -nonewline $table
+    log "function $cell $corner: [expr {$ok ? "all [llength $vecs] vectors agree" : "MISMATCH"}]; table [file join $dir function.txt]"
+    return [dict create ok $ok spice $spice verilog $sim]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Command line
+
+proc resim::usage {} {
+    puts stderr "usage: tclsh scripts/resim.tcl measure CELL CORNER ?-kit? ?-netlist F? ?-dir D?
+       tclsh scripts/resim.tcl compare CELL CORNER MEAS LIB ?-kit? ?-gate? ?-report F?
+       tclsh scripts/resim.tcl check CELL CORNER ?LIB? ?-kit? ?-netlist F? ?-dir D?
+       tclsh scripts/resim.tcl function CELL CORNER ?-netlist F? ?-verilog F? ?-dir D?"
+    exit 2
+}
+
+# -flag value / -flag pairs after the positional arguments
+proc resim::options {argl flags} {
+    set pos {}
+    set opt {}
+    for {set k 0} {$k < [llength $argl]} {incr k} {
+        set a [lindex $argl $k]
+        if {[string index $a 0] eq "-"} {
+            if {$a ni $flags} { usage }
+            if {$a in {-kit -gate}} { dict set opt $a 1 } else { dict set opt $a [lindex $argl [incr k]] }
+        } else {
+            lappend pos $a
+        }
+    }
+    return [list $pos $opt]
+}
+
+proc resim::main {argv} {
+    kit::check
+    set cmd [lindex $argv 0]
+    switch -- $cmd {
+        measure {
+            lassign [options [lrange $argv 1 end] {-kit -netlist -dir}] pos opt
+            if {[llength $pos] != 2} usage
+            measure {*}$pos {*}$opt
+        }
+        compare - check {
+            lassign [options [lrange $argv 1 end] {-kit -gate -report -dir -netlist}] pos opt
+            lassign $pos cell corner
+            if {$cmd eq "compare"} {
+                if {[llength $pos] != 4} usage
+                set meas [slurp [lindex $pos 2]]
+                set libf [lindex $pos 3]
+            } else {
+                if {[llength $pos] ni {2 3}} usage
+                set m [dict filter $opt key -kit -netlist -dir]
+                set meas [measure $cell $corner {*}$m]
+                set libf [lindex $pos 2]
+                if {$libf eq ""} {
+                    set libf [expr {[dict exists $opt -kit] ? [kit::path [dict get [corner $corner] lib]] \
+                                        : [file join $::resim_top lib exg_$corner $cell.lib]}]
+                }
+            }
+            set rep [dict get [dict merge [dict create -report ""] $opt] -report]
+            if {$rep eq "" && $cmd eq "check"} { set rep [file join [dict get $meas dir] report.txt] }
+            set rows [compare $cell $corner $meas $libf {*}[dict filter $opt key -kit -gate]]
+            lassign [report $rows $rep] fails text
+            puts $text
+            log "compared $libf with the re-simulation[expr {$rep ne "" ? "; report $rep" : ""}]"
+            exit [expr {$fails ? 1 : 0}]
+        }
+        function {
+            lassign [options [lrange $argv 1 end] {-netlist -verilog -dir}] pos opt
+            if {[llength $pos] != 2} usage
+            set r [function {*}$pos {*}$opt]
+            exit [expr {[dict get $r ok] ? 0 : 1}]
+        }
+        default usage
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {resim::main $::argv} err]} {
+        puts stderr "resim: $err"
+        exit 1
+    }
+}
