@@ -664,8 +664,8 @@ proc resim::measure {cell corner args} {
 # charge window, leakage 0 %), tight enough that x2, /2, min-for-max and, where rise and fall
 # differ, rise<->fall show up. exg_inv_2 is well balanced: its rise and fall transitions differ
 # by at most 4.8 % (tt) / 6.6 % (ss) and its rise and fall energies by 10.9 % / 7.6 %, so those
-# two tolerances sit below half of that; its rise and fall capacitance differ by ~2 %, so a swap
-# of those two numbers cannot be told from the bench (reported by tests/test_resim.tcl).
+# two tolerances sit below half of that; its rise and fall capacitance differ by ~2 %, well inside
+# the capacitance tolerance, so a swap of those two is caught by their order (cap_order) instead.
 namespace eval resim {
     variable tol {
         delay       {rel 0.05  abs 0.002}
@@ -678,6 +678,8 @@ namespace eval resim {
     }
     # the gate of item 1: delay and transition tables, 5 % or 2 ps
     variable gate {rel 0.05 abs 0.002}
+    # rise/fall capacitance order is checked where the bench sees them at least this far apart
+    variable cap_order_min 0.005
 }
 
 # Unit of a Liberty unit attribute in SI: "1ns" -> 1e-9, {1 pf} -> 1e-12
@@ -806,6 +808,7 @@ proc resim::compare {cell corner meas libfile args} {
             set vals [lmap x $vals {expr {$x / $cu}}]
             set all [concat $all $vals]
             set mean [expr {[tcl::mathop::+ {*}$vals] / [llength $vals]}]
+            set edge_mean($e) $mean
             set lo [tcl::mathfunc::min {*}$vals]
             set hi [tcl::mathfunc::max {*}$vals]
             set v [apply $get $pa ${e}_capacitance]
@@ -815,6 +818,20 @@ proc resim::compare {cell corner meas libfile args} {
                 lassign $rg rlo rhi
                 apply $add [tolerates cap_range $lo $rlo] cap_range "$i ${e}_capacitance_range min" $rlo $lo "grid min"
                 apply $add [tolerates cap_range $hi $rhi] cap_range "$i ${e}_capacitance_range max" $rhi $hi "grid max"
+            }
+        }
+        # rise vs fall: their difference is smaller than the capacitance tolerance, so a swap of the
+        # two is caught by their order instead. Where the bench sees them at least cap_order_min
+        # apart, the Liberty must order them the same way.
+        variable cap_order_min
+        set r [apply $get $pa rise_capacitance]
+        set f [apply $get $pa fall_capacitance]
+        if {$r ne "" && $f ne ""} {
+            set sim_split [expr {$edge_mean(rise) / $edge_mean(fall) - 1.0}]
+            if {abs($sim_split) >= $cap_order_min} {
+                set lib_split [expr {double($r) / $f - 1.0}]
+                apply $add [expr {$lib_split * $sim_split > 0}] cap_order "$i rise_capacitance / fall_capacitance" \
+                    [format %.4f [expr {1 + $lib_split}]] [format %.4f [expr {1 + $sim_split}]] "same side of 1"
             }
         }
         set mean [expr {[tcl::mathop::+ {*}$all] / [llength $all]}]

@@ -336,7 +336,11 @@ foreach corner $rs::corners {
                     set f $d/${i}_cap_rise_fall_swapped.lib
                     spit $f [rs::set_attr [rs::set_attr $text $sp rise_capacitance $fa] [rs::pin_span [rs::set_attr $text $sp rise_capacitance $fa] $cell $i] fall_capacitance $r]
                     lassign [rs::compare $cell $corner $m $f] code out
-                    lappend notes "$i rise/fall capacitance differ by [format %.1f $diff] %: a swap is [expr {$code ? "caught" : "NOT detectable (tolerance 15 %)"}]"
+                    lappend notes "$i rise/fall capacitance differ by [format %.1f $diff] %: a swap is [expr {$code ? "caught" : "not caught"}]"
+                    if {$diff >= 0.5} {
+                        rs::caught $cell $corner $m $f cap_order "$i rise_capacitance / fall_capacitance" "rise/fall capacitance swapped"
+                        incr n
+                    }
                 }
             }
             # leakage: each state x2 and /2, the states' values traded, cell_leakage_power x2
@@ -440,10 +444,14 @@ foreach corner $rs::corners {
                             spit $file [rs::set_figure $text $cell $where $val]
                             lassign [rs::compare $cell $corner $m $file] code out
                             set what "$kind '$where' = $val against $sv (limit [format %.4g $lim], $how)"
+                            # moving one capacitance edge alone may flip the rise/fall order, which
+                            # cap_order reports; only the tolerance of this kind is probed here
+                            set fails [lsearch -all -inline [split $out \n] FAIL*]
+                            if {$kind eq "capacitance"} { set fails [lsearch -all -inline -not $fails "FAIL cap_order *"] }
                             if {$expect eq "pass"} {
-                                check {$code == 0} "failed at 98 % of the tolerance: $what\n[join [lsearch -all -inline [split $out \n] FAIL*] \n]"
+                                check {[llength $fails] == 0} "failed at 98 % of the tolerance: $what\n[join $fails \n]"
                             } else {
-                                check {$code != 0} "passed at 102 % of the tolerance: $what"
+                                check {$code != 0 && [llength [lsearch -all -inline $fails "FAIL $kind *"]] > 0} "passed at 102 % of the tolerance: $what"
                             }
                             incr n
                         }
