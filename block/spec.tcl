@@ -3,6 +3,7 @@
 #   read the floorplan, seeds and corner/RC pairs from it, block/spec_check.tcl compares an SDC
 #   and the flow's record of what it used against it.
 # Units: ns, pF, um (the kit Liberty's units). Plain Tcl: source it from tclsh, openroad or sta.
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts library.tcl]
 namespace eval spec {
     variable design       exg_block
     variable verilog      block/exg_block.v
@@ -52,9 +53,11 @@ namespace eval spec {
     # max-RC rules (ihp-sg13g2.max.magic.rules, made with open tools), the pessimistic pair for the
     # slow corner.
     variable corners {
-        tt {kitlib libtt exglib lib/exg_tt rcx libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
-            model mos_tt vdd 1.20 temp 25}
-        ss {kitlib libss exglib lib/exg_ss rcx libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules
-            model mos_ss vdd 1.08 temp 125}
+        tt {kitlib libtt exglib lib/exg_tt rcx libs.tech/librelane/openrcx/IHP_rcx_patterns.rules}
+        ss {kitlib libss exglib lib/exg_ss rcx libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules}
+    }
+    # the transistor corner of each (model section, supply, temperature) is the library's own
+    foreach k [dict keys $corners] {
+        dict set corners $k [dict merge [dict get $corners $k] [dict filter [exg::corner $k] key model vdd temp]]
     }
 }

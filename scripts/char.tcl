@@ -38,16 +38,11 @@
 set top [file dirname [file dirname [file normalize [info script]]]]
 source [file join $top scripts kit.tcl]
 source [file join $top scripts liberty.tcl]
+source [file join $top scripts library.tcl]
 
 namespace eval char {
     # corner: ngspice model section, supply (V), temperature (C), kit Liberty giving indices/limits
-    variable corners {
-        tt {model mos_tt vdd 1.20 temp 25  kitlib libtt}
-        ss {model mos_ss vdd 1.08 temp 125 kitlib libss}
-        ff {model mos_ff vdd 1.32 temp -40 kitlib libff}
-        sf {model mos_sf vdd 1.20 temp 25  kitlib libtt}
-        fs {model mos_fs vdd 1.20 temp 25  kitlib libtt}
-    }
+    variable corners $exg::corners
     variable driver sg13g2_inv_2   ;# kit cell that shapes the input edge
     variable t0 20e-12             ;# start of the driver's input ramp
     variable tdrv 20e-12           ;# its 0-100 % time
@@ -60,13 +55,10 @@ proc char::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc char::spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
 
 # ---------------------------------------------------------------- cell description
+# The cells.tsv row of CELL as a list: cell twin function
 proc char::cell_row {top cell} {
-    foreach line [split [char::slurp [file join $top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq $cell} { return $f }
-    }
-    error "char: $cell is not in netlist/cells.tsv"
+    set r [exg::cell $cell]
+    return [list $cell [dict get $r twin] [dict get $r function]]
 }
 
 # Pins and directions from the *.PININFO line of the cell's subcircuit in its CDL.
@@ -96,18 +88,7 @@ proc char::lef_area {top cell} {
 }
 
 # All input states, in binary counting order with the first input as the most significant bit.
-proc char::states {inputs} {
-    set n [llength $inputs]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set s {}
-        for {set b 0} {$b < $n} {incr b} {
-            lappend s [lindex $inputs $b] [expr {($k >> ($n - 1 - $b)) & 1}]
-        }
-        lappend out $s
-    }
-    return $out
-}
+proc char::states {inputs} { return [exg::states $inputs] }
 
 # Arcs from the functions: {in IN out OUT sense S side {PIN VALUE ...}} per input that the output
 # depends on. The sense is derived by flipping the input in every state of the others; the side

@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set top [file dirname $here]
 source [file join $here kit.tcl]
 source [file join $here liberty.tcl]
+source [file join $here library.tcl]
 
 lassign $argv cell out
 if {$cell eq "" || $out eq ""} { puts stderr "usage: tclsh scripts/datasheet.tcl CELL OUT.md"; exit 2 }
@@ -18,13 +19,8 @@ proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc fail {msg} { puts stderr "datasheet.tcl: $msg"; exit 1 }
 
 # cells.tsv: kit twin and function
-set twin ""
-foreach line [split [slurp [file join $top netlist cells.tsv]] \n] {
-    if {[string match #* $line] || [string trim $line] eq ""} continue
-    lassign [split $line \t] c t f note
-    if {$c eq $cell} { set twin $t ; set function $f ; set what $note }
-}
-if {$twin eq ""} { fail "$cell is not in netlist/cells.tsv" }
+if {[catch {exg::cell $cell} row]} { fail $row }
+set twin [dict get $row twin] ; set function [dict get $row function] ; set what [dict get $row note]
 
 # --- area from the LEF SIZE --------------------------------------------------------------------
 proc lef_size {file macro} {
@@ -40,11 +36,9 @@ set vtext [slurp [file join $top verilog $cell.v]]
 if {![regexp {at input slew ([0-9.]+) ns and load ([0-9.]+) pF} $vtext -> slew load]} {
     fail "verilog/$cell.v does not state its slew and load point"
 }
-set corners {tt {libtt "mos_tt, 1.20 V, 25 C"} ss {libss "mos_ss, 1.08 V, 125 C"}}
-foreach {k v} $corners {
-    lassign $v kitlib label
+foreach k {tt ss} {
     set ours($k) [liberty::read [file join $top lib exg_$k $cell.lib] [list $cell]]
-    set kits($k) [liberty::read [kit::path $kitlib] [list $twin]]
+    set kits($k) [liberty::read [kit::path [dict get [exg::corner $k] kitlib]] [list $twin]]
 }
 proc cellattr {lib c name} { return [dict get $lib cells $c attrs $name] }
 proc pins {lib c} { return [dict get $lib cells $c pins] }
@@ -165,7 +159,8 @@ foreach {fig label} {np_gap "NMOS drain to PMOS drain of the output, minimum"
     emit "$row |"
 }
 emit ""
-emit "Corners: tt = mos_tt, 1.20 V, 25 C; ss = mos_ss, 1.08 V, 125 C. Ours: ngspice on the Magic-extracted"
+set cs [lmap k {tt ss} {set c [exg::corner $k]; format "%s = %s, %.2f V, %d C" $k [dict get $c model] [dict get $c vdd] [dict get $c temp]}]
+emit "Corners: [join $cs {; }]. Ours: ngspice on the Magic-extracted"
 emit "netlist with parasitics. Kit: its own Liberty (timing) and its schematic netlist (Qcrit). Template and"
 emit "rules: [file join template.md]."
 

@@ -39,16 +39,11 @@
 set ::resim_top [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::resim_top scripts kit.tcl]
 source [file join $::resim_top scripts liberty.tcl]
+source [file join $::resim_top scripts library.tcl]
 
 namespace eval resim {
     # corner -> kit model section, supply, temperature, kit Liberty giving the twin's table index
-    variable corners {
-        tt {model mos_tt vdd 1.20 temp 25  lib libtt}
-        ss {model mos_ss vdd 1.08 temp 125 lib libss}
-        ff {model mos_ff vdd 1.32 temp -40 lib libff}
-        sf {model mos_sf vdd 1.20 temp 25  lib libtt}
-        fs {model mos_fs vdd 1.20 temp 25  lib libtt}
-    }
+    variable corners $exg::corners
     variable driver sg13g2_inv_4
     # Settling time after an edge before the next one: base + per pF of load (checked afterwards).
     variable settle_base 2e-9
@@ -72,14 +67,7 @@ proc resim::corner {name} {
 # ---------------------------------------------------------------------------------------------
 # cells.tsv and Liberty-syntax functions
 
-proc resim::cell_row {cell} {
-    foreach line [split [slurp [file join $::resim_top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq $cell} { return [dict create twin [lindex $f 1] function [lindex $f 2]] }
-    }
-    error "cell '$cell' is not in netlist/cells.tsv"
-}
+proc resim::cell_row {cell} { return [exg::cell $cell] }
 
 # "Y=!A" or "Y=...;Z=..." -> dict output -> expression (Liberty syntax)
 proc resim::outputs_of {function} {
@@ -105,18 +93,7 @@ proc resim::fn_inputs {e} {
 proc resim::fn_eval {e values} { return [liberty::fn_eval $e $values] }
 
 # All input vectors in binary order (first input is the most significant bit).
-proc resim::vectors {inputs} {
-    set n [llength $inputs]
-    set vs {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set v {}
-        for {set b 0} {$b < $n} {incr b} {
-            dict set v [lindex $inputs $b] [expr {($k >> ($n - 1 - $b)) & 1}]
-        }
-        lappend vs $v
-    }
-    return $vs
-}
+proc resim::vectors {inputs} { return [exg::states $inputs] }
 
 # ---------------------------------------------------------------------------------------------
 # Netlists and decks
@@ -386,8 +363,8 @@ proc resim::measure {cell corner args} {
     log "measure $subckt from $netlist at $corner ([dict get $c model], $vdd V, [dict get $c temp] C) in $dir"
 
     # table points: the kit twin's index at this corner
-    combinational_only $twin [dict get $c lib]
-    set kit [liberty::read [kit::path [dict get $c lib]] [list $twin]]
+    combinational_only $twin [dict get $c kitlib]
+    set kit [liberty::read [kit::path [dict get $c kitlib]] [list $twin]]
     set arcs [arcs_of $function]
     set slews {}
     set meas [dict create cell $cell subckt $subckt netlist $netlist dir $dir corner $corner vdd $vdd \
@@ -930,7 +907,7 @@ proc resim::function {cell corner args} {
     if {$netlist eq ""} { set netlist [file join $::resim_top build $cell ${cell}_pex.spice] }
     set vfile [dict get $opt -verilog]
     if {$vfile eq ""} { set vfile [file join $::resim_top verilog $cell.v] }
-    combinational_only [dict get $row twin] [dict get $c lib]
+    combinational_only [dict get $row twin] [dict get $c kitlib]
     set dir [dict get $opt -dir]
     if {$dir eq ""} { set dir [file join $::resim_top build resim function_${cell}_$corner] }
     file mkdir $dir

@@ -25,6 +25,7 @@
 # by side.
 set ::upset_top [file dirname [file dirname [file normalize [info script]]]]
 source [file join $::upset_top scripts kit.tcl]
+source [file join $::upset_top scripts library.tcl]
 
 namespace eval upset {
     variable tau_r 5e-12        ;# s, rise time constant of the collected current
@@ -36,11 +37,8 @@ namespace eval upset {
     variable tstop 400e-12      ;# s, end of each transient (strike + 7.6 tau_f: the current is < 0.1 %)
     variable load_cell sg13g2_inv_1
     variable load_count 4
-    # corner -> kit model section, supply, temperature
-    variable corners {
-        tt {lib mos_tt vdd 1.20 temp 25}
-        ss {lib mos_ss vdd 1.08 temp 125}
-    }
+    # the corners of the bench (model section, supply, temperature: scripts/library.tcl)
+    variable corners [dict filter $exg::corners key tt ss]
     variable supplies {VDD VSS}
     variable pieces {}          ;# cell -> drain piece label -> bbox (um), from the spacing run
     # compare tolerances: Qcrit relative, spacing absolute (um)
@@ -54,14 +52,7 @@ proc upset::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc upset::spit {f data} { set h [open $f w]; puts -nonewline $h $data; close $h }
 
 # The row of netlist/cells.tsv for CELL: dict twin function.
-proc upset::cellrow {cell} {
-    foreach line [split [slurp [file join $::upset_top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        set f [split $line \t]
-        if {[lindex $f 0] eq $cell} { return [dict create twin [lindex $f 1] function [lindex $f 2]] }
-    }
-    fail "no row for $cell in netlist/cells.tsv"
-}
+proc upset::cellrow {cell} { return [exg::cell $cell] }
 
 # A combinational function "Y=!A" (several outputs separated by ';') -> dict outputs inputs.
 proc upset::parse_function {func} {
@@ -84,18 +75,7 @@ proc upset::parse_function {func} {
 }
 
 # Every input state as a list of {pin value} pairs, value 0|1, first input most significant.
-proc upset::states {inputs} {
-    set n [llength $inputs]
-    set all {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set st {}
-        for {set i 0} {$i < $n} {incr i} {
-            lappend st [lindex $inputs $i] [expr {($k >> ($n - 1 - $i)) & 1}]
-        }
-        lappend all $st
-    }
-    return $all
-}
+proc upset::states {inputs} { return [exg::states $inputs] }
 proc upset::state_label {st} {
     set parts {}
     foreach {p v} $st { lappend parts "$p=$v" }
@@ -185,7 +165,7 @@ proc upset::deck_head {title corner insts strikes} {
     variable t_strike
     set c [dict get $corners $corner]
     set d "* $title\n"
-    append d ".lib [kit::path models] [dict get $c lib]\n"
+    append d ".lib [kit::path models] [dict get $c model]\n"
     append d ".include [kit::path stdspice]\n"
     foreach {inst info} $insts { append d ".include [dict get $info probefile]\n" }
     append d ".temp [dict get $c temp]\n"
@@ -509,7 +489,7 @@ proc upset::write_tsv {file cell rows} {
         [list param - - load - - - "${load_count}x$load_cell" -] \
         [list param - - upset - - - "an output pin crosses VDD/2 away from its logic level" -]]
     foreach {c info} $corners {
-        lappend p [list param $c - corner - - - "[dict get $info lib] [dict get $info vdd]V [dict get $info temp]C" -]
+        lappend p [list param $c - corner - - - "[dict get $info model] [dict get $info vdd]V [dict get $info temp]C" -]
     }
     foreach tool [tool_versions] { lappend p [list tool - - [lindex $tool 0] - - - $tool -] }
     foreach r [concat $p $rows] { append t [join $r \t]\n }

@@ -8,7 +8,10 @@
 #   near A B REL ABS    true when |A-B| <= max(REL*|B|, ABS)
 #   check COND MSG      error MSG unless COND (an expr) holds
 #   slurp FILE, spit FILE DATA
+#   exg::cells, exg::cell NAME, exg::corner NAME   from scripts/library.tcl
 set ::top [file dirname [file dirname [file normalize [info script]]]]
+# the library's cells and corners (exg::cells, exg::cell, exg::corner, exg::states)
+source [file join $::top scripts library.tcl]
 set ::tests {}
 
 proc test {name body} { lappend ::tests $name $body }

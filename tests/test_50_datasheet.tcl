@@ -14,11 +14,7 @@ namespace eval ds {}
 
 proc ds::cells {} {
     set out {}
-    foreach line [split [slurp [file join $::top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        lassign [split $line \t] c twin
-        lappend out $c $twin
-    }
+    foreach c [exg::cells] { lappend out $c [dict get [exg::cell $c] twin] }
     return $out
 }
 

@@ -18,9 +18,7 @@ proc blk_ready {} { make_ok block }
 proc blk_exg_counts {} {
     set counts {}
     set v [slurp [file join $::top block exg_block.v]]
-    foreach line [split [slurp [file join $::top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        set c [lindex [split $line \t] 0]
+    foreach c [exg::cells] {
         set n [llength [regexp -all -line -inline "^\\s*$c\\s+\\w+\\s*\\(" $v]]
         if {$n} { dict set counts $c $n }
     }

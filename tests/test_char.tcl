@@ -16,9 +16,7 @@ proc charT::test {name body} { ::test $name [list apply [list {} $body]] }
 
 proc charT::cells {} {
     set out {}
-    foreach line [split [slurp [file join $::top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        set c [lindex [split $line \t] 0]
+    foreach c [exg::cells] {
         if {![file exists [file join $::top lib exg_tt $c.lib]]} { error "lib/exg_tt/$c.lib is missing for $c" }
         lappend out $c
     }

@@ -7,11 +7,7 @@
 source [file join $::top scripts resim.tcl]
 
 namespace eval rs {
-    variable cells {}
-    foreach line [split [slurp [file join $::top netlist cells.tsv]] \n] {
-        if {[string trim $line] eq "" || [string match #* $line]} continue
-        lappend cells [lindex [split $line \t] 0]
-    }
+    variable cells [exg::cells]
     variable corners {tt ss}
     variable meas
     array set meas {}

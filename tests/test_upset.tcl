@@ -14,9 +14,9 @@ proc upset_t::kit {what} { return [string trim [sh tclsh [file join $::top scrip
 # cells.tsv rows: list of {cell twin function}
 proc upset_t::cells {} {
     set out {}
-    foreach line [split [slurp [file join $::top netlist cells.tsv]] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        lappend out [lrange [split $line \t] 0 2]
+    foreach c [exg::cells] {
+        set r [exg::cell $c]
+        lappend out [list $c [dict get $r twin] [dict get $r function]]
     }
     return $out
 }
