@@ -4,7 +4,11 @@
 #   make drc  C=exg_inv_2          kit DRC (cell + abutment array) and the own deck (rules/)
 #   make lvs  C=exg_inv_2          kit LVS and netgen against netlist/<cell>.cdl
 #   make char C=exg_inv_2 CORNER=tt|ss   Liberty from ngspice into lib/exg_<corner>/
+#   make verilog                   verilog/<cell>.v from the tt Liberty (specify delays)
+#   make function C=exg_inv_2 CORNER=tt|ss   post-layout function: extracted netlist vs Verilog
+#   make resim C=exg_inv_2 CORNER=tt|ss      independent re-simulation of the committed Liberty
 #   make upset C=exg_inv_2         Qcrit per sensitive node, ours beside the kit's cell
+#   make datasheet C=exg_inv_2     the one-page datasheet doc/<cell>.md
 #   make block                     Yosys + OpenROAD block with the cells, kit DRC/LVS, STA
 #   make corners                   Liberty at the other cornerMOSlv.lib corners (ff, sf, fs)
 #   make signoff                   all of the above for every cell, the main job
@@ -30,7 +34,7 @@ export KIT PDK PDK_ROOT PYTHON_EXE
 KITCHECK = tclsh $(TOP)/scripts/kit.tcl check
 KITPATH  = $(shell tclsh $(TOP)/scripts/kit.tcl path $(1) 2>/dev/null)
 
-.PHONY: cell drc lvs char upset block corners signoff test bench views
+.PHONY: cell signoff test bench
 
 # The cell's build views; other steps depend on $(BUILD)/<cell>/cell.done.
 cell:

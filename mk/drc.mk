@@ -1,4 +1,6 @@
 # make drc C=<cell>: kit DRC on the cell + abutment array, own deck on the cell (scripts/drc.tcl)
+.PHONY: drc
+
 drc:
 	@$(KITCHECK)
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done

@@ -1,4 +1,6 @@
 # make lvs C=<cell>: kit LVS and netgen against netlist/<cell>.cdl (scripts/lvs.tcl)
+.PHONY: lvs
+
 lvs:
 	@$(KITCHECK)
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done

@@ -4,6 +4,8 @@
 # drain spacing from both GDS files -> $(BUILD)/upset/<cell>/ (decks, logs, <cell>.tsv, <cell>.md).
 # Then the committed doc/upset/<cell>.{tsv,md} must equal the regenerated report (Qcrit within 1 %,
 # spacing within 0.5 nm); UPDATE=1 writes them instead.
+.PHONY: upset
+
 upset:
 	@$(KITCHECK)
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
