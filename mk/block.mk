@@ -31,7 +31,9 @@ block:
 	@test -d $(BLOCK_PLATFORM) || { echo "block: no ORFS ihp-sg13g2 platform at $(BLOCK_PLATFORM) (set FLOW_HOME)"; exit 1; }
 	@$(MAKE) --no-print-directory $(BLOCK_RUN)/block.done
 	@if [ -n "$(UPDATE)" ]; then \
-	  cp $(BLOCK_RUN)/report.md $(TOP)/block/report.md && echo "block: block/report.md updated"; \
+	  cp $(BLOCK_RUN)/report.md $(TOP)/block/report.md && echo "block: block/report.md updated" && \
+	  klayout -zz -r $(TOP)/scripts/layout_png.py -rd gds=$(BLOCK_RUN)/gds/$(BLOCK_DESIGN).gds \
+	    -rd cell=$(BLOCK_DESIGN) -rd png=$(TOP)/doc/img/$(BLOCK_DESIGN).png -rd width=800 -rd box="17 40 60 70"; \
 	else \
 	  tclsh $(TOP)/block/report.tcl check $(TOP)/block/report.md $(BLOCK_RUN)/report.md; \
 	fi

@@ -1,6 +1,7 @@
 # layout_png.py -- KLayout: a picture of a cell for the docs, in the kit's layer colours.
 #
 #   klayout -zz -r scripts/layout_png.py -rd gds=<gds> -rd cell=<name> -rd png=<file> ?-rd width=800?
+#            ?-rd box="x0 y0 x1 y1"?   (um; default: the whole cell)
 #
 # The layer properties come from the ORFS ihp-sg13g2 platform (read in place) when present.
 import os
@@ -17,8 +18,12 @@ if os.path.exists(lyp):
 ly = lv.active_cellview().layout()
 lv.active_cellview().cell = ly.cell(cell)
 lv.max_hier()
-lv.zoom_fit()
 w = int(globals().get("width", "800"))
-b = ly.cell(cell).dbbox()
+if "box" in globals():
+    b = pya.DBox(*[float(v) for v in box.split()])
+    lv.zoom_box(b)
+else:
+    b = ly.cell(cell).dbbox()
+    lv.zoom_fit()
 h = int(w * b.height() / b.width())
 lv.save_image(png, w, h)

@@ -50,6 +50,11 @@ Every long step prints what it is doing and where its report lies. Generated fil
 git holds sources, LEF, Liberty, Verilog and short reports only (no GDS, extraction output, DEF/SPEF,
 waveforms or logs).
 
+The block of `make block` (`block/report.md`): exg_inv_2 instances, double height, in the same rows
+as kit flip-flops, gates and fillers, routed by OpenROAD.
+
+![part of exg_block](doc/img/exg_block.png)
+
 ## Layout of the repository
 
 | folder | what |
