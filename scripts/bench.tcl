@@ -5,7 +5,7 @@
 # A benchmark, not a test: every step runs from scratch in build/bench (its own BUILD), one after
 # the other, so later issues can show how the cost grows with the number of cells. The transient
 # counts are the ones the steps print (char: "(N transients"; upset: "P (node, state) pairs x S
-# transients" per corner).
+# transients" per corner; block: one transient of the whole routed block per "path_sim CORNER:" line).
 set top [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv cell out
 if {$cell eq "" || $out eq ""} { puts stderr "usage: tclsh scripts/bench.tcl CELL OUT.md"; exit 2 }
@@ -33,6 +33,7 @@ foreach {name args} $steps {
     set tran 0
     foreach {- n} [regexp -all -inline {\((\d+) transients} $log] { incr tran $n }
     foreach {- p s} [regexp -all -inline {(\d+) \(node, state\) pairs x (\d+) transients} $log] { incr tran [expr {$p * $s}] }
+    incr tran [llength [regexp -all -line -inline {^path_sim \S+: ngspice} $log]]
     incr total_tran $tran
     lappend rows [list $name $dt $tran [expr {$code ? "FAILED" : "ok"}]]
     puts [format "bench: %-8s %7.1f s  %5d transients  %s" $name $dt $tran [expr {$code ? "FAILED" : "ok"}]]
