@@ -23,6 +23,15 @@ proc charT::cells {} {
     return $out
 }
 
+# A Verilog top with one instance u0 of CELL, each pin on a port p_<pin> (for OpenSTA and Yosys).
+proc charT::wrapper {cell pins file} {
+    set decl [lmap p [dict keys $pins] {
+        string cat [expr {[dict get $pins $p attrs direction] eq "input" ? "input" : "output"}] " p_$p"
+    }]
+    set conn [lmap p [dict keys $pins] {string cat .$p (p_$p)}]
+    spit $file "module top ([join $decl {, }]);\n  $cell u0 ([join $conn {, }]);\nendmodule\n"
+}
+
 proc charT::lib {corner cell} { return [file join $::top lib exg_$corner $cell.lib] }
 
 # The regenerated Liberty of CELL at CORNER: `make char` into a test run folder (it compares with
@@ -316,12 +325,7 @@ charT::test char_loads_in_opensta {
             set l [liberty::read $f]
             set d [rundir char_sta_${corner}_$cell]
             set pins [dict get $l cells $cell pins]
-            set ports [dict keys $pins]
-            set decl {}
-            foreach p $ports {
-                lappend decl "[expr {[dict get $pins $p attrs direction] eq "input" ? "input" : "output"}] p_$p"
-            }
-            spit $d/top.v "module top ([join $decl {, }]);\n  $cell u0 ([join [lmap p $ports {string cat .$p (p_$p)}] {, }]);\nendmodule\n"
+            charT::wrapper $cell $pins $d/top.v
             set s [list "read_liberty $f" "read_verilog $d/top.v" "link_design top" "report_lib_cell extraguard_$corner/$cell"]
             dict for {p pin} $pins {
                 if {[dict get $pin attrs direction] eq "input"} { lappend s "set_input_transition 0.05 \[get_ports p_$p\]" }
@@ -369,8 +373,7 @@ charT::test char_loads_in_yosys {
             set pins [dict get $l cells $cell pins]
             set inputs [dict keys [dict filter $pins script {k v} {expr {[dict get $v attrs direction] eq "input"}}]]
             set outputs [dict keys [dict filter $pins script {k v} {expr {[dict get $v attrs direction] eq "output"}}]]
-            set ports [dict keys $pins]
-            spit $d/top.v "module top ([join [lmap p $ports {string cat p_$p}] {, }]);\n[join [lmap p $ports {string cat "  " [expr {[dict get $pins $p attrs direction] eq "input" ? "input" : "output"}] " p_$p;"}] \n]\n  $cell u0 ([join [lmap p $ports {string cat .$p (p_$p)}] {, }]);\nendmodule\n"
+            charT::wrapper $cell $pins $d/top.v
             set out [sh yosys -p "read_liberty -lib $f; read_verilog $d/top.v; hierarchy -top top; stat -liberty $f"]
             check {[regexp {Chip area for (?:module|top module) '\\?[^']*': ([0-9.]+)} $out -> area]} "$cell $corner: no area from yosys: [tail $out 10]"
             check {abs($area - [dict get $l cells $cell attrs area]) < 1e-4} "$cell $corner: yosys area $area"
