@@ -8,7 +8,9 @@
 #   <cell>.magic.gds   GDS as Magic writes it (scripts/lvs_marks.py adds the kit's LVS text)
 #   <cell>.lef         LEF, pins = labelled Metal1 shapes, the rest OBS
 #   <cell>_lvs.spice   netlist for netgen (extract style ngspice(lvs)); shorted ptap1 cards dropped
-#   <cell>_pex.spice   netlist with R and C parasitics for simulation (extract style ngspice())
+#   <cell>_pex.spice   netlist with R and C parasitics for simulation (extract style ngspice()),
+#                      each capacitance counted once (pex_once below)
+#   <cell>_conly.spice C-only extraction of the same layout, the reference of scripts/pex_check.tcl
 #   magic_drc.txt      Magic's own DRC result; a non-zero count stops the step
 set cell $env(EXG_CELL)
 set out  $env(EXG_OUT)
@@ -71,6 +73,114 @@ while {[gets $fin line] >= 0} {
 close $fin ; close $fout
 step "dropped $dropped shorted ptap1 card(s)"
 
+# Each capacitance counted once in the simulation netlist (Magic 8.3, resis/ResReadExt.c).
+# extresist takes a net's capacitance to be the sum of its COUPLING capacitors (it never reads the
+# net's own capacitance to substrate), spreads that sum over the net's resistor subnodes (NET,
+# NET.t0, NET.n1, ...) in proportion to their conductor area, and writes them as grounded
+# capacitors (rnode lines of the .res.ext). ext2spice then writes the .ext's coupling capacitors
+# between the net names, the net's substrate capacitance on the subnode that keeps the net's name,
+# AND those subnode copies: every coupling capacitance is counted twice, once as a coupling and
+# once to ground on each of its nets. An unlabelled net (a_534_200#) is worse: no subnode keeps its
+# name ('#' is dropped), extresist kills the original node, and ext2spice drops its substrate
+# capacitance and its couplings with it.
+# Fix, before ext2spice: (1) a killed net's subnode nearest the .ext node's position takes the
+# net's name again (the killnode goes), as a labelled net's port subnode does; (2) each net's
+# subnode capacitors are scaled to add up to the net's substrate capacitance (extresist's area
+# shape kept), and that capacitance is taken off the .ext node, so it is written once; couplings
+# stay as Magic writes them, between the net names. Magic's files are kept in ext_pex/magic/.
+# A net whose subnode capacitors do not add up to its coupling total breaks the premise and
+# stops the step. scripts/pex_check.tcl then holds every net's total against a C-only extraction.
+proc pex_once {dir cell} {
+    set ext [file join $dir $cell.ext]
+    set res [file join $dir $cell.res.ext]
+    file mkdir [file join $dir magic]
+    file copy -force $ext $res [file join $dir magic]
+    set q {"([^"]*)"}
+    # the .ext: substrate capacitance (aF) and position per net, coupling total per net
+    set h [open $ext] ; set extlines [split [string trimright [read $h] \n] \n] ; close $h
+    set ground [dict create] ; set couple [dict create] ; set where [dict create]
+    foreach line $extlines {
+        if {[regexp "^(?:node|substrate) $q \\S+ (\\S+) (\\S+) (\\S+) " $line -> n c x y]} {
+            dict set ground $n $c ; dict set couple $n 0.0 ; dict set where $n [list $x $y]
+        } elseif {[regexp "^cap $q $q (\\S+)\\s*\$" $line -> a b c]} {
+            foreach n [list $a $b] {
+                if {![dict exists $couple $n]} { fail "pex: coupling cap on net $n before its node line in $ext" }
+                dict set couple $n [expr {[dict get $couple $n] + $c}]
+            }
+        }
+    }
+    # the .res.ext: subnodes per net (NET.t0 -> NET, or NET# for an unlabelled net)
+    set h [open $res] ; set reslines [split [string trimright [read $h] \n] \n] ; close $h
+    set netof [dict create] ; set at [dict create] ; set killed {}
+    foreach line $reslines {
+        if {[regexp "^rnode $q \\S+ \\S+ (\\S+) (\\S+) " $line -> s x y]} {
+            set n [regsub {\.[nt][0-9]+$} $s {}]
+            if {![dict exists $ground $n]} { append n "#" }
+            if {![dict exists $ground $n]} { fail "pex: subnode $s of no net of $ext" }
+            dict set netof $s $n
+            dict set at $s [list $x $y]
+        } elseif {[regexp "^killnode $q" $line -> n]} {
+            lappend killed $n
+        }
+    }
+    # (1) a killed net's name back on its subnode nearest the node's position
+    set rename [dict create]
+    foreach n $killed {
+        if {![dict exists $where $n]} { fail "pex: killnode of $n, no net of $ext" }
+        lassign [dict get $where $n] nx ny
+        set best "" ; set bestd 0
+        dict for {s m} $netof {
+            if {$m ne $n} continue
+            lassign [dict get $at $s] x y
+            set d [expr {abs($x - $nx) + abs($y - $ny)}]
+            if {$best eq "" || $d < $bestd} { set best $s ; set bestd $d }
+        }
+        if {$best eq ""} { fail "pex: killed net $n has no subnode in $res" }
+        dict set rename "\"$best\"" "\"$n\""
+        dict unset netof $best
+        dict set netof $n $n
+    }
+    # (2) subnode capacitance per net, checked against the net's coupling total
+    set sub [dict create]
+    set kept {}
+    foreach line $reslines {
+        if {[regexp "^killnode $q" $line]} continue
+        set line [string map $rename $line]
+        lappend kept $line
+        if {[regexp "^rnode $q \\S+ (\\S+) " $line -> s c]} {
+            set n [dict get $netof $s]
+            dict set sub $n [expr {([dict exists $sub $n] ? [dict get $sub $n] : 0.0) + $c}]
+        }
+    }
+    set scale [dict create]
+    dict for {n s} $sub {
+        set k [dict get $couple $n]
+        if {abs($s - $k) > 1e-3 * $k + 0.01} {
+            fail "pex: subnodes of $n carry $s aF, its couplings $k aF: extresist no longer copies the couplings; pex_once must be revisited"
+        }
+        # no coupling, no area shape: the substrate capacitance stays on the net's name (Magic's own)
+        if {$k > 0} { dict set scale $n [expr {[dict get $ground $n] / $k}] }
+    }
+    set h [open $res w]
+    foreach line $kept {
+        if {[regexp "^(rnode $q \\S+ )(\\S+)( .*)\$" $line -> head s c rest] && [dict exists $scale [dict get $netof $s]]} {
+            set line "$head[format %.9g [expr {$c * [dict get $scale [dict get $netof $s]]}]]$rest"
+        }
+        puts $h $line
+    }
+    close $h
+    set h [open $ext w]
+    foreach line $extlines {
+        if {[regexp "^((?:node|substrate) $q \\S+ )(\\S+)( .*)\$" $line -> head n c rest] && [dict exists $scale $n]} {
+            set line "${head}0$rest"
+        }
+        puts $h $line
+    }
+    close $h
+    step "parasitics once: substrate C of [dict size $scale] net(s) spread over their subnodes in place of\
+extresist's coupling copies; [llength $killed] killed net(s) given their names back"
+}
+
 # Simulation netlist with parasitic R (extresist) and C, for characterization and upset.
 step "parasitic extraction -> $out/${cell}_pex.spice"
 file mkdir [file join $out ext_pex]
@@ -82,10 +192,25 @@ ext2sim labels on
 ext2sim -p [file join $out ext_pex]
 extresist tolerance 10
 extresist all
+pex_once [file join $out ext_pex] $cell
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice extresist on
 ext2spice -p [file join $out ext_pex] -o [file join $out ${cell}_pex.spice]
+
+# C-only reference for scripts/pex_check.tcl: the same layout, no resistance, every capacitor
+# (flat: ext2spice's hierarchical writer can move substrate capacitance between nets, Magic
+# issue 557).
+step "C-only extraction -> $out/${cell}_conly.spice"
+file mkdir [file join $out ext_conly]
+extract no resistance
+extract path [file join $out ext_conly]
+extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice hierarchy off
+ext2spice extresist off
+ext2spice -p [file join $out ext_conly] -o [file join $out ${cell}_conly.spice]
 step "done"
 quit -noprompt
