@@ -1,6 +1,7 @@
 # extraguard -- guard-ringed logic cells for IHP SG13G2 (see README.md)
 #
-#   make cell C=exg_inv_2          layout -> GDS, LEF, LVS and parasitic netlists (build/<cell>/)
+#   make cell C=exg_inv_2          layout -> GDS, LEF, LVS and parasitic netlists (build/<cell>/);
+#                                  gates: LEF check, parasitics against a C-only extraction
 #   make drc  C=exg_inv_2          kit DRC (cell + abutment array) and the own deck (rules/)
 #   make lvs  C=exg_inv_2          kit LVS and netgen against netlist/<cell>.cdl
 #   make char C=exg_inv_2 CORNER=tt|ss   Liberty from ngspice into lib/exg_<corner>/
@@ -43,6 +44,10 @@ cell:
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
 	@klayout -b -r scripts/lef_check.py -rd lef=lef/$(C).lef -rd gds=$(BUILD)/$(C)/$(C).gds \
 	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt
+	@tclsh scripts/pex_check.tcl $(C) -pex $(BUILD)/$(C)/$(C)_pex.spice -conly $(BUILD)/$(C)/$(C)_conly.spice \
+	  -lvs $(BUILD)/$(C)/$(C)_lvs.spice -report $(BUILD)/$(C)/pex_check.txt > $(BUILD)/$(C)/pex_check.log 2>&1 \
+	  || { cat $(BUILD)/$(C)/pex_check.log; exit 1; }
+	@tail -1 $(BUILD)/$(C)/pex_check.txt
 
 $(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py
 	@$(KITCHECK)

@@ -33,7 +33,7 @@ sets it to the kit for the kit's own scripts.
 
 | command | what it does | report |
 |---|---|---|
-| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C). `scripts/lvs_marks.py` adds the `sub!` text the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it) and must agree with the GDS and the CDL (`scripts/lef_check.py`) | `build/<cell>/` |
+| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C, each capacitance counted once: Magic's extresist copies every coupling to ground, `scripts/cell.tcl` undoes that). `scripts/lvs_marks.py` adds the `sub!` text the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it) and must agree with the GDS and the CDL (`scripts/lef_check.py`). Each net's capacitance in the parasitic netlist must equal a C-only extraction's within 2 %, and its transistors the LVS netlist's (`scripts/pex_check.tcl`) | `build/<cell>/` (`pex_check.txt`) |
 | `make drc C=...` | the kit's `run_drc.py --no_density` on the cell plus an abutment array (itself in all orientations, kit cells on both sides in both row parities); the own deck `rules/exg_rules.drc`; a KLayout XOR against every kit cell | `build/drc/<cell>/drc_report.txt` |
 | `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` | `build/lvs/<cell>/lvs_report.txt` |
 | `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power, leakage per state, limits. Table indices are the kit twin's. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps) | `build/char/` |
@@ -78,6 +78,10 @@ Every gate has a damaged case just past its limit that must fail:
   that passes and one 5 nm past it that fails. Kit M1.b is cut in x and in y.
 - LVS on both paths: a ring's only strap cut, the ntap ring's strap removed, the only contact of a node
   removed, pins swapped, a pin label missing, a wrong W in the CDL (`tests/cases/lvs_cases.tsv`).
+- parasitics: the R+C netlist against a C-only extraction, per net, 2 %: a coupling capacitor doubled, one
+  moved so that a net's total moves 2.5 % (fails) and 1.5 % (passes), a grounded capacitor dropped or
+  moved by -2.5 % and -1.5 %, Magic's own double-counting netlist, a transistor dropped or its W changed
+  (`tests/test_pex.tcl`).
 - LEF: a pin moved off its shape, one grid step out, off the tracks, a wrong direction, and a committed
   LEF that differs from the regenerated one.
 - Liberty, Verilog, upset, block: see `tests/test_char.tcl`, `test_resim.tcl`, `test_function.tcl`,
