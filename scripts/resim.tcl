@@ -4,27 +4,37 @@
 # that a fault in one shows up against the other. Only the Liberty reader (scripts/liberty.tcl) is
 # shared. Combinational cells only, for now (a sequential cell stops with a message).
 #
-#   tclsh scripts/resim.tcl measure  CELL CORNER ?-kit? ?-netlist F? ?-dir D?
+#   tclsh scripts/resim.tcl measure  CELL CORNER ?-kit? ?-netlist F? ?-dir D? ?-points P?
 #       ngspice on the cell (default build/CELL/CELL_pex.spice; -kit: the kit twin's schematic
-#       netlist) at the kit twin's table points -> D/meas.dict (default build/resim/CELL_CORNER/)
+#       netlist) at the kit twin's table points -> D/meas.dict (default build/resim/CELL_CORNER/).
+#       CELL may be a kit cell (sg13g2_*) with -kit: its own twin, function from the kit Liberty.
+#       P: "all" (default) or index pairs "r,c r,c ..." (row = slew, column = load)
 #   tclsh scripts/resim.tcl compare  CELL CORNER MEAS LIB ?-kit? ?-gate? ?-report F?
 #       every Liberty entry type of LIB against MEAS, one PASS/FAIL line per figure (exit 1 on a
 #       failure); -gate: only the 5 % / 2 ps gate on the delay and transition tables
-#   tclsh scripts/resim.tcl check    CELL CORNER ?LIB? ?-kit? ?-netlist F? ?-dir D?
+#   tclsh scripts/resim.tcl check    CELL CORNER ?LIB? ?-kit? ?-netlist F? ?-dir D? ?-points P?
 #       measure, then compare (default LIB lib/exg_CORNER/CELL.lib); report D/report.txt
 #   tclsh scripts/resim.tcl function CELL CORNER ?-netlist F? ?-verilog F? ?-dir D?
 #       every input vector through ngspice on the extracted netlist and through iverilog on the
 #       Verilog model (default verilog/CELL.v); exit 1 unless they agree vector by vector (and
 #       with cells.tsv); table D/function.txt
 #
+# Side inputs: every input is measured in every side state that sensitizes it (the operating
+# points over all vectors decide which do, and must agree with the function), one set of tables
+# per state. compare checks each `when` group against its state, the coverage of the states by
+# when groups, the unconditioned group against the worst state entry by entry (min taken for max
+# fails), timing_sense per group (non_unate where the states differ) and every related_pin.
+#
 # Input edge, driver-shaped: a kit inverter (sg13g2_inv_4) fed a linear ramp of the index slew
 # drives a capacitor tuned (2-3 rounds) so its output slew is near the index slew; that waveform is
 # recorded per slew and edge, time-scaled so its 20-80 % time is exactly the index slew, and
 # applied to the cell as a PWL source (the cell's Miller kick does not bend it; every load sees the
 # same edge). One ngspice session per corner holds every operating point and transient.
-# What is measured, per table point and edge (SI in meas.dict, Liberty units in the comparison):
+# What is measured, per side state, table point and edge (SI in meas.dict, Liberty units in the
+# comparison):
 #   delay        input 50 % -> output 50 %;  transition  output 20-80 % (slew_derate 1)
-#   energy       VDD/2 (Q_VDD + Q_VSS - Q_load) over the edge's window, static current taken out:
+#   energy       VDD/2 (Q_VDD + Q_VSS - Q_load) over the edge's window, static currents (before and
+#                after the edge, from the operating points) taken out:
 #                the supplies' charge with the load's C*VDD^2/2 removed, the two edges weighted
 #                alike: the kit's split (its inv_2 tables agree with it within ~20 % up to 0.216 pF
 #                and ~35 % at their non-monotonic large-load points; char.tcl's within 3 %)
@@ -33,7 +43,8 @@
 #   leakage      per input vector, DC: power delivered by VDD and by the inputs held high (gate
 #                leakage; the kit's inv_2 agrees with this sum within 8 % (tt) / 2 % (ss), while
 #                VDD alone is 34 % low in the state A=1)
-#   timing_sense from the operating points over all vectors, confirmed by the transients
+#   timing_sense per side state from the transients, confirmed by the operating points; per
+#                output/input pair over all its states (non_unate where they differ)
 # Tolerances: see resim::tol below.
 
 set ::resim_top [file dirname [file dirname [file normalize [info script]]]]
@@ -67,7 +78,20 @@ proc resim::corner {name} {
 # ---------------------------------------------------------------------------------------------
 # cells.tsv and Liberty-syntax functions
 
-proc resim::cell_row {cell} { return [exg::cell $cell] }
+# A library cell's row of cells.tsv; a kit cell (sg13g2_*, for -kit runs on the kit's own netlist)
+# is its own twin, its function read from the kit's typical Liberty in place.
+proc resim::cell_row {cell} {
+    if {$cell in [exg::cells]} { return [exg::cell $cell] }
+    if {![string match sg13g2_* $cell]} { error "cell '$cell' is neither in netlist/cells.tsv nor a kit cell" }
+    set L [liberty::read [kit::path libtt] [list $cell]]
+    set f {}
+    dict for {p pin} [dict get $L cells $cell pins] {
+        if {[dict exists $pin attrs function] && [dict get $pin attrs direction] eq "output"} {
+            lappend f "$p=[dict get $pin attrs function]"
+        }
+    }
+    return [dict create twin $cell function [join $f ";"] note "kit cell" kit 1]
+}
 
 # "Y=!A" or "Y=...;Z=..." -> dict output -> expression (Liberty syntax)
 proc resim::outputs_of {function} {
@@ -314,8 +338,8 @@ proc resim::combinational_only {twin libname} {
     }
 }
 
-# Arcs of a combinational cell: for every output and every input it depends on, the first
-# side-input vector (binary order) under which the input flips the output.
+# Arcs of a combinational cell: for every output, every input it depends on and every side-input
+# state (binary order) under which that input flips the output: one arc per sensitizing state.
 proc resim::arcs_of {function} {
     set arcs {}
     dict for {o e} [outputs_of $function] {
@@ -327,7 +351,6 @@ proc resim::arcs_of {function} {
                 set v1 [dict merge $side [dict create $i 1]]
                 if {[fn_eval $e $v0] != [fn_eval $e $v1]} {
                     lappend arcs [dict create out $o in $i side $side]
-                    break
                 }
             }
         }
@@ -335,14 +358,43 @@ proc resim::arcs_of {function} {
     return $arcs
 }
 
+# "A1=1,A2=0" for a side state (empty state: "-")
+proc resim::state_name {side} {
+    if {![llength $side]} { return "-" }
+    return [join [lmap {k v} $side {string cat $k=$v}] ,]
+}
+
+# Table points to measure: "all", or index pairs "r,c r,c ..." (rows: slew, columns: load).
+proc resim::parse_points {spec nslew nload} {
+    set pts {}
+    if {$spec eq "" || $spec eq "all"} {
+        for {set r 0} {$r < $nslew} {incr r} { for {set c 0} {$c < $nload} {incr c} { lappend pts [list $r $c] } }
+        return $pts
+    }
+    foreach p [split [string map {" " ;} [string trim $spec]] ";"] {
+        if {$p eq ""} continue
+        if {![regexp {^(\d+),(\d+)$} $p -> r c] || $r >= $nslew || $c >= $nload} { error "bad table point '$p' (want r,c within ${nslew}x$nload)" }
+        if {[list $r $c] ni $pts} { lappend pts [list $r $c] }
+    }
+    return $pts
+}
+
+# The values of table NAME of a measured arc at its measured points, in point order.
+proc resim::at_points {arc name} {
+    return [lmap p [dict get $arc points] {lindex [dict get $arc $name] {*}$p}]
+}
+
 # The bench proper. Returns the measurement dict (SI units) and writes it to DIR/meas.dict.
+# -points: "all" (default) or index pairs "r,c ..." of the twin's table; unmeasured entries of a
+# table are "-". Every sensitizing side state of every input is one arc (one set of tables).
 proc resim::measure {cell corner args} {
-    set opt [dict merge {-kit 0 -netlist "" -dir ""} $args]
+    set opt [dict merge {-kit 0 -netlist "" -dir "" -points all} $args]
     set row [cell_row $cell]
     set twin [dict get $row twin]
     set function [dict get $row function]
     set c [corner $corner]
     set vdd [dict get $c vdd]
+    if {[dict exists $row kit] && ![dict get $opt -kit]} { error "$cell is a kit cell: it is measured with -kit (its schematic netlist)" }
     if {[dict get $opt -kit]} {
         set netlist [kit::path stdspice]
         set subckt $twin
@@ -365,18 +417,23 @@ proc resim::measure {cell corner args} {
     # table points: the kit twin's index at this corner
     combinational_only $twin [dict get $c kitlib]
     set kit [liberty::read [kit::path [dict get $c kitlib]] [list $twin]]
-    set arcs [arcs_of $function]
+    set arcs {}
     set slews {}
-    set meas [dict create cell $cell subckt $subckt netlist $netlist dir $dir corner $corner vdd $vdd \
-                  temp [dict get $c temp] model [dict get $c model] arcs {} leakage {}]
-    foreach a $arcs {
+    set npoints 0
+    foreach a [arcs_of $function] {
         set t [liberty::table $kit $twin [dict get $a out] [dict get $a in] cell_rise]
         dict set a slews [dict get $t index_1]
         dict set a loads [dict get $t index_2]
-        lappend arcs2 $a
-        foreach s [dict get $t index_1] { if {$s ni $slews} { lappend slews $s } }
+        dict set a points [parse_points [dict get $opt -points] [llength [dict get $t index_1]] [llength [dict get $t index_2]]]
+        foreach p [dict get $a points] {
+            set s [lindex [dict get $t index_1] [lindex $p 0]]
+            if {$s ni $slews} { lappend slews $s }
+        }
+        incr npoints [llength [dict get $a points]]
+        lappend arcs $a
     }
-    set arcs $arcs2
+    set meas [dict create cell $cell subckt $subckt netlist $netlist dir $dir corner $corner vdd $vdd \
+                  temp [dict get $c temp] model [dict get $c model] arcs {} pairs {} leakage {}]
     log "driver edges: $::resim::driver, [llength $slews] slews, both edges"
     set edges [driver_edges $dir $corner $slews]
 
@@ -406,80 +463,82 @@ proc resim::measure {cell corner args} {
         append d "echo RES kind=leak vec=[join [dict values $v] {}] ivdd=\$&ivdd ivss=\$&ivss$outv$inv\n"
     }
 
-    # transients: per arc and slew, one PWL with a rising then a falling input edge; loads altered
+    # transients: per arc (side state) and table point, one PWL with a rising then a falling
+    # input edge; side inputs held at their state, loads altered
     set lo [expr {0.2 * $vdd}]
     set mid [expr {0.5 * $vdd}]
     set hi [expr {0.8 * $vdd}]
+    set k 0
     foreach a $arcs {
         set i [dict get $a in]
         set o [dict get $a out]
         dict for {si x} [dict get $a side] {
             append d "alter @v$si\[pwl\] = \[ 0 [expr {$x * $vdd}] 1 [expr {$x * $vdd}] \]\n"
         }
-        foreach s [dict get $a slews] {
+        foreach p [dict get $a points] {
+            lassign $p pr pc
+            set s [lindex [dict get $a slews] $pr]
+            set C [lindex [dict get $a loads] $pc]
             set re [dict get $edges rise,$s]
             set fe [dict get $edges fall,$s]
             lassign [edge_span $re] r0 r1
             lassign [edge_span $fe] f0 f1
-            foreach C [dict get $a loads] {
-                variable settle_base
-                variable settle_per_pf
-                set settle [expr {$settle_base + $settle_per_pf * $C + 2 * ($r1 - $r0)}]
-                set tr [expr {0.1e-9 - $r0}]
-                set ws_r [expr {$tr + $r0}]
-                set tf [expr {$tr + $r1 + $settle - $f0}]
-                set ws_f [expr {$tf + $f0}]
-                set tend [expr {$tf + $f1 + $settle}]
-                set pts [pwl_points $re $fe $tr $tf $vdd]
-                # largest time step: a fraction of the slower of the input edge and a rough output
-                # edge (the PWL corners are breakpoints, and ngspice's truncation-error control
-                # refines the step where the waveforms bend)
-                variable step_div
-                set tmax [expr {max($s * 1e-9, 20e-12 + 2e-9 * $C) / $step_div}]
-                append d "alter @v$i\[pwl\] = \[ $pts \]\n"
-                append d "alter cl_$o [format %.6g [expr {$C * 1e-12}]]\n"
-                append d "tran [format %.4g $tmax] [format %.6e $tend] 0 [format %.4g $tmax]\n"
-                append d "let qdd = i(vdd)\nlet qss = i(vss)\nlet qin = i(v$i)\nlet qcl = i(vcl_$o)\n"
-                set res "RES kind=arc out=$o in=$i slew=$s load=$C"
-                foreach {w ws we tc e} [list R $ws_r $ws_f $tr $re F $ws_f $tend $tf $fe] {
-                    lassign [edge_span $e] e0 e1
-                    set ie0 [expr {$tc + $e0}]
-                    set ie1 [expr {$tc + $e1}]
-                    # input and output 50 % crossings, output 20/80 %, levels before/after
-                    foreach {n expr} [list \
-                        tin50 "when v(in_$i)=$mid cross=1 from=$ws to=$we" \
-                        tin20 "when v(in_$i)=$lo cross=1 from=$ws to=$we" \
-                        tin80 "when v(in_$i)=$hi cross=1 from=$ws to=$we" \
-                        to50 "when v(out_$o)=$mid cross=1 from=$ws to=$we" \
-                        to20 "when v(out_$o)=$lo cross=1 from=$ws to=$we" \
-                        to80 "when v(out_$o)=$hi cross=1 from=$ws to=$we" \
-                        vob "find v(out_$o) at=$ws" \
-                        voe "find v(out_$o) at=[expr {$we - 1e-3 * ($we - $ws)}]" \
-                        qdd "integ qdd from=$ws to=$we" \
-                        qss "integ qss from=$ws to=$we" \
-                        qcl "integ qcl from=$ws to=$we" \
-                        qinr "integ qin from=$ie0 to=$ie1" \
-                        qinw "integ qin from=$ws to=$we" \
-                        idde "find i(vdd) at=[expr {$we - 1e-3 * ($we - $ws)}]" \
-                        isse "find i(vss) at=[expr {$we - 1e-3 * ($we - $ws)}]"] {
-                        append d "let $w$n = 9e99\nmeas tran $w$n $expr\n"
-                        # echo prints 6 digits: give times relative to the window start
-                        if {[string match "when *" $expr]} { append d "let $w$n = $w$n - [format %.9e $ws]\n" }
-                        append res " $w$n=\$&$w$n"
-                    }
-                    append res " ${w}len=[format %.6e [expr {$we - $ws}]]"
+            variable settle_base
+            variable settle_per_pf
+            set settle [expr {$settle_base + $settle_per_pf * $C + 2 * ($r1 - $r0)}]
+            set tr [expr {0.1e-9 - $r0}]
+            set ws_r [expr {$tr + $r0}]
+            set tf [expr {$tr + $r1 + $settle - $f0}]
+            set ws_f [expr {$tf + $f0}]
+            set tend [expr {$tf + $f1 + $settle}]
+            set pts [pwl_points $re $fe $tr $tf $vdd]
+            # largest time step: a fraction of the slower of the input edge and a rough output
+            # edge (the PWL corners are breakpoints, and ngspice's truncation-error control
+            # refines the step where the waveforms bend)
+            variable step_div
+            set tmax [expr {max($s * 1e-9, 20e-12 + 2e-9 * $C) / $step_div}]
+            append d "alter @v$i\[pwl\] = \[ $pts \]\n"
+            append d "alter cl_$o [format %.6g [expr {$C * 1e-12}]]\n"
+            append d "tran [format %.4g $tmax] [format %.6e $tend] 0 [format %.4g $tmax]\n"
+            append d "let qdd = i(vdd)\nlet qss = i(vss)\nlet qin = i(v$i)\nlet qcl = i(vcl_$o)\n"
+            set res "RES kind=arc arc=$k r=$pr c=$pc slew=$s load=$C"
+            foreach {w ws we tc e} [list R $ws_r $ws_f $tr $re F $ws_f $tend $tf $fe] {
+                lassign [edge_span $e] e0 e1
+                set ie0 [expr {$tc + $e0}]
+                set ie1 [expr {$tc + $e1}]
+                # input and output 50 % crossings, output 20/80 %, levels before/after
+                foreach {n expr} [list \
+                    tin50 "when v(in_$i)=$mid cross=1 from=$ws to=$we" \
+                    tin20 "when v(in_$i)=$lo cross=1 from=$ws to=$we" \
+                    tin80 "when v(in_$i)=$hi cross=1 from=$ws to=$we" \
+                    to50 "when v(out_$o)=$mid cross=1 from=$ws to=$we" \
+                    to20 "when v(out_$o)=$lo cross=1 from=$ws to=$we" \
+                    to80 "when v(out_$o)=$hi cross=1 from=$ws to=$we" \
+                    vob "find v(out_$o) at=$ws" \
+                    voe "find v(out_$o) at=[expr {$we - 1e-3 * ($we - $ws)}]" \
+                    qdd "integ qdd from=$ws to=$we" \
+                    qss "integ qss from=$ws to=$we" \
+                    qcl "integ qcl from=$ws to=$we" \
+                    qinr "integ qin from=$ie0 to=$ie1" \
+                    qinw "integ qin from=$ws to=$we"] {
+                    append d "let $w$n = 9e99\nmeas tran $w$n $expr\n"
+                    # echo prints 6 digits: give times relative to the window start
+                    if {[string match "when *" $expr]} { append d "let $w$n = $w$n - [format %.9e $ws]\n" }
+                    append res " $w$n=\$&$w$n"
                 }
-                append d "echo $res\n"
+                append res " ${w}len=[format %.6e [expr {$we - $ws}]]"
             }
+            append d "echo $res\n"
         }
         dict for {si x} [dict get $a side] {
             append d "alter @v$si\[pwl\] = \[ 0 0 1 0 \]\n"
         }
+        incr k
     }
     append d ".endc\n.end\n"
-    log "bench: [llength $arcs] arc(s) x [llength $slews] slews x [llength [dict get [lindex $arcs 0] loads]] loads, both edges"
+    log "bench: [llength $arcs] arc(s) (input x sensitizing side state), $npoints table points in all, both edges"
     set res [ngspice $dir bench $d]
-    set want [expr {(1 << [llength $inputs]) + [tcl::mathop::+ {*}[lmap a $arcs {expr {[llength [dict get $a slews]] * [llength [dict get $a loads]]}}]]}]
+    set want [expr {(1 << [llength $inputs]) + $npoints}]
     if {[llength $res] != $want} { error "ngspice gave [llength $res] of $want results (see $dir/bench.log)" }
 
     # leakage per vector (power from VDD, and from the inputs for the record)
@@ -499,8 +558,49 @@ proc resim::measure {cell corner args} {
     }
     dict set meas leakage $leak
 
+    # Sensitizing side states and sense per output/input pair, from the operating points over
+    # every vector (independent of the function): a side state sensitizes when the output differs
+    # with the input at 0 and at 1; the pair is positive/negative unate or, both seen, non_unate.
+    # The function's arcs must be exactly these states.
+    set dcout {}
+    foreach st $leak { dict set dcout [join [lmap x $inputs {dict get $st state $x}] ""] [dict get $st state] }
+    # static supply currents per input vector (ngspice's sign: current into the source's + node)
+    set dcvec {}
+    foreach r $res {
+        if {[dict get $r kind] eq "leak"} {
+            dict set dcvec [dict get $r vec] [dict create ivdd [num $r ivdd leak] ivss [num $r ivss leak]]
+        }
+    }
+    set pairs {}
+    foreach a $arcs {
+        set o [dict get $a out]
+        set i [dict get $a in]
+        if {[dict exists $pairs "$o $i"]} continue
+        set others [lsearch -all -inline -not -exact $inputs $i]
+        set states {}
+        set up 0
+        set down 0
+        foreach side [vectors $others] {
+            set vec0 [join [lmap x $inputs {expr {$x eq $i ? 0 : [dict get $side $x]}}] ""]
+            set vec1 [join [lmap x $inputs {expr {$x eq $i ? 1 : [dict get $side $x]}}] ""]
+            set y0 [dict get $dcout $vec0 $o]
+            set y1 [dict get $dcout $vec1 $o]
+            if {$y1 > $y0} { incr up; lappend states $side }
+            if {$y1 < $y0} { incr down; lappend states $side }
+        }
+        set fstates {}
+        foreach b $arcs { if {[dict get $b out] eq $o && [dict get $b in] eq $i} { lappend fstates [dict get $b side] } }
+        if {$states ne $fstates} {
+            error "$o<-$i: the netlist's operating points sensitize [lmap s $states {state_name $s}], the function [lmap s $fstates {state_name $s}]"
+        }
+        set sense [expr {$up && !$down ? "positive_unate" : (!$up && $down ? "negative_unate" : "non_unate")}]
+        dict set pairs "$o $i" [dict create out $o in $i sense $sense states $states]
+    }
+    dict set meas pairs [dict values $pairs]
+
     # arcs
     set arcres {}
+    set k 0
     foreach a $arcs {
         set o [dict get $a out]
         set i [dict get $a in]
@@ -508,12 +608,15 @@ proc resim::measure {cell corner args} {
         set llist [dict get $a loads]
         set tabs {}
         set senses {}
+        set side [dict get $a side]
+        set at "$o<-$i [state_name $side]"
         foreach r $res {
-            if {[dict get $r kind] ne "arc" || [dict get $r out] ne $o || [dict get $r in] ne $i} continue
+            if {[dict get $r kind] ne "arc" || [dict get $r arc] != $k} continue
             set s [dict get $r slew]
             set C [dict get $r load]
+            set pt [dict get $r r],[dict get $r c]
             foreach w {R F} {
-                set what "$o<-$i input [expr {$w eq "R" ? "rise" : "fall"}] slew $s load $C"
+                set what "$at input [expr {$w eq "R" ? "rise" : "fall"}] slew $s load $C"
                 set vb [num $r ${w}vob $what]
                 set ve [num $r ${w}voe $what]
                 # the output must have settled to a rail by the end of the window
@@ -532,98 +635,74 @@ proc resim::measure {cell corner args} {
                     error "input slew [format %.4g $inslew] s is not the index $s ns for $what"
                 }
                 set len [dict get $r ${w}len]
-                # charges delivered: VDD into the cell, cell into VSS (leakage at the end subtracted)
-                set qdd [expr {-[num $r ${w}qdd $what] + [num $r ${w}idde $what] * $len}]
-                set qss [expr {[num $r ${w}qss $what] - [num $r ${w}isse $what] * $len}]
+                # charges delivered: VDD into the cell, cell into VSS, with the static currents of
+                # the states before and after the edge (operating points) taken out up to and from
+                # the output's 50 % crossing. (The current at the window's end is no measure of
+                # leakage: at ss with large loads the output still draws there.)
+                set t50 [num $r ${w}to50 $what]
+                set vin [expr {$w eq "R" ? {0 1} : {1 0}}]
+                lassign [lmap b $vin {dict get $dcvec [join [lmap x $inputs {expr {$x eq $i ? $b : [dict get $side $x]}}] ""]}] st0 st1
+                set qdd [expr {-[num $r ${w}qdd $what] + [dict get $st0 ivdd] * $t50 + [dict get $st1 ivdd] * ($len - $t50)}]
+                set qss [expr {[num $r ${w}qss $what] - [dict get $st0 ivss] * $t50 - [dict get $st1 ivss] * ($len - $t50)}]
                 set qin [expr {abs([num $r ${w}qinr $what])}]
                 set qinw [expr {abs([num $r ${w}qinw $what])}]
-                set key $odir
                 set ikey [expr {$w eq "R" ? "rise" : "fall"}]
                 # charge that went into (or came out of) the load capacitor
                 set qcl [expr {abs([num $r ${w}qcl $what])}]
-                dict set tabs $key,$s,$C [dict create delay $delay trans $trans inslew $inslew \
+                dict set tabs $odir,$pt [dict create delay $delay trans $trans inslew $inslew \
                     qdd $qdd qss $qss qcl $qcl load $C]
-                dict set tabs in_$ikey,$s,$C [dict create qin $qin qinw $qinw]
+                dict set tabs in_$ikey,$pt [dict create qin $qin qinw $qinw]
             }
         }
-        # timing_sense from the simulated operating points over every vector: does the output
-        # only follow the input, only oppose it, or both (non_unate)? The transients of the
-        # simulated side vector must agree with it.
-        set up 0
-        set down 0
-        foreach st $leak {
-            set v [dict get $st state]
-            if {[dict get $v $i] != 0} continue
-            foreach st1 $leak {
-                set v1 [dict get $st1 state]
-                set same 1
-                foreach x $inputs { if {$x ne $i && [dict get $v $x] != [dict get $v1 $x]} { set same 0 } }
-                if {!$same || [dict get $v1 $i] != 1} continue
-                if {[dict get $v1 $o] > [dict get $v $o]} { incr up }
-                if {[dict get $v1 $o] < [dict get $v $o]} { incr down }
-            }
-        }
-        set sense [expr {$up && !$down ? "positive_unate" : (!$up && $down ? "negative_unate" : "non_unate")}]
+        # this state's sense: the transients and the operating points must agree
         set su [lsort -unique $senses]
-        if {[llength $su] != 1 || ($sense ne "non_unate" && $su ne $sense)} {
-            error "$o<-$i: transients say [join $su /], operating points say $sense"
+        set sense [dict get $pairs "$o $i" sense]
+        if {$sense eq "non_unate"} {
+            set y0 [dict get $dcout [join [lmap x $inputs {expr {$x eq $i ? 0 : [dict get $side $x]}}] ""] $o]
+            set sense [expr {$y0 == 0 ? "positive_unate" : "negative_unate"}]
         }
-        # tables, rows = slew, columns = load
-        set out [dict create out $o in $i side [dict get $a side] sense $sense slews $slist loads $llist]
+        if {[llength $su] != 1 || $su ne $sense} {
+            error "$at: transients say [join $su /], operating points say $sense"
+        }
+        # tables, rows = slew, columns = load; "-" where no point was measured
+        set out [dict create out $o in $i side [dict get $a side] sense $sense slews $slist loads $llist \
+                     points [dict get $a points]]
+        set grid {{key field script} {
+            upvar 1 tabs tabs slist slist llist llist
+            set rows {}
+            for {set r 0} {$r < [llength $slist]} {incr r} {
+                set row {}
+                for {set c 0} {$c < [llength $llist]} {incr c} {
+                    if {[dict exists $tabs $key,$r,$c]} {
+                        lappend row [apply [list {t} $script] [dict get $tabs $key,$r,$c]]
+                    } else {
+                        lappend row -
+                    }
+                }
+                lappend rows $row
+            }
+            return $rows
+        }}
         foreach {name key field} {cell_rise rise delay cell_fall fall delay rise_transition rise trans
                                    fall_transition fall trans input_slew_r rise inslew input_slew_f fall inslew} {
-            set rows {}
-            foreach s $slist {
-                set row {}
-                foreach C $llist { lappend row [dict get $tabs $key,$s,$C $field] }
-                lappend rows $row
-            }
-            dict set out $name $rows
+            dict set out $name [apply $grid $key $field "dict get \$t $field"]
         }
         # internal energy per output edge: half the charge through both rails at VDD, less the
-        # half of C*V^2 that belongs to the load (the kit's split; see compare)
+        # half of C*V^2 that belongs to the load (the kit's split; see compare); 0.5*V*Qload
+        # (= C V^2 / 2) integrated like the rails, so step errors cancel
         foreach {name key} {rise_power rise fall_power fall} {
-            set rows {}
-            foreach s $slist {
-                set row {}
-                foreach C $llist {
-                    set t [dict get $tabs $key,$s,$C]
-                    # 0.5*V*Qload (= C V^2 / 2) integrated like the rails, so step errors cancel
-                    set qsum [expr {[dict get $t qdd] + [dict get $t qss] - [dict get $t qcl]}]
-                    lappend row [expr {0.5 * $vdd * $qsum}]
-                }
-                lappend rows $row
-            }
-            dict set out $name $rows
+            dict set out $name [apply $grid $key - \
+                "expr {0.5 * $vdd * (\[dict get \$t qdd\] + \[dict get \$t qss\] - \[dict get \$t qcl\])}"]
             # raw charges too, for other conventions
-            foreach q {qdd qss qcl} {
-                set rows {}
-                foreach s $slist {
-                    set row {}
-                    foreach C $llist { lappend row [dict get $tabs $key,$s,$C $q] }
-                    lappend rows $row
-                }
-                dict set out ${key}_$q $rows
-            }
+            foreach q {qdd qss qcl} { dict set out ${key}_$q [apply $grid $key $q "dict get \$t $q"] }
         }
         # input charge over the input edge -> capacitance per point
         foreach {name key} {rise_capacitance in_rise fall_capacitance in_fall} {
-            set rows {}
-            set roww {}
-            foreach s $slist {
-                set row {}
-                set rw {}
-                foreach C $llist {
-                    lappend row [expr {[dict get $tabs $key,$s,$C qin] / $vdd}]
-                    lappend rw [expr {[dict get $tabs $key,$s,$C qinw] / $vdd}]
-                }
-                lappend rows $row
-                lappend roww $rw
-            }
-            dict set out $name $rows
-            dict set out ${name}_window $roww
+            dict set out $name [apply $grid $key qin "expr {\[dict get \$t qin\] / $vdd}"]
+            dict set out ${name}_window [apply $grid $key qinw "expr {\[dict get \$t qinw\] / $vdd}"]
         }
         lappend arcres $out
+        incr k
     }
     dict set meas arcs $arcres
     dict set meas seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -712,66 +791,171 @@ proc resim::compare {cell corner meas libfile args} {
     set v [apply $get $h nom_temperature]
     apply $add [expr {$v ne "" && abs($v - [dict get $meas temp]) < 1e-6}] header nom_temperature $v [dict get $meas temp]
 
+    # Arcs. Per output and related input: the measured side states that sensitize it (from the
+    # operating points), one arc (a set of tables) per state. In the Liberty, per related pin and
+    # kind (timing, internal_power):
+    #   - a `when` group must name only the side inputs, hold in sensitizing states only, and its
+    #     tables and timing_sense are those of its state(s) (the worst, if it holds in several);
+    #   - where there are when groups, or more than one sensitizing state, each sensitizing state
+    #     has exactly one when group;
+    #   - exactly one unconditioned group: its timing tables are, entry by entry, the worst
+    #     (largest) of all sensitizing states, both input edges for a non-unate arc; its sense
+    #     is the pair's over all states. Its internal power must lie within the states' range
+    #     (the kit's own default power is one state's, not the largest: a21oi_1 B1).
+    #   - a group whose related_pin has no arc to the output in the netlist is wrong.
     set inputs {}
+    set outs {}
     foreach a [dict get $meas arcs] {
-        set o [dict get $a out]
-        set i [dict get $a in]
-        if {$i ni $inputs} { lappend inputs $i }
-        set arc "$o<-$i"
+        if {[dict get $a in] ni $inputs} { lappend inputs [dict get $a in] }
+        if {[dict get $a out] ni $outs} { lappend outs [dict get $a out] }
+    }
+    set mpairs [dict get $meas pairs]
+    foreach o $outs {
         set pin [apply $get $pins $o]
-        set tg ""
-        set ip ""
-        if {$pin ne ""} {
-            foreach t [dict get $pin timing] { if {[apply $get [dict get $t attrs] related_pin] eq $i} { set tg $t; break } }
-            foreach t [dict get $pin internal_power] { if {[apply $get [dict get $t attrs] related_pin] eq $i} { set ip $t; break } }
-        }
-        apply $add [expr {$tg ne ""}] structure "$arc timing" [expr {$tg ne "" ? "present" : "missing"}] present
-        if {$tg eq ""} continue
-        set slews [dict get $a slews]
-        set loads [dict get $a loads]
-        set ts [apply $get [dict get $tg attrs] timing_sense]
-        apply $add [expr {$ts eq [dict get $a sense]}] timing_sense $arc $ts [dict get $a sense]
-        set tables {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
-        if {![dict get $opt -gate]} { lappend tables rise_power power fall_power power }
-        foreach {tname kind} $tables {
-            set src [expr {$kind eq "power" ? $ip : $tg}]
-            if {$src eq "" || ![dict exists $src tables $tname]} { apply $add 0 structure "$arc $tname" missing present; continue }
-            set t [dict get $src tables $tname]
-            set idx_ok 1
-            foreach {ix want} [list index_1 $slews index_2 $loads] {
-                set got [apply $get $t $ix]
-                set same [expr {[llength $got] == [llength $want]}]
-                foreach x $got y $want { if {$same && !([string is double -strict $x] && [tolerates index $y $x])} { set same 0 } }
-                if {!$same} { set idx_ok 0 }
-                apply $add $same index "$arc $tname $ix" $got $want
-            }
-            if {!$idx_ok} continue
-            set simunit [expr {$kind eq "power" ? $eu : $tu}]
-            set tolset [expr {[dict get $opt -gate] ? $gate : [dict get $tol $kind]}]
-            for {set r 0} {$r < [llength $slews]} {incr r} {
-                for {set c 0} {$c < [llength $loads]} {incr c} {
-                    set lv [lindex [dict get $t values] $r $c]
-                    set sv [expr {[lindex [dict get $a $tname] $r $c] / $simunit}]
-                    set ok [expr {[string is double -strict $lv] && [tolerates $kind $sv $lv $tolset]}]
-                    apply $add $ok $kind "$arc $tname ($r,$c) slew [lindex $slews $r] load [lindex $loads $c]" $lv $sv
+        if {$pin eq ""} { apply $add 0 structure "pin $o" missing present; continue }
+        set rels {}
+        foreach p $mpairs { if {[dict get $p out] eq $o} { lappend rels [dict get $p in] } }
+        foreach kind {timing internal_power} {
+            if {$kind eq "internal_power" && [dict get $opt -gate]} continue
+            foreach g [dict get $pin $kind] {
+                set rel [apply $get [dict get $g attrs] related_pin]
+                if {$rel ni $rels} {
+                    apply $add 0 structure "$o $kind related_pin $rel" $rel [join $rels /] "the netlist has no arc $rel -> $o"
                 }
             }
         }
-        if {[dict get $opt -gate]} continue
-        # limits: the table's ends, the right way round
-        set pa [dict get $pin attrs]
+    }
+    foreach p $mpairs {
+        set o [dict get $p out]
+        set i [dict get $p in]
+        set states [dict get $p states]
+        set arc "$o<-$i"
+        set pin [apply $get $pins $o]
+        if {$pin eq ""} continue
+        set parcs {}
+        foreach a [dict get $meas arcs] {
+            if {[dict get $a out] eq $o && [dict get $a in] eq $i} { dict set parcs [state_name [dict get $a side]] $a }
+        }
+        set first [lindex [dict values $parcs] 0]
+        set slews [dict get $first slews]
+        set loads [dict get $first loads]
+        set points [dict get $first points]
+        set sideins [dict keys [dict get $first side]]
+        foreach kind {timing internal_power} {
+            if {$kind eq "internal_power" && [dict get $opt -gate]} continue
+            set tables [expr {$kind eq "timing" ? {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
+                                                 : {rise_power power fall_power power}}]
+            set defaults {}
+            set whens {}
+            foreach g [dict get $pin $kind] {
+                if {[apply $get [dict get $g attrs] related_pin] ne $i} continue
+                if {[apply $get [dict get $g attrs] when] eq ""} { lappend defaults $g } else { lappend whens $g }
+            }
+            apply $add [expr {[llength $defaults] == 1}] structure "$arc $kind unconditioned" \
+                "[llength $defaults] group(s)" "1 group"
+            set cover {}
+            foreach st $states { dict set cover [state_name $st] 0 }
+            # (group, states it is compared with, where, note, is it the unconditioned one)
+            set todo {}
+            foreach g $whens {
+                set w [dict get $g attrs when]
+                set gw "$arc $kind when $w"
+                if {[catch {fn_inputs $w} names]} { apply $add 0 structure $gw unreadable "a function of $sideins"; continue }
+                set extra {}
+                foreach n $names { if {$n ni $sideins} { lappend extra $n } }
+                if {[llength $extra]} {
+                    apply $add 0 structure $gw "names [join $extra ,]" "side inputs [join $sideins ,]" \
+                        "a when names only the inputs other than the related pin"
+                    continue
+                }
+                set held {}
+                set dead {}
+                foreach side [vectors $sideins] {
+                    if {![fn_eval $w $side]} continue
+                    if {$side in $states} { lappend held $side } else { lappend dead [state_name $side] }
+                }
+                apply $add [expr {[llength $dead] == 0 && [llength $held] > 0}] structure $gw \
+                    [expr {[llength $dead] ? "holds in [join $dead { and }]" : ([llength $held] ? "holds in sensitizing states" : "holds in no state")}] \
+                    "holds in sensitizing states only" "[join [lmap s $states {state_name $s}] { and }] sensitize $i -> $o"
+                if {![llength $held]} continue
+                foreach st $held { dict incr cover [state_name $st] }
+                set names [lmap st $held {state_name $st}]
+                lappend todo $g [lmap n $names {dict get $parcs $n}] "$arc when [join $names |]" "when '$w'" 0
+            }
+            if {[llength $states] > 1 || [llength $whens]} {
+                dict for {sn n} $cover {
+                    apply $add [expr {$n == 1}] structure "$arc $kind when-group of $sn" "$n group(s)" "1 group"
+                }
+            }
+            foreach g $defaults {
+                set note [expr {[llength $states] > 1 ? "worst of [llength $states] states" : ""}]
+                lappend todo $g [dict values $parcs] $arc $note 1
+            }
+            foreach {g sel where note isdef} $todo {
+                if {$kind eq "timing"} {
+                    set su [lsort -unique [lmap a $sel {dict get $a sense}]]
+                    set want [expr {[llength $su] == 1 ? $su : "non_unate"}]
+                    set ts [apply $get [dict get $g attrs] timing_sense]
+                    apply $add [expr {$ts eq $want}] timing_sense $where $ts $want $note
+                }
+                foreach {tname tk} $tables {
+                    if {![dict exists $g tables $tname]} { apply $add 0 structure "$where $tname" missing present; continue }
+                    set t [dict get $g tables $tname]
+                    set idx_ok 1
+                    foreach {ix want} [list index_1 $slews index_2 $loads] {
+                        set got [apply $get $t $ix]
+                        set same [expr {[llength $got] == [llength $want]}]
+                        foreach x $got y $want { if {$same && !([string is double -strict $x] && [tolerates index $y $x])} { set same 0 } }
+                        if {!$same} { set idx_ok 0 }
+                        apply $add $same index "$where $tname $ix" $got $want
+                    }
+                    if {!$idx_ok} continue
+                    set simunit [expr {$tk eq "power" ? $eu : $tu}]
+                    set tolset [expr {[dict get $opt -gate] ? $gate : [dict get $tol $tk]}]
+                    foreach pt $points {
+                        lassign $pt r c
+                        set lv [lindex [dict get $t values] $r $c]
+                        set sims [lmap a $sel {expr {[lindex [dict get $a $tname] $r $c] / $simunit}}]
+                        set hi [tcl::mathfunc::max {*}$sims]
+                        set lo [tcl::mathfunc::min {*}$sims]
+                        set n $note
+                        if {$tk eq "power" && $isdef && [llength $sel] > 1 && [string is double -strict $lv]} {
+                            # within the states' range: the nearer end is the reference
+                            set sv [expr {min(max($lv, $lo), $hi)}]
+                            set n "within the range of [llength $sel] states [format %.6g $lo]..[format %.6g $hi]"
+                        } else {
+                            set sv $hi
+                        }
+                        set ok [expr {[string is double -strict $lv] && [tolerates $tk $sv $lv $tolset]}]
+                        apply $add $ok $tk "$where $tname ($r,$c) slew [lindex $slews $r] load [lindex $loads $c]" $lv $sv $n
+                    }
+                }
+            }
+        }
+    }
+    if {[dict get $opt -gate]} { return $rows }
+
+    # limits: the table's ends, the right way round (every output, every input)
+    set first [lindex [dict get $meas arcs] 0]
+    set loads [dict get $first loads]
+    set slews [dict get $first slews]
+    foreach o $outs {
+        if {![dict exists $pins $o]} continue
+        set pa [dict get $pins $o attrs]
         set mc [apply $get $pa max_capacitance]
         apply $add [expr {$mc ne "" && [tolerates index [lindex $loads end] $mc]}] limit "$o max_capacitance" $mc [lindex $loads end]
         if {[dict exists $pa min_capacitance]} {
             set v [dict get $pa min_capacitance]
             apply $add [tolerates index [lindex $loads 0] $v] limit "$o min_capacitance" $v [lindex $loads 0]
         }
+    }
+    foreach i $inputs {
         set mt [expr {[dict exists $pins $i] ? [apply $get [dict get $pins $i attrs] max_transition] : ""}]
         apply $add [expr {$mt ne "" && [tolerates index [lindex $slews end] $mt]}] limit "$i max_transition" $mt [lindex $slews end]
     }
-    if {[dict get $opt -gate]} { return $rows }
 
-    # input pin capacitance: the charge into the pin over its own edge, over the whole grid
+    # input pin capacitance: the charge into the pin over its own edge, over the measured points
+    # of every side state
     foreach i $inputs {
         if {![dict exists $pins $i]} { apply $add 0 structure "pin $i" missing present; continue }
         set pa [dict get $pins $i attrs]
@@ -780,7 +964,7 @@ proc resim::compare {cell corner meas libfile args} {
         foreach e {rise fall} {
             set vals {}
             foreach a [dict get $meas arcs] {
-                if {[dict get $a in] eq $i} { set vals [concat $vals {*}[dict get $a ${e}_capacitance]] }
+                if {[dict get $a in] eq $i} { set vals [concat $vals [at_points $a ${e}_capacitance]] }
             }
             set vals [lmap x $vals {expr {$x / $cu}}]
             set all [concat $all $vals]
@@ -1018,9 +1202,9 @@ proc resim::function {cell corner args} {
 # Command line
 
 proc resim::usage {} {
-    puts stderr "usage: tclsh scripts/resim.tcl measure CELL CORNER ?-kit? ?-netlist F? ?-dir D?
+    puts stderr "usage: tclsh scripts/resim.tcl measure CELL CORNER ?-kit? ?-netlist F? ?-dir D? ?-points P?
        tclsh scripts/resim.tcl compare CELL CORNER MEAS LIB ?-kit? ?-gate? ?-report F?
-       tclsh scripts/resim.tcl check CELL CORNER ?LIB? ?-kit? ?-netlist F? ?-dir D?
+       tclsh scripts/resim.tcl check CELL CORNER ?LIB? ?-kit? ?-netlist F? ?-dir D? ?-points P?
        tclsh scripts/resim.tcl function CELL CORNER ?-netlist F? ?-verilog F? ?-dir D?"
     exit 2
 }
@@ -1046,12 +1230,12 @@ proc resim::main {argv} {
     set cmd [lindex $argv 0]
     switch -- $cmd {
         measure {
-            lassign [options [lrange $argv 1 end] {-kit -netlist -dir}] pos opt
+            lassign [options [lrange $argv 1 end] {-kit -netlist -dir -points}] pos opt
             if {[llength $pos] != 2} usage
             measure {*}$pos {*}$opt
         }
         compare - check {
-            lassign [options [lrange $argv 1 end] {-kit -gate -report -dir -netlist}] pos opt
+            lassign [options [lrange $argv 1 end] {-kit -gate -report -dir -netlist -points}] pos opt
             lassign $pos cell corner
             if {$cmd eq "compare"} {
                 if {[llength $pos] != 4} usage
@@ -1059,11 +1243,11 @@ proc resim::main {argv} {
                 set libf [lindex $pos 3]
             } else {
                 if {[llength $pos] ni {2 3}} usage
-                set m [dict filter $opt key -kit -netlist -dir]
+                set m [dict filter $opt key -kit -netlist -dir -points]
                 set meas [measure $cell $corner {*}$m]
                 set libf [lindex $pos 2]
                 if {$libf eq ""} {
-                    set libf [expr {[dict exists $opt -kit] ? [kit::path [dict get [corner $corner] lib]] \
+                    set libf [expr {[dict exists $opt -kit] ? [kit::path [dict get [corner $corner] kitlib]] \
                                         : [file join $::resim_top lib exg_$corner $cell.lib]}]
                 }
             }
