@@ -458,3 +458,262 @@ foreach corner $rs::corners {
         }
     }} $corner]
 }
+
+# ---------------------------------------------------------------------------------------------
+# Side inputs: `when` groups, the default-is-worst rule, non-unate arcs and related pins, proven
+# on kit cells before any exg multi-input cell exists. The bench runs on the kit's schematic
+# netlists (read in place) and its measurement is compared with the kit's own Liberty (read in
+# place); damaged copies of that Liberty (one cell, written to build/tests/) must fail.
+# Table points (row = slew index, column = load index): (1,1) (3,3) (5,5) and the four corners,
+# every sensitizing side state of every input, both input edges. Cost on one core: about 31 s
+# for the six measurements (3 cells x tt, ss) and 2 s for the comparisons.
+#
+# Tolerances against the kit's Liberty (its netlist here has no layout parasitics):
+#   delay, transition   5 % where the load index is 1 or more; 15 % in the unloaded column (1 fF),
+#                       where the missing parasitics and the input waveform's tail weigh most
+#                       (measured, when groups and worst-state defaults: loaded within 3.3 %,
+#                       unloaded within 12.6 %, nand2_2 A cell_rise at (6,0), 9 ps)
+#   internal power      the kit splits a cycle's energy between rise and fall otherwise than the
+#                       bench (nand2_2 B at (3,3): fall +54 %, rise -34 %, the cycle +7 %; issue 5
+#                       item 4), and its large-load entries are not monotonic: per cycle (rise +
+#                       fall) within 40 % (measured: 14 % up to (3,3), 34 % at (0,6)); an
+#                       unconditioned group over several states per edge within 40 % of the
+#                       states' range (the kit's is one state's, not the largest: a21oi_1 B1)
+#   capacitance, range  20 %: the bench pools every side state's edges, the kit does not say
+#                       which it took (measured: a21oi_1 B1 rise_capacitance 17.9 %)
+#   leakage, structure, timing_sense, limits, header: resim's own checks unchanged
+#   cap_order (rise vs fall pin capacitance order) reported only: the two differ by less than
+#                       5 % either way and follow the parasitics (nand2_2 A: kit 1.034, here 0.987)
+# The kit's own xor2_1 breaks the default-is-worst rule: its unconditioned (non_unate) group is
+# the B (resp. A) state's copied whole, which at (1,1) and in the unloaded column lies below the
+# other state's tables in its own when groups by up to 52 %. Those entries must fail here, and
+# only those (found from the kit's own tables, independent of the bench, with 3 % slack each way).
+namespace eval rk {
+    variable cells {sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_xor2_1}
+    variable corners {tt ss}
+    variable points {1,1 3,3 5,5 0,0 0,6 6,0 6,6}
+    variable meas
+    array set meas {}
+}
+
+proc rk::meas {cell corner} {
+    variable meas
+    variable points
+    if {![info exists meas($cell,$corner)]} {
+        set d [rundir resim_kit_${cell}_$corner]
+        sh tclsh $::top/scripts/resim.tcl measure $cell $corner -kit -points $points -dir $d
+        set meas($cell,$corner) $d/meas.dict
+    }
+    return $meas($cell,$corner)
+}
+
+proc rk::kitlib {corner} { return [sh tclsh $::top/scripts/kit.tcl path [dict get [exg::corner $corner] kitlib]] }
+
+# the kit's Liberty cut to its header and CELL: the base of the damaged copies
+proc rk::kit_text {cell corner} { return [liberty::slice [slurp [kitlib $corner]] [list $cell]] }
+
+# Tolerance of a timing row against the kit (see above)
+proc rk::timing_tol {where} {
+    if {![regexp {\((\d+),(\d+)\) slew} $where -> r c]} { error "no table point in '$where'" }
+    return [expr {$c == 0 ? 0.15 : 0.05}]
+}
+
+# The rows of a comparison that fail against the kit's Liberty at the tolerances above, as
+# "kind where: lib L sim S (reason)".
+proc rk::judge {out} {
+    set bad {}
+    set cyc {}
+    foreach line [split $out \n] {
+        if {![regexp {^(PASS|FAIL) (\S+)\s+(.*?)\s+lib=(.*?)\s+sim=(\S+)\s*(.*)$} $line -> st kind where lv sv note]} continue
+        set tag "$kind $where: lib $lv sim $sv"
+        switch -- $kind {
+            delay - transition {
+                set t [timing_tol $where]
+                if {![string is double -strict $lv] || abs($lv - $sv) > $t * abs($sv)} {
+                    lappend bad "$tag (more than [expr {$t * 100}] %)"
+                }
+            }
+            power {
+                if {[string match "within the range*" $note]} {
+                    if {![string is double -strict $lv] || abs($lv - $sv) > 0.40 * abs($sv)} { lappend bad "$tag (40 % of the states' range)" }
+                } else {
+                    regsub { (rise|fall)_power } $where " " key
+                    if {![string is double -strict $lv]} { lappend bad "$tag (not a number)"; continue }
+                    dict lappend cyc $key [list $lv $sv]
+                }
+            }
+            capacitance - cap_range {
+                if {![string is double -strict $lv] || abs($lv - $sv) > 0.20 * abs($sv)} { lappend bad "$tag (more than 20 %)" }
+            }
+            cap_order {}
+            default { if {$st eq "FAIL"} { lappend bad [regsub -all {\s+} [string range $line 5 end] " "] } }
+        }
+    }
+    dict for {key pairs} $cyc {
+        set l [tcl::mathop::+ {*}[lmap p $pairs {lindex $p 0}]]
+        set s [tcl::mathop::+ {*}[lmap p $pairs {lindex $p 1}]]
+        if {[llength $pairs] != 2 || abs($l - $s) > 0.40 * abs($s)} {
+            lappend bad "power $key per cycle: lib $l sim $s (more than 40 %)"
+        }
+    }
+    return $bad
+}
+
+# Entries of the kit's unconditioned timing groups that lie below the largest of its own when
+# groups by more than the tolerance plus SLACK (at the measured points): "out<-in table (r,c)".
+proc rk::kit_not_worst {cell corner slack} {
+    variable points
+    set L [liberty::read [kitlib $corner] [list $cell]]
+    set out {}
+    dict for {o pin} [dict get $L cells $cell pins] {
+        set by {}
+        foreach g [dict get $pin timing] {
+            set a [dict get $g attrs]
+            dict lappend by [dict get $a related_pin] $g
+        }
+        dict for {rel gs} $by {
+            set def ""
+            set whens {}
+            foreach g $gs { if {[dict exists $g attrs when]} { lappend whens $g } else { set def $g } }
+            if {[llength $whens] < 2} continue
+            foreach t {cell_rise cell_fall rise_transition fall_transition} {
+                foreach p $points {
+                    lassign [split $p ,] r c
+                    set dv [lindex [dict get $def tables $t values] $r $c]
+                    set mx [tcl::mathfunc::max {*}[lmap g $whens {lindex [dict get $g tables $t values] $r $c}]]
+                    set tol [expr {$c == 0 ? 0.15 : 0.05}]
+                    if {$dv < $mx * (1 - $tol - $slack)} { lappend out "$o<-$rel $t ($r,$c)" }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# "out<-in table (r,c)" of a failing unconditioned timing row, or "" for any other row
+proc rk::default_entry {row} {
+    if {[regexp {^(delay|transition) (\S+<-\S+) (cell_rise|cell_fall|rise_transition|fall_transition) (\(\d+,\d+\))} $row -> - arc t p]} {
+        return "$arc $t $p"
+    }
+    return ""
+}
+
+# Per cell and corner: the worst relative difference of timing rows, when groups and
+# unconditioned groups apart, loaded and unloaded points apart
+proc rk::summary {out} {
+    set w {}
+    foreach line [split $out \n] {
+        if {![regexp {^(PASS|FAIL) (delay|transition)\s+(.*?)\s+lib=(\S+)\s+sim=(\S+)} $line -> st kind where lv sv]} continue
+        regexp {\((\d+),(\d+)\) slew} $where -> r c
+        set k "[expr {[string match {* when *} $where] ? "when" : "default"}] [expr {$c == 0 ? "unloaded" : "loaded"}]"
+        set e [expr {($lv - $sv) / $sv * 100}]
+        if {![dict exists $w $k] || abs($e) > abs([dict get $w $k])} { dict set w $k $e }
+    }
+    return [join [lmap k [lsort [dict keys $w]] {format "%s %+.1f%%" $k [dict get $w $k]}] ", "]
+}
+
+test resim_kit_when_arcs {
+    foreach corner $rk::corners {
+        foreach cell $rk::cells {
+            set m [rk::meas $cell $corner]
+            lassign [rs::compare $cell $corner $m [rk::kitlib $corner] -kit] code out
+            set d [file dirname $m]
+            spit $d/report.txt $out
+            set bad [rk::judge $out]
+            # the kit's own non-worst default entries (xor2_1): each must fail, nothing else may
+            set must [rk::kit_not_worst $cell $corner 0.03]
+            set may [rk::kit_not_worst $cell $corner -0.03]
+            set caught {}
+            set other {}
+            foreach b $bad {
+                set e [rk::default_entry $b]
+                if {$e ne "" && $e in $may} { lappend caught $e } else { lappend other $b }
+            }
+            set missed [lmap e $must {if {$e in $caught} continue; set e}]
+            puts "  $cell $corner: timing vs kit: [rk::summary $out]"
+            if {[llength $caught]} {
+                puts "  $cell $corner: [llength $caught] entries of the kit's own unconditioned groups are below its worst state, each flagged (e.g. [lindex $caught 0])"
+            }
+            check {[llength $other] == 0} "$cell $corner: the bench disagrees with the kit's Liberty (report $d/report.txt):\n[join $other \n]"
+            check {[llength $missed] == 0} "$cell $corner: the kit's non-worst default entries [join $missed {, }] passed"
+        }
+    }
+}
+
+# Liberty text: the timing or internal_power groups of PIN, as {span related_pin when} ("" when
+# the group has no when)
+proc rk::groups {text cell pin kind} {
+    set out {}
+    foreach sp [rs::spans $text [rs::pin_span $text $cell $pin] "\\m$kind\\s*\\(\\s*\\)"] {
+        set g [string range $text {*}$sp]
+        set w ""
+        regexp {[\s;]when\s*:\s*"([^"]*)"\s*;} $g -> w
+        lappend out [list $sp [rs::get_attr $text $sp related_pin] $w]
+    }
+    return $out
+}
+proc rk::group {text cell pin kind rel when} {
+    foreach g [groups $text $cell $pin $kind] {
+        if {[lindex $g 1] eq $rel && [lindex $g 2] eq $when} { return [lindex $g 0] }
+    }
+    error "no $kind group $rel -> $pin when '$when'"
+}
+
+# Damaged copies of the kit's Liberty, each failing (at the tolerances above) on a row that the
+# undamaged file passes, of the kind and place named (glob on "kind where").
+test resim_kit_damaged {
+    foreach corner $rk::corners {
+        set cases {}
+        # a21oi_1 B1: the unconditioned timing group given the fastest state's tables (min for max)
+        set cell sg13g2_a21oi_1
+        set text [rk::kit_text $cell $corner]
+        set L [liberty::read [rk::kitlib $corner] [list $cell]]
+        set fast ""
+        foreach g [dict get $L cells $cell pins Y timing] {
+            if {![dict exists $g attrs when] || [dict get $g attrs related_pin] ne "B1"} continue
+            set sum [tcl::mathop::+ {*}[concat {*}[dict get $g tables cell_rise values]]]
+            if {$fast eq "" || $sum < [lindex $fast 1]} { set fast [list [dict get $g attrs when] $sum] }
+        }
+        set f [rk::group $text $cell Y timing B1 [lindex $fast 0]]
+        set g [string range $text {*}$f]
+        regsub {\n\s*when\s*:\s*"[^"]*"\s*;} $g "" g
+        lappend cases $cell "B1 default = the fastest state's tables (when [lindex $fast 0])" \
+            [string replace $text {*}[rk::group $text $cell Y timing B1 ""] $g] {delay Y<-B1 cell_rise *}
+        # a21oi_1 B1: a when string negated (timing, then internal_power)
+        foreach kind {timing internal_power} {
+            set sp [rk::group $text $cell Y $kind B1 "(A1 * !A2)"]
+            lappend cases $cell "B1 $kind when (A1 * !A2) negated" \
+                [rs::set_attr $text $sp when "\"!((A1 * !A2))\""] "structure Y<-B1 $kind when !((A1 * !A2)) lib=holds in A1=1,A2=1*"
+        }
+        # a21oi_1: related pins A1 and B1 swapped in every group of Y
+        set ysp [rs::pin_span $text $cell Y]
+        set y [string range $text {*}$ysp]
+        set y [string map {{related_pin : "A1"} {related_pin : "@"}} $y]
+        set y [string map {{related_pin : "B1"} {related_pin : "A1"}} $y]
+        set y [string map {{related_pin : "@"} {related_pin : "B1"}} $y]
+        lappend cases $cell "related_pin A1 <-> B1" [string replace $text {*}$ysp $y] {structure Y<-A1 timing when * lib=names A1 *}
+        # xor2_1: a when string negated; the non-unate arc relabelled positive_unate
+        set cell sg13g2_xor2_1
+        set text [rk::kit_text $cell $corner]
+        lappend cases $cell "A timing when !B negated" \
+            [rs::set_attr $text [rk::group $text $cell X timing A "!B"] when "\"!(!B)\""] {timing_sense X<-A when B=1 lib=positive_unate *}
+        lappend cases $cell "A non_unate relabelled positive_unate" \
+            [rs::set_attr $text [rk::group $text $cell X timing A ""] timing_sense positive_unate] {timing_sense X<-A lib=positive_unate sim=non_unate *}
+
+        set d [rundir resim_kit_damaged_$corner]
+        set k 0
+        foreach {cell what damaged expect} $cases {
+            set m [rk::meas $cell $corner]
+            set file $d/case$k.lib
+            spit $file $damaged
+            lassign [rs::compare $cell $corner $m [rk::kitlib $corner] -kit] - ref
+            lassign [rs::compare $cell $corner $m $file -kit] code out
+            set before [rk::judge $ref]
+            set new [lmap b [rk::judge $out] {if {$b in $before} continue; set b}]
+            set hit [lsearch -inline -glob $new $expect]
+            puts "  $cell $corner: $what -> [expr {$hit ne "" ? "FAIL, [llength $new] new failing rows, e.g. $hit" : "not caught"}]"
+            check {$code != 0 && $hit ne ""} "damaged copy ($what, $file) not caught on '$expect':\n[join $new \n]"
+            incr k
+        }
+    }
+}
