@@ -1,16 +1,25 @@
 # char.tcl -- characterise one cell at one corner with ngspice and write its Liberty file.
 #
 #   tclsh scripts/char.tcl CELL CORNER ?-rundir DIR? ?-out FILE? ?-netlist FILE? ?-subckt NAME?
-#                                      ?-function "Y=..."?
+#                                      ?-function "Y=..."? ?-points "I,J ..."?
+#   tclsh scripts/char.tcl -check-inputs LIBFILE CELL    exit 0 when the commit that LIBFILE's header
+#                                      names exists and CELL's inputs there equal the working tree's
 #
 # CORNER: tt (mos_tt 1.20 V 25 C), ss (mos_ss 1.08 V 125 C), ff (mos_ff 1.32 V -40 C),
 #         sf, fs (mos_sf / mos_fs 1.20 V 25 C).
+# CELL: a cell of netlist/cells.tsv, or a cell of the kit's library (sg13g2_*): a kit cell is read
+# in place (pins from the kit CDL's *.PININFO, function and area from the kit Liberty, its own kit
+# twin, default netlist the kit's spice/sg13g2_stdcell.spice), to set this method beside the kit's
+# Liberty on the kit's own netlist.
 # Defaults: netlist build/CELL/CELL_pex.spice (extracted, with parasitics), run folder
 # build/char/CELL_CORNER/, output RUNDIR/CELL.lib. `make char` installs or compares it with
-# lib/exg_CORNER/CELL.lib. -subckt simulates another subcircuit of the netlist under CELL's pins
-# (used to run this method on the kit's own twin cell and set it beside the kit's Liberty);
+# lib/exg_CORNER/CELL.lib. -subckt simulates another subcircuit of the netlist under CELL's pins;
 # -function replaces the cells.tsv function (the tests use it to show a wrong one is caught: every
 # input state's operating point must give the function's output).
+# -points "I,J ...": only part of the table, for quick runs (the CI proofs on kit cells): I is a
+# slew index, J a load index of the kit twin's table, counted from 1. The tables written span the
+# sub-grid of the listed slew indices x the listed load indices (every combination is simulated),
+# so that the file stays a valid Liberty; "1,1 3,3 5,5" gives 3x3 tables.
 #
 # What comes from where:
 #   function (per output)       netlist/cells.tsv           pins, directions  *.PININFO of netlist/CELL.cdl
@@ -19,6 +28,16 @@
 #   every other figure          ngspice, ONE interactive session per corner (ngspice -p driven from
 #                               here: alter + tran per table point), single thread
 #
+# Arcs, as the kit's Liberty writes them: for each output and each input it depends on, the
+# sensitizing states of the side inputs (the other inputs) are those in which flipping the input
+# flips the output; each has its own sense. One state: one unconditioned timing and internal_power
+# group. Several: a `when` group (with sdf_cond) per state and an unconditioned group whose every
+# table entry is the largest of the states' (the worst case, for STA without the state); its sense
+# is the states' common sense, or non_unate when they differ (xor, mux select). Order as the kit:
+# timing: the states' groups from the highest side state in counting order down, then the
+# unconditioned group (for a non_unate arc: positive_unate states, the non_unate group, then the
+# negative_unate states); internal_power: the states' groups, then the unconditioned one.
+#
 # Input waveform (driver-shaped): the kit's sg13g2_inv_2 on its own supply, its input a 20 ps ramp,
 # its output loaded by a capacitor Cd; an ideal unity buffer copies that output onto the pin, so the
 # pin sees the driver's shape but the driver does not see the pin. Cd is found per table slew and
@@ -26,15 +45,22 @@
 #
 # Measures (thresholds as the kit's Liberty: delay 50 %->50 %, transitions 20-80 %, derate 1):
 #   cell_rise/cell_fall, rise_/fall_transition    per table point, output edge named by the table
-#   rise_power/fall_power (energy, pJ)             E = VDD/2 (Q_VDD + Q_VSS) - 1/2 C_load VDD dV_out,
-#        minus the static current times the window: the supply energy with the load's own share
-#        (counted by STA as switching power) and leakage taken out, split evenly over the two edges.
+#   rise_power/fall_power (energy, pJ)             the kit's convention, found on the kit's own netlists
+#        against its tables: the mean of the supply side (VDD and the side inputs held high) and the
+#        ground side (VSS and the side inputs held low), VDD x charge each, less C_load VDD dV_out / 2,
+#        with the static currents of the states before and after the edge taken out. The side
+#        inputs' charge matters: without it nand2_2's rise/fall split was 15-45 % off the kit's.
 #   rise_/fall_capacitance (pF)                    per point (Q_pin - I_static t80) / (0.8 VDD): the charge
 #        into the pin from the edge's start until the pin has made 80 % of its swing; the value is the
-#        mean over the table, the _range its min and max (on the kit's inv_2 netlist this method gives
-#        the kit Liberty's rise/fall capacitance within 0.5 %)
+#        mean over every point of every arc and side state from the pin, the _range its min and max (on
+#        the kit's inv_2 netlist this method gives the kit Liberty's rise/fall capacitance within 0.5 %)
 #   leakage_power per input state (pW)             DC operating point: VDD * I(VDD) + the inputs' V * I
 #        (gate leakage), as the kit counts it; cell_leakage_power is the mean over the states
+#
+# Provenance: the header names the last commit that touched the Liberty's inputs (char::inputs:
+# layout, CDL, LEF, cells.tsv and the scripts that make the netlist and the file), at which they
+# equal the working tree's; with uncommitted changes in them it says so, and `make char UPDATE=1`
+# refuses to install such a file (-check-inputs).
 set top [file dirname [file dirname [file normalize [info script]]]]
 source [file join $top scripts kit.tcl]
 source [file join $top scripts liberty.tcl]
@@ -55,15 +81,31 @@ proc char::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc char::spit {f d} { set h [open $f w]; puts -nonewline $h $d; close $h }
 
 # ---------------------------------------------------------------- cell description
-# The cells.tsv row of CELL as a list: cell twin function
+# Is CELL one of the kit's library cells (read in place) rather than one of ours?
+proc char::is_kit_cell {cell} {
+    if {[dict exists [exg::rows] $cell]} { return 0 }
+    return [string match sg13g2_* $cell]
+}
+
+# The cells.tsv row of CELL as a list: cell twin function (a kit cell: itself as twin, the
+# function from the kit's typical Liberty)
 proc char::cell_row {top cell} {
+    if {[char::is_kit_cell $cell]} {
+        set l [liberty::read [kit::path libtt] [list $cell]]
+        set fns {}
+        dict for {p pd} [dict get $l cells $cell pins] {
+            if {[dict get $pd attrs direction] eq "output"} { lappend fns "$p=[dict get $pd attrs function]" }
+        }
+        return [list $cell $cell [join $fns ";"]]
+    }
     set r [exg::cell $cell]
     return [list $cell [dict get $r twin] [dict get $r function]]
 }
 
-# Pins and directions from the *.PININFO line of the cell's subcircuit in its CDL.
+# Pins and directions from the *.PININFO line of the cell's subcircuit in its CDL (a kit cell's in
+# the kit CDL).
 proc char::pininfo {top cell} {
-    set cdl [file join $top netlist $cell.cdl]
+    set cdl [expr {[char::is_kit_cell $cell] ? [kit::path stdcdl] : [file join $top netlist $cell.cdl]}]
     set in 0
     foreach line [split [char::slurp $cdl] \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} { set in [expr {$name eq $cell}] }
@@ -80,6 +122,9 @@ proc char::pininfo {top cell} {
 }
 
 proc char::lef_area {top cell} {
+    if {[char::is_kit_cell $cell]} {
+        return [dict get [liberty::read [kit::path libtt] [list $cell]] cells $cell attrs area]
+    }
     set lef [file join $top lef $cell.lef]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [char::slurp $lef] -> w h]} {
         error "char: no SIZE in $lef"
@@ -90,32 +135,34 @@ proc char::lef_area {top cell} {
 # All input states, in binary counting order with the first input as the most significant bit.
 proc char::states {inputs} { return [exg::states $inputs] }
 
-# Arcs from the functions: {in IN out OUT sense S side {PIN VALUE ...}} per input that the output
-# depends on. The sense is derived by flipping the input in every state of the others; the side
-# inputs are the first state (counting order) in which the output follows the input.
+# Arcs from the functions: {in IN out OUT sense S states {{side {PIN VALUE ...} sense S} ...}} per
+# input that the output depends on. The states are the sensitizing states of the other inputs, in
+# counting order, each with its own sense (found by flipping the input); the arc's sense is their
+# common sense, or non_unate.
 proc char::arcs {inputs functions} {
     set arcs {}
     dict for {out fn} $functions {
         foreach in $inputs {
             set others [lsearch -all -inline -not -exact $inputs $in]
-            set up 0
-            set down 0
-            set side ""
+            set states {}
             foreach s [char::states $others] {
                 set f0 [liberty::fn_eval $fn [concat $s [list $in 0]]]
                 set f1 [liberty::fn_eval $fn [concat $s [list $in 1]]]
-                if {$f1 > $f0} { incr up }
-                if {$f1 < $f0} { incr down }
-                if {$f1 != $f0 && $side eq ""} { set side $s }
+                if {$f1 == $f0} continue
+                lappend states [dict create side $s sense [expr {$f1 > $f0 ? "positive_unate" : "negative_unate"}]]
             }
-            if {$up && $down} {
-                error "char: $out depends on $in in both senses (non_unate): not supported yet"
-            }
-            if {$up}   { lappend arcs [dict create in $in out $out sense positive_unate side $side] }
-            if {$down} { lappend arcs [dict create in $in out $out sense negative_unate side $side] }
+            if {![llength $states]} continue
+            set senses [lsort -unique [lmap s $states {dict get $s sense}]]
+            set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            lappend arcs [dict create in $in out $out sense $sense states $states]
         }
     }
     return $arcs
+}
+
+# The output edge that an input EDGE gives in a state of sense SENSE.
+proc char::out_edge {sense edge} {
+    return [expr {($sense eq "positive_unate") == ($edge eq "rise") ? "rise" : "fall"}]
 }
 
 # "A&!Y" for a state of inputs and outputs, as the kit writes its leakage `when`.
@@ -123,6 +170,96 @@ proc char::when {state} {
     set terms {}
     foreach {p v} $state { lappend terms [expr {$v ? $p : "!$p"}] }
     return [join $terms &]
+}
+
+# A side state as the kit writes a timing/internal_power `when`: "!B", "(A1 * !A2)".
+proc char::when_arc {side} {
+    set terms {}
+    foreach {p v} $side { lappend terms [expr {$v ? $p : "!$p"}] }
+    if {[llength $terms] == 1} { return [lindex $terms 0] }
+    return "([join $terms { * }])"
+}
+
+# The same state as the kit's sdf_cond: "(B == 1'b0)", "(A1 == 1'b1 && A2 == 1'b0)".
+proc char::sdf_cond {side} {
+    set terms {}
+    foreach {p v} $side { lappend terms "$p == 1'b$v" }
+    return "([join $terms { && }])"
+}
+
+# Elementwise largest of several tables (lists of rows of the same shape).
+proc char::table_max {tables} {
+    set out [lindex $tables 0]
+    foreach t [lrange $tables 1 end] {
+        set out [lmap ra $out rb $t { lmap a $ra b $rb { expr {max($a, $b)} } }]
+    }
+    return $out
+}
+
+# The timing and internal_power groups of ARC from the measured tables of its states.
+# MEAS: {STATE_INDEX {cell_rise ROWS cell_fall ROWS ... rise_power ROWS fall_power ROWS}}.
+# Returns {timing {GROUP ...} power {GROUP ...}}, GROUP {when W sdf S sense S tables {NAME ROWS ...}}
+# (W and S empty for the unconditioned group), in the kit's order (see the top of this file).
+proc char::groups {arc meas} {
+    set tnames {cell_rise rise_transition cell_fall fall_transition}
+    set pnames {rise_power fall_power}
+    set states [dict get $arc states]
+    set n [llength $states]
+    set pick {apply {{tab names} { set o {}; foreach k $names { dict set o $k [dict get $tab $k] }; return $o }}}
+    if {$n == 1} {
+        set tab [dict get $meas 0]
+        return [dict create \
+            timing [list [dict create when "" sdf "" sense [dict get $arc sense] tables [{*}$pick $tab $tnames]]] \
+            power  [list [dict create when "" sdf "" sense "" tables [{*}$pick $tab $pnames]]]]
+    }
+    set worst {}
+    foreach name [concat $tnames $pnames] {
+        dict set worst $name [char::table_max [lmap k [lsort -integer [dict keys $meas]] {dict get $meas $k $name}]]
+    }
+    set pos {}
+    set neg {}
+    set pw {}
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set s [lindex $states $k]
+        set tab [dict get $meas $k]
+        set g [dict create when [char::when_arc [dict get $s side]] sdf [char::sdf_cond [dict get $s side]] \
+                   sense [dict get $s sense]]
+        if {[dict get $s sense] eq "positive_unate"} {
+            lappend pos [dict merge $g [dict create tables [{*}$pick $tab $tnames]]]
+        } else {
+            lappend neg [dict merge $g [dict create tables [{*}$pick $tab $tnames]]]
+        }
+        lappend pw [dict create when [dict get $g when] sdf "" sense "" tables [{*}$pick $tab $pnames]]
+    }
+    set def [dict create when "" sdf "" sense [dict get $arc sense] tables [{*}$pick $worst $tnames]]
+    if {[dict get $arc sense] eq "non_unate"} {
+        set timing [concat $pos [list $def] $neg]
+    } else {
+        set timing [concat $pos $neg [list $def]]
+    }
+    lappend pw [dict create when "" sdf "" sense "" tables [{*}$pick $worst $pnames]]
+    return [dict create timing $timing power $pw]
+}
+
+# The table points to run: {slews {..} loads {..} si {0-based slew indices} li {..}}; SPEC "" = all.
+proc char::grid {spec slews loads} {
+    set si {}
+    set li {}
+    if {[string trim $spec] eq ""} {
+        for {set i 0} {$i < [llength $slews]} {incr i} { lappend si $i }
+        for {set j 0} {$j < [llength $loads]} {incr j} { lappend li $j }
+    } else {
+        foreach p $spec {
+            if {![regexp {^(\d+),(\d+)$} $p -> i j] || $i < 1 || $j < 1 || $i > [llength $slews] || $j > [llength $loads]} {
+                error "char: -points wants I,J with 1 <= I <= [llength $slews], 1 <= J <= [llength $loads] (got '$p')"
+            }
+            lappend si [expr {$i - 1}]
+            lappend li [expr {$j - 1}]
+        }
+        set si [lsort -integer -unique $si]
+        set li [lsort -integer -unique $li]
+    }
+    return [dict create si $si li $li slews [lmap i $si {lindex $slews $i}] loads [lmap j $li {lindex $loads $j}]]
 }
 
 # ---------------------------------------------------------------- ngspice session
@@ -258,54 +395,68 @@ proc char::calibrate {vdd edge target} {
 
 # One table point: the pin IN of ARC makes edge EDGE with 20-80 % time SLEW (driver load CD),
 # the output drives LOAD (F). EST: a guess of the output transition, to size the time step and window.
-proc char::point {arc vdd edge slew cd load est} {
+# One table point: the pin IN makes edge EDGE with 20-80 % time SLEW (driver load CD), the output
+# OUT makes edge OEDGE and drives LOAD (F); SIDE {PIN LEVEL ...} holds the other inputs. EST: a
+# guess of the output transition, to size the time step and window. FINAL: the static currents of
+# the state after the edge (char::leakage: i(vdd), i(vss), i(vm_PIN) per input).
+proc char::point {in out oedge side vdd edge slew cd load est final} {
     variable t0
     variable tdrv
-    set in  [dict get $arc in]
-    set out [dict get $arc out]
-    set oedge [expr {([dict get $arc sense] eq "positive_unate") == ($edge eq "rise") ? "rise" : "fall"}]
     set half [expr {$vdd / 2.0}]
     set vfinal [expr {$oedge eq "rise" ? $vdd : 0.0}]
     set ifinal [expr {$edge eq "rise" ? $vdd : 0.0}]
     # time step: 1/20 of the faster of the two edges (1/40 and 1/80 moved times by < 0.2 %, energies < 0.7 %)
     set tstep [expr {max(0.1e-12, min($slew, $est) / 20.0)}]
     set tstop [expr {$t0 + $tdrv + 3.0 * $slew + 10.0 * $est + 50e-12}]
+    set tq [expr {$t0 / 2.0}]
+    # every current whose charge the energy needs: the rails and each input pin
+    set cur [concat {vdd i(vdd) vss i(vss)} [concat {*}[lmap {p -} [concat [list $in 0] $side] {list $p i(vm_$p)}]]]
     # a window that proves too short is doubled (at most 3 times): the output and the pin must end
     # within 0.1 % of VDD of their final level
     for {set n 0} {$n < 4} {incr n} {
-        set tq [expr {$t0 / 2.0}]
         # the last time point may lie a rounding error before tstop: read the end values just before it
         set te [expr {$tstop * (1.0 - 1e-6)}]
+        set m {}
+        foreach {k v} $cur { lappend m "meas tran q_$k integ $v from=0 to=$te" "meas tran i0_$k find $v at=$tq" }
         set r [char::results [char::cmd "alter cd=$cd" "alter cl_$out=$load" [char::ramp_cmd $vdd $edge] \
             "tran $tstep $tstop" \
             "meas tran tin when v(n_$in)=$half $edge=1" \
             "meas tran tout when v(n_$out)=$half $oedge=1" \
-            {*}[char::slew_meas n_$out $oedge $vdd o] {*}[char::slew_meas n_$in $edge $vdd i] \
-            "meas tran qdd integ i(vdd) from=0 to=$te" "meas tran qss integ i(vss) from=0 to=$te" \
-            "meas tran qin integ i(vm_$in) from=0 to=$te" \
-            "meas tran idd0 find i(vdd) at=$tq" "meas tran iss0 find i(vss) at=$tq" "meas tran iin0 find i(vm_$in) at=$tq" \
-            "meas tran idde find i(vdd) at=$te" "meas tran isse find i(vss) at=$te" \
+            {*}[char::slew_meas n_$out $oedge $vdd o] {*}[char::slew_meas n_$in $edge $vdd i] {*}$m \
             "meas tran vo0 find v(n_$out) at=$tq" "meas tran voe find v(n_$out) at=$te" \
             "meas tran vie find v(n_$in) at=$te"]]
         if {abs([dict get $r voe] - $vfinal) <= 1e-3 * $vdd && abs([dict get $r vie] - $ifinal) <= 1e-3 * $vdd} break
         set tstop [expr {2.0 * $tstop}]
     }
     if {$n == 4} { error "char: $in $edge, slew $slew, load $load: output not settled by $tstop s" }
-    dict with r {}
-    set tin50 $tin
+    set tin [dict get $r tin]
+    set tout [dict get $r tout]
+    set ib [dict get $r ib]
     # charge into the pin up to its 50 % point and up to the pin's 80 % (rise) / 20 % (fall) point
     set r2 [char::results [char::cmd "meas tran q50 integ i(vm_$in) from=0 to=$tin" \
                                "meas tran q80 integ i(vm_$in) from=0 to=$ib"]]
-    set stat0 [expr {(-$idd0 + $iss0) / 2.0}]
-    set state [expr {(-$idde + $isse) / 2.0}]
-    set energy [expr {$vdd / 2.0 * (-$qdd + $qss) - $vdd * ($stat0 * $tout + $state * ($tstop - $tout))
-                      - 0.5 * $load * $vdd * abs($voe - $vo0)}]
-    return [dict create oedge $oedge delay [expr {$tout - $tin}] trans [expr {$ob - $oa}] \
-                slew_in [expr {$ib - $ia}] energy $energy \
-                cin_full [expr {abs($qin) / $vdd}] \
+    # each charge with the static currents taken out: the state before the edge until the output's
+    # 50 % point, the state after it (its DC operating point) from there to the window's end
+    set q {}
+    foreach {k v} $cur {
+        dict set q $k [expr {[dict get $r q_$k] - [dict get $r i0_$k] * $tout - [dict get $final $v] * ($tstop - $tout)}]
+    }
+    # the supply side of the cell: VDD and the side inputs held high; the ground side: VSS and the
+    # side inputs held low (charges into the cell positive, out of it to VSS positive)
+    set sdd [expr {-[dict get $q vdd]}]
+    set sss [dict get $q vss]
+    foreach {p lvl} $side {
+        if {$lvl} { set sdd [expr {$sdd + [dict get $q $p]}] } else { set sss [expr {$sss - [dict get $q $p]}] }
+    }
+    set eload [expr {$load * $vdd * abs([dict get $r voe] - [dict get $r vo0])}]
+    set energy [expr {$vdd * ($sdd + $sss) / 2.0 - $eload / 2.0}]
+    return [dict create oedge $oedge delay [expr {$tout - $tin}] trans [expr {[dict get $r ob] - [dict get $r oa]}] \
+                slew_in [expr {$ib - [dict get $r ia]}] energy $energy \
                 cin_50 [expr {abs([dict get $r2 q50]) / $half}] \
-                cin_80 [expr {abs([dict get $r2 q80] - $iin0 * $ib) / (0.8 * $vdd)}] \
-                tstop $tstop tstep $tstep qdd $qdd qss $qss idd0 $idd0 iss0 $iss0 idde $idde isse $isse tout $tout vo0 $vo0 voe $voe]
+                cin_80 [expr {abs([dict get $r2 q80] - [dict get $r i0_$in] * $ib) / (0.8 * $vdd)}] \
+                qdd [expr {$sdd}] qss [expr {$sss}] qin [dict get $q $in] eload $eload \
+                qvdd [expr {-[dict get $q vdd]}] qvss [dict get $q vss] qside [lmap {p -} $side {dict get $q $p}] \
+                tstop $tstop tstep $tstep tout $tout vo0 [dict get $r vo0] voe [dict get $r voe]]
 }
 
 # Leakage of every input state from DC operating points; checks the outputs against the function.
@@ -329,8 +480,10 @@ proc char::leakage {inputs outputs functions vdd} {
         }
         set pin 0.0
         foreach {i v} $s { set pin [expr {$pin + $v * $vdd * [dict get $r [string tolower i(vm_$i)]]}] }
+        set currents [dict create i(vdd) [dict get $r i(vdd)] i(vss) [dict get $r i(vss)]]
+        foreach i $inputs { dict set currents i(vm_$i) [dict get $r [string tolower i(vm_$i)]] }
         lappend rows [dict create when [char::when $full] power [expr {-[dict get $r i(vdd)] * $vdd + $pin}] \
-                          idd [dict get $r i(vdd)] iss [dict get $r i(vss)] pinpower $pin]
+                          idd [dict get $r i(vdd)] iss [dict get $r i(vss)] pinpower $pin state $s currents $currents]
     }
     return $rows
 }
@@ -377,12 +530,56 @@ proc char::deck {rundir cell netlist subckt pins corner} {
     return $deck
 }
 
-proc char::git_commit {top} {
-    if {[catch {exec git -C $top rev-parse --short HEAD} c]} { return "unknown" }
-    if {![catch {exec git -C $top status --porcelain -- scripts netlist layout lef} st] && $st ne ""} {
-        append c " (with uncommitted changes)"
+# ---------------------------------------------------------------- provenance
+# The files of the repository a Liberty of CELL is made from: what a change to any of them means
+# the Liberty must be made again. (A kit cell: only the scripts; its netlist is the kit's.)
+proc char::inputs {cell} {
+    set scripts {scripts/char.tcl scripts/liberty.tcl scripts/library.tcl scripts/kit.tcl}
+    if {[char::is_kit_cell $cell]} { return $scripts }
+    return [concat [list layout/$cell.mag netlist/$cell.cdl lef/$cell.lef netlist/cells.tsv \
+                        scripts/cell.tcl mk/char.mk] $scripts]
+}
+
+# {commit HASH dirty {PATH ...}}: the last commit that touched PATHS, at which they equal HEAD's
+# (else HEAD itself), and the paths with uncommitted changes (or not tracked at all).
+proc char::provenance {top paths} {
+    if {[catch {exec git -C $top rev-parse --verify HEAD} head]} {
+        return [dict create commit unknown dirty $paths]
     }
-    return $c
+    set c [exec git -C $top log -1 --format=%H HEAD -- {*}$paths]
+    if {$c eq "" || [catch {exec git -C $top diff --quiet $c HEAD -- {*}$paths}]} { set c $head }
+    set dirty {}
+    foreach line [split [exec git -C $top status --porcelain --untracked-files=all -- {*}$paths] \n] {
+        if {[string trim $line] ne ""} { lappend dirty [string range $line 3 end] }
+    }
+    foreach p $paths {
+        if {[catch {exec git -C $top ls-files --error-unmatch -- $p}] && $p ni $dirty} { lappend dirty $p }
+    }
+    return [dict create commit [string range $c 0 11] dirty $dirty]
+}
+
+# Problems with the provenance a Liberty header states, for CELL's inputs now: {} when the commit
+# it names exists, every input is tracked, and the inputs there equal the working tree's.
+proc char::check_inputs {top libfile cell} {
+    set head [char::slurp $libfile]
+    if {![regexp {\n\s*inputs\s+as at git ([0-9a-f]{7,40})\M} $head -> c]} {
+        return [list "$libfile: the header names no commit of its inputs (an 'inputs  as at git <hash>' line)"]
+    }
+    set out {}
+    if {[regexp {uncommitted changes} $head]} { lappend out "$libfile: made from inputs with uncommitted changes" }
+    if {[catch {exec git -C $top cat-file -e $c^{commit}}]} {
+        lappend out "$libfile: commit $c is not in this repository"
+        return $out
+    }
+    set paths [char::inputs $cell]
+    foreach p $paths {
+        if {[catch {exec git -C $top ls-files --error-unmatch -- $p}]} { lappend out "$libfile: input $p is not tracked" }
+    }
+    if {[catch {exec git -C $top diff --quiet $c -- {*}$paths}]} {
+        set files [exec git -C $top diff --name-only $c -- {*}$paths]
+        lappend out "$libfile: inputs changed since $c: [join [split $files \n] {, }]"
+    }
+    return $out
 }
 
 proc char::ngspice_version {} {
@@ -411,24 +608,55 @@ proc char::table_text {ind name template i1 i2 rows} {
     return $t
 }
 
+# The header's lines on internal power (char::point computes it).
+proc char::power_text {} {
+    return [list \
+        "   internal power energy (pJ) per output edge, on the kit's convention: the mean of the supply side" \
+        "                  (VDD and the side inputs held high: VDD x the charge they give) and the ground side" \
+        "                  (VSS and the side inputs held low: VDD x the charge they take), less C_load VDD dV_out / 2;" \
+        "                  the static currents of the states before and after the edge taken out. By charge" \
+        "                  conservation: the supply side's energy + VDD Q_pin / 2, less C_load VDD^2 on an output" \
+        "                  rise (measured on the kit's nand2_2, a21oi_1, xor2_1 netlists against the kit's tables)"]
+}
+
 proc char::liberty {info} {
     dict with info {}
     set vdd [char::num $vdd]
+    set n1 [llength $slews]
+    set n2 [llength $loads]
+    set dt "exg_delay_${n1}x$n2"
+    set pt "exg_power_${n1}x$n2"
     set L {}
     lappend L "/* extraguard Liberty: $cell at corner $corner"
-    lappend L "   generator      scripts/char.tcl (git $commit), $ngspice, one session, one thread"
+    lappend L "   generator      scripts/char.tcl, $ngspice, one session, one thread"
+    set state [expr {[llength [dict get $prov dirty]] ? " WITH UNCOMMITTED CHANGES in [join [dict get $prov dirty] {, }]" : " (their last commit)"}]
+    lappend L "   inputs         as at git [dict get $prov commit]$state:"
+    set line "                 "
+    foreach p $inputs {
+        if {[string length "$line $p"] > 100} { lappend L $line; set line "                 " }
+        append line " $p"
+    }
+    lappend L $line
     lappend L "   netlist        $netlist_name ($subckt)"
     lappend L "   models         cornerMOSlv.lib $model, $vdd V, $temp C"
-    lappend L "   table indices  as the kit twin $twin in [file tail $kitlib]"
+    if {$n1 == [llength $allslews] && $n2 == [llength $allloads]} {
+        lappend L "   table indices  as the kit twin $twin in [file tail $kitlib]"
+    } else {
+        lappend L "   table indices  a ${n1}x$n2 part of the kit twin $twin's in [file tail $kitlib] (-points: slew\
+                      [join [lmap i $si {expr {$i + 1}}] ,] x load [join [lmap j $li {expr {$j + 1}}] ,])"
+    }
     lappend L "   input edge     driver-shaped: kit sg13g2_inv_2 (20 ps input ramp) loading Cd, copied onto the"
     lappend L "                  pin by an ideal unity buffer; Cd set per index so the pin's 20-80 % time equals"
     lappend L "                  the index (within 0.05 %)"
     lappend L "   delay 50 %->50 %, transitions 20-80 % (slew_derate_from_library 1)"
     lappend L "   time step      1/20 of the faster of input and output edge; window until output and pin settle to 0.1 %"
-    lappend L "   internal power energy (pJ) per output edge: VDD/2 (Q_VDD + Q_VSS) - C_load VDD dV_out / 2, static"
-    lappend L "                  current times the window taken out"
+    foreach l [char::power_text] { lappend L $l }
+    lappend L "   side inputs    a timing and internal_power group per sensitizing state of the other inputs"
+    lappend L "                  (when, sdf_cond), and an unconditioned group whose every entry is the largest"
+    lappend L "                  of the states' (non_unate where the states' senses differ); one state: one group"
     lappend L "   capacitance    per point, charge into the pin until it has made 80 % of its swing / (0.8 VDD);"
-    lappend L "                  rise_/fall_capacitance the mean over the 49 points, _range their min and max"
+    lappend L "                  rise_/fall_capacitance the mean over the points of every arc and state from the"
+    lappend L "                  pin, _range their min and max"
     lappend L "   leakage (pW)   DC operating point per input state: VDD I(VDD) + the inputs' V I; cell_leakage_power"
     lappend L "                  the mean over the states"
     lappend L "   limits         max_capacitance, min_capacitance, max_transition as the kit twin's"
@@ -451,10 +679,10 @@ proc char::liberty {info} {
     lappend L "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);"
     lappend L "  operating_conditions ($libname) \{" "    process : 1;" "    temperature : $temp;" "    voltage : $vdd;" "  \}"
     lappend L "  default_operating_conditions : $libname;"
-    lappend L "  lu_table_template (exg_delay_7x7) \{" \
+    lappend L "  lu_table_template ($dt) \{" \
         "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([char::idx $slews]);" "    index_2 ([char::idx $loads]);" "  \}"
-    lappend L "  power_lut_template (exg_power_7x7) \{" \
+    lappend L "  power_lut_template ($pt) \{" \
         "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;" \
         "    index_1 ([char::idx $slews]);" "    index_2 ([char::idx $loads]);" "  \}"
     lappend L "  cell ($cell) \{"
@@ -474,22 +702,33 @@ proc char::liberty {info} {
             "      related_power_pin : \"VDD\";" "      related_ground_pin : \"VSS\";" \
             "      min_capacitance : [char::num [dict get $limits $p min_capacitance]];" \
             "      max_capacitance : [char::num [dict get $limits $p max_capacitance]];"
+        # the kit's order: every timing group of the pin, then every internal_power group
+        set tl {}
+        set pl {}
         foreach a $arcs {
             if {[dict get $a out] ne $p} continue
             set in [dict get $a in]
-            set tab [dict get $tables $in,$p]
-            lappend L "      timing () \{" "        related_pin : \"$in\";" \
-                "        timing_sense : [dict get $a sense];" "        timing_type : combinational;"
-            foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                lappend L {*}[char::table_text "        " $name exg_delay_7x7 $slews $loads [dict get $tab $name]]
+            set g [dict get $groups $in,$p]
+            foreach t [dict get $g timing] {
+                lappend tl "      timing () \{" "        related_pin : \"$in\";"
+                if {[dict get $t sdf] ne ""} { lappend tl "        sdf_cond : \"[dict get $t sdf]\";" }
+                lappend tl "        timing_sense : [dict get $t sense];" "        timing_type : combinational;"
+                if {[dict get $t when] ne ""} { lappend tl "        when : \"[dict get $t when]\";" }
+                foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                    lappend tl {*}[char::table_text "        " $name $dt $slews $loads [dict get $t tables $name]]
+                }
+                lappend tl "      \}"
             }
-            lappend L "      \}"
-            lappend L "      internal_power () \{" "        related_pin : \"$in\";"
-            foreach name {rise_power fall_power} {
-                lappend L {*}[char::table_text "        " $name exg_power_7x7 $slews $loads [dict get $tab $name]]
+            foreach w [dict get $g power] {
+                lappend pl "      internal_power () \{" "        related_pin : \"$in\";"
+                if {[dict get $w when] ne ""} { lappend pl "        when : \"[dict get $w when]\";" }
+                foreach name {rise_power fall_power} {
+                    lappend pl {*}[char::table_text "        " $name $pt $slews $loads [dict get $w tables $name]]
+                }
+                lappend pl "      \}"
             }
-            lappend L "      \}"
         }
+        lappend L {*}$tl {*}$pl
         lappend L "    \}"
     }
     dict for {p dir} $pins {
@@ -526,21 +765,35 @@ proc char::stats {list} {
                 min [tcl::mathfunc::min {*}$list] max [tcl::mathfunc::max {*}$list]]
 }
 
+proc char::usage {} {
+    return "usage: tclsh scripts/char.tcl CELL CORNER ?-rundir DIR? ?-out FILE? ?-netlist FILE? ?-subckt NAME? ?-function SPEC? ?-points \"I,J ...\"?\n       tclsh scripts/char.tcl -check-inputs LIBFILE CELL"
+}
+
 proc char::main {argv} {
     variable corners
     global top
     set t0 [clock milliseconds]
-    if {[llength $argv] < 2 || [llength $argv] % 2} {
-        puts stderr "usage: tclsh scripts/char.tcl CELL CORNER ?-rundir DIR? ?-out FILE? ?-netlist FILE? ?-subckt NAME? ?-function SPEC?"
-        exit 2
+    if {[lindex $argv 0] eq "-check-inputs"} {
+        if {[llength $argv] != 3} { puts stderr [char::usage]; exit 2 }
+        lassign $argv - libfile cell
+        set problems [char::check_inputs $top $libfile $cell]
+        if {[llength $problems]} {
+            foreach p $problems { puts "char: $p" }
+            exit 1
+        }
+        puts "char: $libfile: its inputs are those of a commit in this repository"
+        return
     }
+    if {[llength $argv] < 2 || [llength $argv] % 2} { puts stderr [char::usage]; exit 2 }
     set argv [lassign $argv cell corner]
     if {![dict exists $corners $corner]} { error "char: unknown corner '$corner' (known: [dict keys $corners])" }
     kit::check
+    set kitcell [char::is_kit_cell $cell]
     set opt [dict create -rundir [file join $top build char ${cell}_$corner] \
-                 -netlist [file join $top build $cell ${cell}_pex.spice] -subckt $cell -out "" -function ""]
+                 -netlist [expr {$kitcell ? [kit::path stdspice] : [file join $top build $cell ${cell}_pex.spice]}] \
+                 -subckt $cell -out "" -function "" -points ""]
     foreach {k v} $argv {
-        if {![dict exists $opt $k]} { error "char: unknown option $k" }
+        if {![dict exists $opt $k]} { error "char: unknown option $k\n[char::usage]" }
         dict set opt $k $v
     }
     dict with opt {}
@@ -553,6 +806,8 @@ proc char::main {argv} {
     if {![file exists $netlist]} { error "char: no netlist $netlist (run make cell C=$cell)" }
     set c [dict get $corners $corner]
     set vdd [dict get $c vdd]
+    set inputs_used [char::inputs $cell]
+    set prov [char::provenance $top $inputs_used]
 
     # what the cell is
     lassign [char::cell_row $top $cell] - twin fnspec
@@ -575,8 +830,13 @@ proc char::main {argv} {
     set kitlib [kit::path [dict get $c kitlib]]
     set tl [liberty::read $kitlib [list $twin]]
     set a0 [char::twin_arc $tl $twin [lindex $outputs 0] [lindex $inputs 0]]
-    set slews [dict get $a0 tables cell_rise index_1]
-    set loads [dict get $a0 tables cell_rise index_2]
+    set allslews [dict get $a0 tables cell_rise index_1]
+    set allloads [dict get $a0 tables cell_rise index_2]
+    set grid [char::grid ${-points} $allslews $allloads]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set si [dict get $grid si]
+    set li [dict get $grid li]
     set limits {}
     foreach o $outputs {
         set pa [dict get $tl cells $twin pins $o attrs]
@@ -584,7 +844,7 @@ proc char::main {argv} {
         dict set limits $o max_capacitance [dict get $pa max_capacitance]
     }
     foreach i $inputs {
-        set mt [lindex $slews end]
+        set mt [lindex $allslews end]
         if {[dict exists $tl cells $twin pins $i attrs max_transition]} {
             set mt [dict get $tl cells $twin pins $i attrs max_transition]
         }
@@ -592,8 +852,12 @@ proc char::main {argv} {
     }
 
     file mkdir $rundir
-    char::say "$cell at $corner ([dict get $c model], $vdd V, [dict get $c temp] C): [llength $arcs] arc(s),\
-        [llength $slews]x[llength $loads] points; run folder $rundir"
+    set nstates [tcl::mathop::+ 0 {*}[lmap a $arcs {llength [dict get $a states]}]]
+    char::say "$cell at $corner ([dict get $c model], $vdd V, [dict get $c temp] C): [llength $arcs] arc(s) in\
+        $nstates side state(s), [llength $slews]x[llength $loads] points; run folder $rundir"
+    if {[llength [dict get $prov dirty]]} {
+        char::say "inputs with uncommitted changes: [join [dict get $prov dirty] {, }] (the header says so; not installable)"
+    }
     set deck [char::deck $rundir $cell $netlist $subckt $pins $corner]
     set cwd [pwd]
     cd $rundir
@@ -613,56 +877,70 @@ proc char::main {argv} {
         }
         char::say "driver calibrated: [llength $slews] slews x 2 edges"
         set raw {}
-        set tables {}
+        # meas: {IN,OUT {STATE {NAME {ROW {COL value}}}}}
+        set meas {}
         set caps {}
         foreach a $arcs {
             set in [dict get $a in]
             set o [dict get $a out]
-            char::cmd {*}[char::inputs_cmds $inputs $vdd $in [dict get $a side]]
-            # outputs other than the arc's carry the smallest table load
-            foreach other $outputs {
-                if {$other ne $o} { char::cmd "alter cl_$other=[expr {[lindex $loads 0] * 1e-12}]" }
-            }
             set ta [char::twin_arc $tl $twin $o $in]
-            foreach edge {rise fall} {
-                set i 0
-                foreach s $slews {
-                    set j 0
-                    foreach l $loads {
-                        set oedge [expr {([dict get $a sense] eq "positive_unate") == ($edge eq "rise") ? "rise" : "fall"}]
-                        set est [expr {1e-9 * [lindex [dict get $ta tables ${oedge}_transition values] $i $j]}]
-                        set p [char::point $a $vdd $edge [expr {$s * 1e-9}] [dict get $cd $edge,$s] [expr {$l * 1e-12}] $est]
-                        incr ntran
-                        if {abs([dict get $p slew_in] - $s * 1e-9) > 5e-3 * $s * 1e-9} {
-                            error "char: pin slew [dict get $p slew_in] s instead of $s ns"
-                        }
-                        lappend raw [concat [list arc $in->$o edge $edge i $i j $j slew $s load $l] $p]
-                        dict lappend tables "$in,$o cell_$oedge $i" [expr {[dict get $p delay] * 1e9}]
-                        dict lappend tables "$in,$o ${oedge}_transition $i" [expr {[dict get $p trans] * 1e9}]
-                        dict lappend tables "$in,$o ${oedge}_power $i" [expr {[dict get $p energy] * 1e12}]
-                        dict lappend caps $in,$edge [expr {[dict get $p cin_80] * 1e12}]
-                        incr j
-                    }
-                    incr i
+            set k 0
+            foreach st [dict get $a states] {
+                set side [dict get $st side]
+                char::cmd {*}[char::inputs_cmds $inputs $vdd $in $side]
+                # outputs other than the arc's carry the smallest table load
+                foreach other $outputs {
+                    if {$other ne $o} { char::cmd "alter cl_$other=[expr {[lindex $allloads 0] * 1e-12}]" }
                 }
-                char::say "arc $in -> $o, pin $edge: [expr {[llength $slews] * [llength $loads]}] points done"
+                # the static currents after each pin edge: the DC operating point of that input state
+                set final {}
+                foreach edge {rise fall} {
+                    set after [concat $side [list $in [expr {$edge eq "rise"}]]]
+                    foreach l $leak {
+                        set match 1
+                        foreach {p v} $after { if {[dict get $l state $p] != $v} { set match 0 } }
+                        if {$match} { dict set final $edge [dict get $l currents] }
+                    }
+                }
+                foreach edge {rise fall} {
+                    set oedge [char::out_edge [dict get $st sense] $edge]
+                    foreach i $si s $slews {
+                        foreach j $li l $loads {
+                            set est [expr {1e-9 * [lindex [dict get $ta tables ${oedge}_transition values] $i $j]}]
+                            set p [char::point $in $o $oedge $side $vdd $edge [expr {$s * 1e-9}] [dict get $cd $edge,$s] \
+                                       [expr {$l * 1e-12}] $est [dict get $final $edge]]
+                            incr ntran
+                            if {abs([dict get $p slew_in] - $s * 1e-9) > 5e-3 * $s * 1e-9} {
+                                error "char: pin slew [dict get $p slew_in] s instead of $s ns"
+                            }
+                            lappend raw [concat [list arc $in->$o when [char::when_arc $side] edge $edge i [expr {$i + 1}] j [expr {$j + 1}] slew $s load $l] $p]
+                            dict set meas $in,$o $k cell_$oedge $i $j [expr {[dict get $p delay] * 1e9}]
+                            dict set meas $in,$o $k ${oedge}_transition $i $j [expr {[dict get $p trans] * 1e9}]
+                            dict set meas $in,$o $k ${oedge}_power $i $j [expr {[dict get $p energy] * 1e12}]
+                            dict lappend caps $in,$edge [expr {[dict get $p cin_80] * 1e12}]
+                        }
+                    }
+                    char::say "arc $in -> $o [expr {[llength [dict get $a states]] > 1 ? "when [char::when_arc $side]" : ""}], pin $edge:\
+                        [expr {[llength $slews] * [llength $loads]}] points done"
+                }
+                incr k
             }
         }
     } finally {
         char::stop
         cd $cwd
     }
-    # tables as rows
-    # tables as rows: {IN,OUT {cell_rise {{row 0} {row 1} ...} ...}}, rows in index_1 order
-    set tab {}
-    dict for {key row} $tables {
-        lassign $key arc name i
-        dict set tab $arc $name $i $row
-    }
-    dict for {arc d} $tab {
-        dict for {name rows} $d {
-            dict set tab $arc $name [lmap i [lsort -integer [dict keys $rows]] {dict get $rows $i}]
+    # tables as rows in index_1 order; then the groups of each arc
+    set groups {}
+    foreach a $arcs {
+        set key [dict get $a in],[dict get $a out]
+        set tabs {}
+        dict for {k names} [dict get $meas $key] {
+            dict for {name rows} $names {
+                dict set tabs $k $name [lmap i $si {lmap j $li {dict get $rows $i $j}}]
+            }
         }
+        dict set groups $key [char::groups $a $tabs]
     }
     set capd {}
     foreach i $inputs {
@@ -676,11 +954,12 @@ proc char::main {argv} {
     puts $h [join [dict keys [lindex $raw 0]] \t]
     foreach r $raw { puts $h [join [dict values $r] \t] }
     close $h
-    set info [dict create cell $cell corner $corner libname extraguard_$corner commit [char::git_commit $top] \
+    set info [dict create cell $cell corner $corner libname extraguard_$corner prov $prov inputs $inputs_used \
                   ngspice [char::ngspice_version] netlist_name [file tail $netlist] subckt $subckt \
                   model [dict get $c model] vdd $vdd temp [dict get $c temp] twin $twin kitlib $kitlib \
-                  slews $slews loads $loads area [char::lef_area $top $cell] leak $leak pins $pins \
-                  functions $functions arcs $arcs tables $tab limits $limits caps $capd]
+                  slews $slews loads $loads allslews $allslews allloads $allloads si $si li $li \
+                  area [char::lef_area $top $cell] leak $leak pins $pins \
+                  functions $functions arcs $arcs groups $groups limits $limits caps $capd]
     file mkdir [file dirname $out]
     char::spit $out [char::liberty $info]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]

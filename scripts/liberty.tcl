@@ -27,7 +27,9 @@
 #
 # Other procs:
 #   liberty::parse TEXT                 generic tree: {type T args {..} attrs {..} complex {..} groups {..}}
-#   liberty::arc LIB CELL PIN RELATED ?KIND?   the timing (or internal_power) ARC of PIN from RELATED
+#   liberty::arc LIB CELL PIN RELATED ?KIND? ?WHEN?   the timing (or internal_power) ARC of PIN from
+#                                       RELATED (the first; with WHEN the group of that `when`, "" none)
+#   liberty::when_of ARC                its `when`, "" for none
 #   liberty::table LIB CELL PIN RELATED NAME   one TABLE (cell_rise ... fall_power); error if absent
 #   liberty::lookup TABLE X Y           bilinear inter-/extrapolation, X along index_1, Y along index_2
 #   liberty::figures LIB                flat list {KEY VALUE KIND ...}: every figure of the library,
@@ -238,13 +240,20 @@ proc liberty::read {file {cells {}}} {
     return $lib
 }
 
-# The timing (KIND timing) or internal_power (KIND internal_power) arc of PIN related to RELATED.
-proc liberty::arc {lib cell pin related {kind timing}} {
+# The timing (KIND timing) or internal_power (KIND internal_power) arc of PIN related to RELATED:
+# the first such group, or, with WHEN given, the one whose `when` is WHEN ("" = the unconditioned one).
+proc liberty::arc {lib cell pin related {kind timing} args} {
     if {![dict exists $lib cells $cell pins $pin]} { error "liberty: no pin $cell/$pin" }
     foreach a [dict get $lib cells $cell pins $pin $kind] {
-        if {[dict exists $a attrs related_pin] && [dict get $a attrs related_pin] eq $related} { return $a }
+        if {![dict exists $a attrs related_pin] || [dict get $a attrs related_pin] ne $related} continue
+        if {![llength $args] || [liberty::when_of $a] eq [lindex $args 0]} { return $a }
     }
-    error "liberty: no $kind arc $related -> $cell/$pin"
+    error "liberty: no $kind arc $related -> $cell/$pin[expr {[llength $args] ? " when \"[lindex $args 0]\"" : ""}]"
+}
+
+# The `when` of a timing or internal_power group ("" when it has none).
+proc liberty::when_of {arc} {
+    return [expr {[dict exists $arc attrs when] ? [dict get $arc attrs when] : ""}]
 }
 
 proc liberty::table {lib cell pin related name} {
@@ -351,7 +360,9 @@ proc liberty::figures {lib} {
             foreach kind {timing internal_power} {
                 foreach a [dict get $pin $kind] {
                     set rel [expr {[dict exists $a attrs related_pin] ? [dict get $a attrs related_pin] : ""}]
-                    set ap "$pp$kind $rel/"
+                    # groups of one related pin told apart by their `when` (none: the key as before)
+                    set w [liberty::when_of $a]
+                    set ap "$pp$kind $rel[expr {$w eq "" ? "" : " when=$w"}]/"
                     liberty::add_attrs out $ap [dict get $a attrs]
                     liberty::add_tables out $ap [dict get $a tables]
                 }
