@@ -566,7 +566,7 @@ proc char::check_inputs {top libfile cell} {
         return [list "$libfile: the header names no commit of its inputs (an 'inputs  as at git <hash>' line)"]
     }
     set out {}
-    if {[regexp {uncommitted changes} $head]} { lappend out "$libfile: made from inputs with uncommitted changes" }
+    if {[regexp -nocase {uncommitted changes} $head]} { lappend out "$libfile: made from inputs with uncommitted changes" }
     if {[catch {exec git -C $top cat-file -e $c^{commit}}]} {
         lappend out "$libfile: commit $c is not in this repository"
         return $out
