@@ -5,7 +5,13 @@
 #                                                               specify delays match the Liberty
 # The Liberty defaults to lib/exg_tt/CELL.lib.
 #
-# Delay point: every arc's (IN => OUT) = (rise, fall) is cell_rise/cell_fall at an input slew of
+# Paths: one per Liberty timing group. An arc with one group is a plain (IN => OUT) path; an arc
+# with `when` groups (side-input states) gives a state-dependent path per group,
+# `if (COND) (IN => OUT) = (rise, fall);` with COND the group's `when` in Verilog, and its
+# unconditioned group (the worst of the states) an `ifnone` path, which Icarus takes when no COND
+# holds (a side input at x). A non_unate arc is a plain path: the (rise, fall) pair is chosen by the
+# output's edge, whichever way the input moved.
+# Delay point: every path's (rise, fall) is cell_rise/cell_fall at an input slew of
 # 0.05 ns and an output load of 4 x the mean `capacitance` of the cell's input pins (a fanout of four
 # of the cell itself: a representative loaded point, not the table's almost unloaded corner), by
 # bilinear interpolation in the Liberty tables as STA does (liberty::lookup), in ns rounded to 1 ps.
@@ -19,8 +25,9 @@ namespace eval verilog {
 
 proc verilog::slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 
-# The cell's delay point and its arcs: {load L slew S arcs {{in A out Y sense .. rise R fall F} ...}
-# inputs {..} outputs {OUT FUNCTION ...}}
+# The cell's delay point and its paths: {load L slew S arcs {{in A out Y sense .. when W kind K
+# cond C rise R fall F} ...} inputs {..} outputs {OUT FUNCTION ...}}; K is plain, if or ifnone, C the
+# Verilog condition of an if path.
 proc verilog::delays {lib cell} {
     variable slew
     variable fanout
@@ -37,11 +44,21 @@ proc verilog::delays {lib cell} {
     set load [expr {$fanout * [tcl::mathop::+ {*}$caps] / [llength $caps]}]
     set arcs {}
     foreach {o fn} $outputs {
-        foreach a [dict get $pins $o timing] {
+        set timing [dict get $pins $o timing]
+        # related pins that have `when` groups: their unconditioned group is the ifnone path
+        set conditioned {}
+        foreach a $timing {
+            if {[liberty::when_of $a] ne ""} { dict set conditioned [dict get $a attrs related_pin] 1 }
+        }
+        foreach a $timing {
             set in [dict get $a attrs related_pin]
+            set w [liberty::when_of $a]
+            set kind [expr {$w ne "" ? "if" : [dict exists $conditioned $in] ? "ifnone" : "plain"}]
+            set cond [expr {$w ne "" ? [liberty::fn_to_verilog $w] : ""}]
             set rise [liberty::lookup [dict get $a tables cell_rise] $slew $load]
             set fall [liberty::lookup [dict get $a tables cell_fall] $slew $load]
-            lappend arcs [dict create in $in out $o sense [dict get $a attrs timing_sense] rise $rise fall $fall]
+            lappend arcs [dict create in $in out $o sense [dict get $a attrs timing_sense] when $w kind $kind \
+                              cond $cond rise $rise fall $fall]
         }
     }
     return [dict create slew $slew load $load arcs $arcs inputs $inputs outputs $outputs]
@@ -71,8 +88,11 @@ proc verilog::model {cell libfile} {
     lappend v ""
     lappend v "  specify"
     foreach a $arcs {
-        lappend v [format "    (%s => %s) = (%.3f, %.3f);  // %s, (rise, fall) of %s" [dict get $a in] [dict get $a out] \
-                       [dict get $a rise] [dict get $a fall] [dict get $a sense] [dict get $a out]]
+        set head [dict get {plain "" if "if (%s) " ifnone "ifnone "} [dict get $a kind]]
+        set note [expr {[dict get $a kind] eq "if" ? " when [dict get $a when]" : [dict get $a kind] eq "ifnone" ? " worst of the states" : ""}]
+        lappend v [format "    ${head}(%s => %s) = (%.3f, %.3f);  // %s%s, (rise, fall) of %s" \
+                       {*}[expr {[dict get $a kind] eq "if" ? [list [dict get $a cond]] : {}}] [dict get $a in] [dict get $a out] \
+                       [dict get $a rise] [dict get $a fall] [dict get $a sense] $note [dict get $a out]]
     }
     lappend v "  endspecify"
     lappend v "endmodule"
@@ -97,22 +117,27 @@ proc verilog::check {cell vfile libfile} {
             lappend out "$o = $got, the Liberty function gives $want"
         }
     }
+    # every path of the specify block: key "IN => OUT" plus "if (COND)" or "ifnone"
     set paths {}
-    foreach {- in o r f} [regexp -all -inline {\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE]+)\s*,\s*([-0-9.eE]+)\s*\)} $text] {
-        dict set paths $in,$o [list $r $f]
+    set re {(?:(ifnone)\s+|if\s*\(((?:[^()]|\((?:[^()]|\([^()]*\))*\))*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE]+)\s*,\s*([-0-9.eE]+)\s*\)}
+    foreach {- none cond in o r f} [regexp -all -inline $re $text] {
+        set k "$in => $o[expr {$none ne "" ? " ifnone" : $cond ne "" ? " if ([string trim $cond])" : ""}]"
+        if {[dict exists $paths $k]} { lappend out "specify path ($k) written twice" }
+        dict set paths $k [list $r $f]
     }
     foreach a [dict get $d arcs] {
-        set k [dict get $a in],[dict get $a out]
-        if {![dict exists $paths $k]} { lappend out "no specify path ([dict get $a in] => [dict get $a out])"; continue }
+        set k "[dict get $a in] => [dict get $a out][dict get {plain "" ifnone " ifnone" if " if"} [dict get $a kind]]"
+        if {[dict get $a kind] eq "if"} { append k " ([dict get $a cond])" }
+        if {![dict exists $paths $k]} { lappend out "no specify path ($k)"; continue }
         lassign [dict get $paths $k] r f
         foreach {name got want} [list rise $r [dict get $a rise] fall $f [dict get $a fall]] {
             if {abs($got - $want) > 0.0005 + 1e-9} {
-                lappend out [format "(%s) %s %.4f ns, the Liberty gives %.4f ns" [string map {, " => "} $k] $name $got $want]
+                lappend out [format "(%s) %s %.4f ns, the Liberty gives %.4f ns" $k $name $got $want]
             }
         }
         dict unset paths $k
     }
-    foreach k [dict keys $paths] { lappend out "specify path ([string map {, " => "} $k]) has no Liberty arc" }
+    foreach k [dict keys $paths] { lappend out "specify path ($k) has no Liberty timing group" }
     return $out
 }
 
