@@ -106,7 +106,8 @@ proc verilog::model {cell libfile} {
 proc verilog::check {cell vfile libfile} {
     set lib [liberty::read $libfile]
     set d [verilog::delays $lib $cell]
-    set text [verilog::slurp $vfile]
+    # comments are no part of the model
+    regsub -all -line {//.*$} [verilog::slurp $vfile] "" text
     set out {}
     if {![regexp "module\\s+$cell\\s*\\(" $text]} { lappend out "no module $cell" }
     dict for {o fn} [dict get $d outputs] {

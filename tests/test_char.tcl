@@ -125,12 +125,23 @@ charT::test char_arcs_from_function {
     check {[dict get [lindex $a 0] sense] eq "positive_unate"} "buffer: $a"
     set a [char::arcs {A1 A2 B1} {Y {!((A1&A2)|B1)}}]
     check {[lsort -unique [lmap x $a {dict get $x sense}]] eq "negative_unate"} "a21oi senses: $a"
-    check {[dict get [lindex $a 0] side] eq {A2 1 B1 0}} "a21oi side inputs of A1: $a"
-    check {[dict get [lindex $a 2] side] eq {A1 0 A2 0}} "a21oi side inputs of B1: $a"
+    # A1 is sensitized only by A2=1, B1=0; B1 by every (A1, A2) but 11, in counting order
+    check {[lmap s [dict get [lindex $a 0] states] {dict get $s side}] eq {{A2 1 B1 0}}} "a21oi side states of A1: $a"
+    check {[lmap s [dict get [lindex $a 2] states] {dict get $s side}] eq {{A1 0 A2 0} {A1 0 A2 1} {A1 1 A2 0}}} \
+        "a21oi side states of B1: $a"
     set a [char::arcs {A B} {X {A&B}}]
     check {[lsort -unique [lmap x $a {dict get $x sense}]] eq "positive_unate"} "and2: $a"
-    set code [catch {char::arcs {A B} {X {A^B}}} msg]
-    check {$code && [string match *non_unate* $msg]} "xor must be refused: $msg"
+    # xor: each side state has its own sense, the arc is non_unate
+    set a [char::arcs {A B} {X {A^B}}]
+    check {[dict get [lindex $a 0] sense] eq "non_unate"
+           && [lmap s [dict get [lindex $a 0] states] {list [dict get $s side] [dict get $s sense]}] eq {{{B 0} positive_unate} {{B 1} negative_unate}}} \
+        "xor2 arc of A: $a"
+    # mux2 select: non_unate over the two sensitizing states of A0, A1
+    set a [char::arcs {A0 A1 S} {X {(!S*A0)+(S*A1)}}]
+    check {[dict get [lindex $a 2] sense] eq "non_unate" && [llength [dict get [lindex $a 2] states]] == 2} "mux2 select: $a"
+    # the kit's when and sdf_cond forms
+    check {[char::when_arc {A1 1 A2 0}] eq "(A1 * !A2)" && [char::when_arc {B 0}] eq "!B"} "when form"
+    check {[char::sdf_cond {A1 1 A2 0}] eq "(A1 == 1'b1 && A2 == 1'b0)" && [char::sdf_cond {B 0}] eq "(B == 1'b0)"} "sdf_cond form"
     # the committed Liberty carries the derived senses
     foreach cell [charT::cells] {
         lassign [char::cell_row $::top $cell] - - fnspec
@@ -193,7 +204,7 @@ charT::test char_conventions_as_kit {
             regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [slurp [file join $::top lef $cell.lef]] -> w h
             check {abs([dict get $l cells $cell attrs area] - $w * $h) < 1e-6} "$cell $corner: area"
             set head [slurp $f]
-            foreach want [list "scripts/char.tcl (git " "ngspice-" "cornerMOSlv.lib [dict get $c model], [char::num [dict get $c vdd]] V, [dict get $c temp] C" \
+            foreach want [list "inputs         as at git " "ngspice-" "on the kit's convention" "cornerMOSlv.lib [dict get $c model], [char::num [dict get $c vdd]] V, [dict get $c temp] C" \
                               "input edge     driver-shaped" "delay 50 %->50 %, transitions 20-80 %"] {
                 check {[string first $want $head] >= 0} "$cell $corner: header lacks '$want'"
             }
@@ -436,41 +447,427 @@ charT::test char_verilog_matches_liberty {
     }
 }
 
-charT::test char_verilog_icarus {
-    # Icarus (-gspecify) runs the model: each arc's output changes by the function, the specify
-    # delay after the input edge (rise and fall, to the picosecond)
-    foreach cell [charT::cells] {
-        set lib [liberty::read [charT::lib tt $cell]]
-        set dl [verilog::delays $lib $cell]
-        set inputs [dict get $dl inputs]
-        set outputs [dict get $dl outputs]
-        set d [rundir char_icarus_$cell]
-        set tb {}
-        lappend tb "`timescale 1ns/1ps" "module tb;" "  real te;"
-        foreach p $inputs { lappend tb "  reg $p;" }
-        foreach p [dict keys $outputs] { lappend tb "  wire $p;" }
-        set conns [lmap p [concat $inputs [dict keys $outputs]] {string cat .$p ($p)}]
-        lappend tb "  $cell dut ([join $conns {, }]);" "  initial begin"
-        set expect {}
-        foreach arc [char::arcs $inputs $outputs] {
-            set in [dict get $arc in]
-            set o [dict get $arc out]
-            set a [lsearch -inline -regexp [dict get $dl arcs] "in $in out $o "]
-            foreach {p v} [dict get $arc side] { lappend tb "    $p = 1'b$v;" }
+# Icarus (-gspecify) runs the Verilog model VFILE of CELL against its Liberty LIBFILE: in every
+# sensitizing side state of every arc, each input edge changes the output by the function after
+# the delay of that state's path (its `if` path where the arc has several states, else the plain
+# one), to the picosecond; where a side input at x leaves the output determined, the ifnone path's
+# delay (the worst-case group). Returns the number of edges checked.
+proc charT::icarus {cell libfile vfile d} {
+    set lib [liberty::read $libfile]
+    set dl [verilog::delays $lib $cell]
+    set inputs [dict get $dl inputs]
+    set outputs [dict get $dl outputs]
+    set tb {}
+    lappend tb "`timescale 1ns/1ps" "module tb;" "  real te;"
+    foreach p $inputs { lappend tb "  reg $p;" }
+    foreach p [dict keys $outputs] { lappend tb "  wire $p;" }
+    set conns [lmap p [concat $inputs [dict keys $outputs]] {string cat .$p ($p)}]
+    lappend tb "  $cell dut ([join $conns {, }]);" "  initial begin"
+    set expect {}
+    foreach arc [char::arcs $inputs $outputs] {
+        set in [dict get $arc in]
+        set o [dict get $arc out]
+        set fn [dict get $outputs $o]
+        set paths [lsearch -all -inline -regexp [dict get $dl arcs] "^in $in out $o "]
+        set cases {}
+        foreach st [dict get $arc states] {
+            set side [dict get $st side]
+            if {[llength [dict get $arc states]] == 1} {
+                set path [lsearch -inline -regexp $paths {kind plain}]
+            } else {
+                set w [char::when_arc $side]
+                set path [lindex [lmap x $paths {expr {[dict get $x when] eq $w ? $x : [continue]}}] 0]
+            }
+            lappend cases $side $path
+        }
+        if {[llength [dict get $arc states]] > 1} {
+            # a side input at x with the output still set by the others: the ifnone path
+            set others [dict keys [dict get [lindex [dict get $arc states] 0] side]]
+            set found 0
+            foreach p $others {
+                foreach s [exg::states [lsearch -all -inline -not -exact $others $p]] {
+                    set f {}
+                    foreach v {0 1} { foreach x {0 1} { dict set f $v,$x [liberty::fn_eval $fn [concat $s [list $p $x $in $v]]] } }
+                    if {[dict get $f 0,0] == [dict get $f 0,1] && [dict get $f 1,0] == [dict get $f 1,1]
+                        && [dict get $f 0,0] != [dict get $f 1,0]} {
+                        lappend cases [concat $s [list $p x]] [lsearch -inline -regexp $paths {kind ifnone}]
+                        set found 1
+                        break
+                    }
+                }
+                if {$found} break
+            }
+        }
+        foreach {side path} $cases {
+            check {$path ne ""} "$cell: no specify path for $in -> $o with side inputs $side"
+            foreach {p v} $side { lappend tb "    $p = 1'b$v;" }
             foreach edge {1 0} {
                 # the pin sits at the other level for 5 ns, then makes its edge at t + 5 ns
                 lappend tb "    $in = 1'b[expr {1 - $edge}];" "    #5;" "    te = \$realtime;" "    $in = 1'b$edge;"
-                set ov [liberty::fn_eval [dict get $outputs $o] [concat [dict get $arc side] [list $in $edge]]]
-                set dly [dict get $a [expr {$ov ? "rise" : "fall"}]]
+                set vals [concat [string map {x 0} $side] [list $in $edge]]
+                set ov [liberty::fn_eval $fn $vals]
+                set dly [dict get $path [expr {$ov ? "rise" : "fall"}]]
                 lappend tb "    @($o); \$display(\"ARC $in $edge $o %b %0.0f\", $o, (\$realtime - te) * 1000);" "    #5;"
                 lappend expect [list $in $edge $o $ov [expr {round($dly * 1000)}]]
             }
         }
-        lappend tb "    \$finish;" "  end" "endmodule"
-        spit $d/tb.v [join $tb \n]\n
-        sh iverilog -gspecify -o $d/sim $d/tb.v [file join $::top verilog $cell.v]
-        set out [sh vvp -n $d/sim]
-        set got [lmap {- a b c e f} [regexp -all -inline -line {^ARC (\S+) (\d) (\S+) (\d) (\d+)$} $out] {list $a $b $c $e $f}]
-        check {$got eq $expect} "$cell: Icarus gave $got, expected $expect"
     }
+    lappend tb "    \$finish;" "  end" "endmodule"
+    spit $d/tb.v [join $tb \n]\n
+    sh iverilog -gspecify -o $d/sim $d/tb.v $vfile
+    set out [sh vvp -n $d/sim]
+    set got [lmap {- a b c e f} [regexp -all -inline -line {^ARC (\S+) (\d) (\S+) (\d) (\d+)$} $out] {list $a $b $c $e $f}]
+    check {$got eq $expect} "$cell: Icarus gave $got, expected $expect"
+    return [llength $expect]
+}
+
+charT::test char_verilog_icarus {
+    # Icarus (-gspecify) runs every committed model: each arc's output changes by the function, the
+    # specify delay after the input edge (rise and fall, to the picosecond)
+    foreach cell [charT::cells] {
+        charT::icarus $cell [charT::lib tt $cell] [file join $::top verilog $cell.v] [rundir char_icarus_$cell]
+    }
+}
+
+# ------------------------------------------------------------------------------------------------
+# The characterizer proven on the kit's own cells (netlists and Liberty read in place) before any
+# multi-input cell of ours exists. To keep CI cheap each cell runs once per test session at tt on
+# the 3x3 sub-grid of slew and load indices 1, 3, 5 of the kit's 7x7 tables (-points); every
+# comparison is at the loaded points (load index 3 and 5; index 1, 1 fF, is almost unloaded).
+# Tolerances (the figures measured on this machine are in the comments):
+#   timing of every `when` group and every single-state group against the kit's group of the same
+#   related pin and `when`: 5 %                         (worst seen 2.5 %)
+#   the unconditioned group of an arc with side states against the kit's worst state (the largest
+#   entry of its `when` groups): 10 %, as issue 5 asks (worst seen 0.8 % timing)
+#   nand2_2 internal power, each edge against the kit's unconditioned group: 15 %, and the share of
+#   the rise edge in rise + fall: 15 %                  (worst seen -11 %)
+#   a21oi_1 and xor2_1 internal power: 40 %, a bound only (a21oi_1's rise edge runs 10-36 % above
+#   the kit's; the kit's own tables are not monotonic in load by up to 15 %)
+namespace eval charT {
+    variable kit_cells {sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_xor2_1}
+    variable kit_points "1,1 3,3 5,5"
+    variable loaded_min 3   ;# load index (from 1) from which a point counts as loaded
+}
+
+# The Liberty char.tcl writes for kit cell CELL at tt on the CI points (once per test session).
+proc charT::kitchar {cell} {
+    variable kitdone
+    variable kit_points
+    set d [file join $::top build tests char_kit_$cell]
+    if {![info exists kitdone($cell)]} {
+        file delete -force $d
+        sh tclsh [file join $::top scripts char.tcl] $cell tt -rundir $d -points $kit_points
+        set kitdone($cell) 1
+    }
+    return [file join $d $cell.lib]
+}
+
+proc charT::kitlib {cell} { return [liberty::read [kit::path libtt] [list $cell]] }
+
+# The groups of a cell as {PIN KIND RELATED WHEN SDF_COND SENSE} in file order.
+proc charT::group_list {lib cell} {
+    set out {}
+    dict for {p pd} [dict get $lib cells $cell pins] {
+        foreach kind {timing internal_power} {
+            foreach g [dict get $pd $kind] {
+                set a [dict get $g attrs]
+                set f {}
+                foreach k {related_pin when sdf_cond timing_sense} { lappend f [expr {[dict exists $a $k] ? [dict get $a $k] : "-"}] }
+                lappend out [concat [list $p $kind] $f]
+            }
+        }
+    }
+    return $out
+}
+
+# Entry by entry largest of several tables (dicts of liberty::table_of form).
+proc charT::table_max {tables} {
+    set v [dict get [lindex $tables 0] values]
+    foreach t [lrange $tables 1 end] {
+        set v [lmap ra $v rb [dict get $t values] { lmap a $ra b $rb { expr {max($a, $b)} } }]
+    }
+    return [dict replace [lindex $tables 0] values $v]
+}
+
+# The gate: OURS (a table of the sub-grid) against the kit table KT at every loaded point of ours;
+# returns the differences beyond TOL (relative) as "WHAT [i,j]: ours x, kit y (+e %)".
+proc charT::against_kit {what ours kt tol} {
+    variable loaded_min
+    set out {}
+    set ki1 [dict get $kt index_1]
+    set ki2 [dict get $kt index_2]
+    foreach x [dict get $ours index_1] row [dict get $ours values] {
+        set i [lsearch -real $ki1 $x]
+        foreach y [dict get $ours index_2] v $row {
+            set j [lsearch -real $ki2 $y]
+            if {$i < 0 || $j < 0} { lappend out "$what: index point ($x, $y) is not the kit's"; continue }
+            if {$j + 1 < $loaded_min} continue
+            set k [lindex [dict get $kt values] $i $j]
+            set e [expr {($v - $k) / $k}]
+            if {abs($e) > $tol} { lappend out [format "%s \[%d,%d\]: ours %.5g, kit %.5g (%+.1f %%)" $what [expr {$i + 1}] [expr {$j + 1}] $v $k [expr {100 * $e}]] }
+        }
+    }
+    return $out
+}
+
+# The largest relative error of OURS against KT at the loaded points (for the report lines).
+proc charT::worst_error {ours kt} {
+    variable loaded_min
+    set w 0.0
+    foreach x [dict get $ours index_1] row [dict get $ours values] {
+        set i [lsearch -real [dict get $kt index_1] $x]
+        foreach y [dict get $ours index_2] v $row {
+            set j [lsearch -real [dict get $kt index_2] $y]
+            if {$j + 1 < $loaded_min} continue
+            set e [expr {($v - [lindex [dict get $kt values] $i $j]) / [lindex [dict get $kt values] $i $j]}]
+            if {abs($e) > abs($w)} { set w $e }
+        }
+    }
+    return $w
+}
+
+# Every difference of the timing (KIND timing) or power tables of CELL's Liberty LIB against the
+# kit's: state groups against the same group (TOL), unconditioned groups of arcs with states against
+# the kit's worst state (DTOL). Also prints the worst error per group.
+proc charT::kit_compare {cell lib kind tol dtol} {
+    set k [charT::kitlib $cell]
+    set names [expr {$kind eq "timing" ? {cell_rise rise_transition cell_fall fall_transition} : {rise_power fall_power}}]
+    set out {}
+    dict for {p pd} [dict get $lib cells $cell pins] {
+        foreach g [dict get $pd $kind] {
+            set rel [dict get $g attrs related_pin]
+            set w [liberty::when_of $g]
+            set kgroups [lsearch -all -inline -regexp [dict get $k cells $cell pins $p $kind] "related_pin $rel\\M"]
+            set kwhen [lmap x $kgroups {expr {[liberty::when_of $x] ne "" ? $x : [continue]}}]
+            set default [expr {$w eq "" && [llength $kwhen]}]
+            set line "  $cell $rel [expr {$w eq "" ? ($default ? "default" : "") : "when $w"}]:"
+            foreach name $names {
+                if {$default} {
+                    set kt [charT::table_max [lmap x $kwhen {dict get $x tables $name}]]
+                } else {
+                    set kt [dict get [liberty::arc $k $cell $p $rel $kind $w] tables $name]
+                }
+                set ours [dict get $g tables $name]
+                lappend out {*}[charT::against_kit "$cell $rel [expr {$w eq "" ? "" : "when $w "}]$name" $ours $kt [expr {$default ? $dtol : $tol}]]
+                append line [format " %s %+.1f%%" $name [expr {100 * [charT::worst_error $ours $kt]}]]
+            }
+            puts $line
+        }
+    }
+    return $out
+}
+
+charT::test char_kit_groups_as_kit {
+    # on nand2_2, a21oi_1 and xor2_1 the timing and internal_power groups are the kit's: the same
+    # related pins, `when` strings, sdf_cond strings, senses (non_unate defaults for xor2) and
+    # order; every unconditioned group of an arc with side states is the entry-by-entry largest of
+    # its states. Damaged copies fail: the default set to the fastest state, a `when` negated, two
+    # related pins swapped.
+    variable ::charT::kit_cells
+    foreach cell $kit_cells {
+        set f [charT::kitchar $cell]
+        set ours [liberty::read $f]
+        set kl [charT::group_list [charT::kitlib $cell] $cell]
+        set ol [charT::group_list $ours $cell]
+        check {$ol eq $kl} "$cell: groups differ from the kit's:\n  ours [join $ol "\n  ours "]\n  kit  [join $kl "\n  kit  "]"
+        check {[llength [charT::default_not_worst $ours $cell]] == 0} "$cell: [charT::default_not_worst $ours $cell]"
+    }
+    # damaged copies of a21oi_1's Liberty
+    set cell sg13g2_a21oi_1
+    set text [slurp [charT::kitchar $cell]]
+    set d [rundir char_kit_damaged]
+    set kl [charT::group_list [charT::kitlib $cell] $cell]
+    # the unconditioned B1 group given the fastest state's tables (min taken for max): the old char
+    set fast [string map {"(A1 * !A2)" "(!A1 * !A2)"} [charT::group_text $text B1 timing "(!A1 * !A2)"]]
+    set t [charT::replace_group $text B1 timing "" [regsub {\n\s*sdf_cond[^\n]*\n} [regsub {\n\s*when[^\n]*\n} $fast "\n"] "\n"]]
+    spit $d/fastest.lib $t
+    set l [liberty::read $d/fastest.lib]
+    check {[charT::group_list $l $cell] eq $kl} "fastest-state copy: the groups should still look like the kit's"
+    check {[llength [charT::default_not_worst $l $cell]] > 0} "the default set to the fastest state was not caught"
+    # a `when` negated, and two related pins swapped
+    foreach {what from to} {
+        "when negated" {when : "(A1 * !A2)"} {when : "!(A1 * !A2)"}
+        "related pins swapped" {related_pin : "A1"} {related_pin : "@@"}
+    } {
+        set t [string map [list $from $to] $text]
+        if {$what eq "related pins swapped"} { set t [string map {{related_pin : "A2"} {related_pin : "A1"} {related_pin : "@@"} {related_pin : "A2"}} $t] }
+        check {$t ne $text} "$what: no change made"
+        spit $d/bad.lib $t
+        check {[charT::group_list [liberty::read $d/bad.lib] $cell] ne $kl} "$what: not caught"
+    }
+}
+
+# The text of the first group KIND of related pin REL with `when` W ("" none) in Liberty TEXT, and
+# the same text with that group replaced by NEW.
+proc charT::group_span {text rel kind w} {
+    set pos 0
+    while {[regexp -indices -start $pos "\\n(\\s*)$kind \\(\\) \\\{" $text m]} {
+        set s [lindex $m 0]
+        set i [string first "\{" $text $s]
+        set depth 1
+        while {$depth > 0} {
+            set a [string first "\{" $text [expr {$i + 1}]]
+            set b [string first "\}" $text [expr {$i + 1}]]
+            if {$a >= 0 && $a < $b} { incr depth; set i $a } else { incr depth -1; set i $b }
+        }
+        set g [string range $text $s $i]
+        set gw [expr {[regexp {\n\s*when : "([^"]*)";} $g -> x] ? $x : ""}]
+        # the group's own when (tables hold none), and its related pin
+        if {[regexp "related_pin : \"$rel\";" $g] && $gw eq $w} { return [list $s $i] }
+        set pos [expr {$i + 1}]
+    }
+    error "no $kind group of $rel when '$w'"
+}
+proc charT::group_text {text rel kind w} { return [string range $text {*}[charT::group_span $text $rel $kind $w]] }
+proc charT::replace_group {text rel kind w new} { return [string replace $text {*}[charT::group_span $text $rel $kind $w] $new] }
+
+# Where an unconditioned group of an arc with `when` groups is not their entry-by-entry largest.
+proc charT::default_not_worst {lib cell} {
+    set out {}
+    dict for {p pd} [dict get $lib cells $cell pins] {
+        foreach kind {timing internal_power} {
+            set by {}
+            foreach g [dict get $pd $kind] { dict lappend by [dict get $g attrs related_pin] $g }
+            dict for {rel gs} $by {
+                set whens [lmap g $gs {expr {[liberty::when_of $g] ne "" ? $g : [continue]}}]
+                set defs [lmap g $gs {expr {[liberty::when_of $g] eq "" ? $g : [continue]}}]
+                if {![llength $whens]} continue
+                if {[llength $defs] != 1} { lappend out "$p $kind $rel: [llength $defs] unconditioned groups"; continue }
+                dict for {name t} [dict get [lindex $defs 0] tables] {
+                    set want [dict get [charT::table_max [lmap g $whens {dict get $g tables $name}]] values]
+                    foreach rd [dict get $t values] rw $want {
+                        foreach a $rd b $rw {
+                            if {abs($a - $b) > 1e-6 * abs($b) + 1e-9} { lappend out "$p $kind $rel $name: $a, the largest state $b"; break }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+charT::test char_kit_timing {
+    # delay and transition of every group against the kit's at the loaded points (tolerances above)
+    variable ::charT::kit_cells
+    foreach cell $kit_cells {
+        set l [liberty::read [charT::kitchar $cell]]
+        set diffs [charT::kit_compare $cell $l timing 0.05 0.10]
+        check {[llength $diffs] == 0} "$cell timing against the kit:\n  [join $diffs "\n  "]"
+    }
+}
+
+charT::test char_kit_power {
+    # internal power against the kit's at the loaded points: nand2_2 per edge and its rise/fall
+    # split within 15 %; a21oi_1 and xor2_1 within the 40 % bound
+    set cell sg13g2_nand2_2
+    set l [liberty::read [charT::kitchar $cell]]
+    set diffs [charT::kit_compare $cell $l internal_power 0.15 0.15]
+    check {[llength $diffs] == 0} "$cell power against the kit:\n  [join $diffs "\n  "]"
+    set k [charT::kitlib $cell]
+    foreach rel {A B} {
+        set ours [liberty::arc $l $cell Y $rel internal_power]
+        set kit [liberty::arc $k $cell Y $rel internal_power]
+        set share {}
+        foreach who {ours kit} {
+            set r [dict get [set $who] tables rise_power]
+            set f [dict get [set $who] tables fall_power]
+            dict set share $who [dict replace $r values [lmap rr [dict get $r values] rf [dict get $f values] {
+                lmap a $rr b $rf { expr {$a / ($a + $b)} } }]]
+        }
+        set kr [dict get $share kit]
+        # the kit's share on our sub-grid's index points
+        set diffs [charT::against_kit "$cell $rel rise share" [dict get $share ours] $kr 0.15]
+        check {[llength $diffs] == 0} "$cell rise/fall split against the kit:\n  [join $diffs "\n  "]"
+        puts [format "  %s %s rise share of rise+fall: worst %+.1f%% against the kit" $cell $rel [expr {100 * [charT::worst_error [dict get $share ours] $kr]}]]
+    }
+    foreach cell {sg13g2_a21oi_1 sg13g2_xor2_1} {
+        set l [liberty::read [charT::kitchar $cell]]
+        set diffs [charT::kit_compare $cell $l internal_power 0.40 0.40]
+        check {[llength $diffs] == 0} "$cell power against the kit (40 % bound):\n  [join $diffs "\n  "]"
+    }
+}
+
+charT::test char_kit_tolerance_gates {
+    # the gate of the kit comparisons at its limit: a table entry at 1 - 1e-6 of the tolerance
+    # passes, one 0.1 % past it fails, on each side, for each tolerance used (5, 10, 15, 40 %); the
+    # columns below load index 3 are never judged
+    set kt [dict create index_1 {0.1 0.2} index_2 {0.001 0.0468 0.078} values {{0.2 0.3 0.35} {0.4 0.5 0.55}}]
+    foreach tol {0.05 0.10 0.15 0.40} {
+        foreach {f expect} [list [expr {1 + $tol * (1 - 1e-6)}] pass [expr {1 - $tol * (1 - 1e-6)}] pass \
+                                 [expr {1 + $tol + 0.001}] fail [expr {1 - $tol - 0.001}] fail] {
+            set ours [dict replace $kt values [list {0.2 0.3 0.35} [list 0.4 0.5 [expr {0.55 * $f}]]]]
+            set n [llength [charT::against_kit t $ours $kt $tol]]
+            check {($expect eq "pass") == ($n == 0)} "tolerance $tol, factor $f should $expect"
+        }
+        set ours [dict replace $kt values {{9.9 9.9 0.35} {0.4 9.9 0.55}}]
+        check {[llength [charT::against_kit t $ours $kt $tol]] == 0} "tolerance $tol: the unloaded column was judged"
+    }
+}
+
+charT::test char_kit_verilog_icarus {
+    # the Verilog model written from the Liberty of kit cells by our char (not committed): -check
+    # passes; a state's delay +2 ps, a negated condition and a missing ifnone path fail; Icarus
+    # gives each state's delay and, with a side input at x, the worst-case (ifnone) delay
+    foreach cell {sg13g2_a21oi_1 sg13g2_xor2_1} {
+        set lib [charT::kitchar $cell]
+        set d [rundir char_kit_verilog_$cell]
+        set v $d/$cell.v
+        sh tclsh [file join $::top scripts verilog.tcl] $cell -lib $lib -out $v
+        check {[llength [verilog::check $cell $v $lib]] == 0} "$cell: [verilog::check $cell $v $lib]"
+        set text [slurp $v]
+        check {[regexp -line {^\s*if \(.*\) \(\w+ => \w+\) = \(([0-9.]+), ([0-9.]+)\);} $text line r f]} "$cell: no if path"
+        check {[regexp -line {^\s*ifnone \(\w+ => \w+\)} $text]} "$cell: no ifnone path"
+        regexp -line {^\s*if \((.*)\) \(} $line -> cond
+        foreach {what from to} [list \
+            "if path +2 ps" $line [string map [list "($r, $f)" "([format %.3f [expr {$r + 0.002}]], $f)"] $line] \
+            "condition negated" $line [string map [list "if ($cond)" "if (~$cond)"] $line] \
+            "ifnone commented out" "ifnone (" "// ifnone ("] {
+            set t [string map [list $from $to] $text]
+            check {$t ne $text} "$cell: damage '$what' made no change"
+            spit $d/bad.v $t
+            check {[llength [verilog::check $cell $d/bad.v $lib]] > 0} "$cell: damaged Verilog ($what) not caught"
+        }
+        set n [charT::icarus $cell $lib $v $d]
+        puts "  $cell: Icarus matched $n edges"
+    }
+}
+
+charT::test char_liberty_header_commit {
+    # every committed Liberty names, in its header, a commit of this repository at which the
+    # Liberty's inputs (char::inputs) equal the working tree's (git diff --quiet COMMIT -- inputs).
+    # Damaged headers fail: a commit that does not exist, an old commit whose inputs differ, the
+    # mark of uncommitted inputs, no commit at all. An untracked input counts as uncommitted.
+    set libs [glob -nocomplain -directory [file join $::top lib] */*.lib]
+    check {[llength $libs] > 0} "no committed Liberty"
+    foreach f $libs {
+        set cell [file rootname [file tail $f]]
+        regexp {\n\s*inputs\s+as at git ([0-9a-f]+)} [slurp $f] -> c
+        check {[info exists c]} "[file tail [file dirname $f]]/$cell.lib names no commit of its inputs"
+        lassign [sh_status git -C $::top cat-file -e $c^{commit}] code
+        check {$code == 0} "$f: commit $c does not exist"
+        lassign [sh_status git -C $::top diff --quiet $c -- {*}[char::inputs $cell]] code
+        check {$code == 0} "$f: the inputs at $c differ from the current ones"
+        check {[llength [char::check_inputs $::top $f $cell]] == 0} "$f: [char::check_inputs $::top $f $cell]"
+        unset c
+    }
+    set f [lindex $libs 0]
+    set cell [file rootname [file tail $f]]
+    set text [slurp $f]
+    set d [rundir char_header_commit]
+    regexp {\n\s*inputs\s+as at git ([0-9a-f]+)} $text -> c
+    set root [string range [lindex [sh git -C $::top rev-list --max-parents=0 HEAD] 0] 0 11]
+    foreach {what new} [list "no such commit" [string map [list "as at git $c" "as at git 0123456789ab"] $text] \
+                             "an old commit" [string map [list "as at git $c" "as at git $root"] $text] \
+                             "uncommitted" [string map [list "(their last commit)" "WITH UNCOMMITTED CHANGES in x"] $text] \
+                             "no commit named" [string map [list "as at git $c" "as of today"] $text]] {
+        check {$new ne $text} "$what: no change made"
+        spit $d/bad.lib $new
+        check {[llength [char::check_inputs $::top $d/bad.lib $cell]] > 0} "header with $what was not refused"
+        lassign [sh_status tclsh [file join $::top scripts char.tcl] -check-inputs $d/bad.lib $cell] code out
+        check {$code == 1} "char.tcl -check-inputs on a header with $what: $code $out"
+    }
+    spit $d/untracked.txt x
+    set p [dict get [char::provenance $::top [list scripts/char.tcl [file join build tests char_header_commit untracked.txt]]] dirty]
+    check {$p eq [list [file join build tests char_header_commit untracked.txt]]} "an untracked input not seen as uncommitted: $p"
 }
