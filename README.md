@@ -36,9 +36,9 @@ sets it to the kit for the kit's own scripts.
 | `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C). `scripts/lvs_marks.py` adds the `sub!` text the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it) and must agree with the GDS and the CDL (`scripts/lef_check.py`) | `build/<cell>/` |
 | `make drc C=...` | the kit's `run_drc.py --no_density` on the cell plus an abutment array (itself in all orientations, kit cells on both sides in both row parities); the own deck `rules/exg_rules.drc`; a KLayout XOR against every kit cell | `build/drc/<cell>/drc_report.txt` |
 | `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` | `build/lvs/<cell>/lvs_report.txt` |
-| `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power, leakage per state, limits. Table indices are the kit twin's. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps) | `build/char/` |
+| `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power (the kit's convention), leakage per state, limits. Table indices are the kit twin's. An input with side inputs gets a `when` group per sensitizing state and an unconditioned group that is the worst of them (`non_unate` where the states' senses differ), as the kit writes them; `tclsh scripts/char.tcl sg13g2_<cell> tt -points "1,1 3,3 5,5"` runs the same on a kit cell in place. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps); `UPDATE=1` installs it only from committed inputs, and the header names that commit | `build/char/` |
 | `make corners C=...` | the same at `mos_ff` (1.32 V, -40 C), `mos_sf` and `mos_fs` (1.20 V, 25 C); not in CI | `lib/exg_{ff,sf,fs}/` |
-| `make verilog` | `verilog/<cell>.v`: function plus specify delays from the tt Liberty at the point the file states | |
+| `make verilog` | `verilog/<cell>.v`: function plus a specify path per Liberty timing group (`if (state)` paths and an `ifnone` worst case for side inputs) from the tt Liberty at the point the file states | |
 | `make function C=... CORNER=...` | post-layout function: every input vector on the extracted netlist in ngspice against the Verilog model in Icarus | `build/resim/` |
 | `make resim C=... CORNER=...` | an independent bench re-simulates every Liberty entry type | `build/resim/` |
 | `make upset C=...` | double-exponential strikes on every sensitive node in every state at tt and ss, Qcrit by bisection; the same bench on the kit twin; drain spacing measured from both GDS files | `doc/upset/<cell>.md` |
