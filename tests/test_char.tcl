@@ -540,7 +540,11 @@ charT::test char_verilog_icarus {
 #   the unconditioned group of an arc with side states against the kit's worst state (the largest
 #   entry of its `when` groups): 10 %, as issue 5 asks (worst seen 0.8 % timing)
 #   nand2_2 internal power, each edge against the kit's unconditioned group: 15 %, and the share of
-#   the rise edge in rise + fall: 15 %                  (worst seen -11 %)
+#   the rise edge in rise + fall: 15 %                  (worst seen -11 %). Not at load index 6, 7:
+#   there the kit's rise_power falls off (0.6 pF: kit 2.48 fJ, ours 3.88) as it does when the
+#   window ends at the output's 99.9/99.8 % point with the full C V^2 taken off (3.01/2.14 fJ,
+#   measured on the kit netlist); char.tcl integrates until the output settles to 0.1 % of VDD and
+#   takes off C V dV as measured.
 #   a21oi_1 and xor2_1 internal power: 40 %, a bound only (a21oi_1's rise edge runs 10-36 % above
 #   the kit's; the kit's own tables are not monotonic in load by up to 15 %)
 namespace eval charT {
