@@ -21,6 +21,7 @@ TOP         := $(abspath .)
 KIT         ?= ihp-sg13g2
 PDK_ROOT    ?= /opt/pdk
 PYTHON_EXE  ?= /opt/eda/bin/python3
+FLOW_HOME   ?= /opt/orfs/flow
 BUILD       ?= $(TOP)/build
 C           ?= exg_inv_2
 LAYOUT      ?= $(TOP)/layout
@@ -42,7 +43,10 @@ cell:
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
 	@klayout -b -r scripts/lef_check.py -rd lef=lef/$(C).lef -rd gds=$(BUILD)/$(C)/$(C).gds \
-	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt
+	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt \
+	  -rd techlef=$(call KITPATH,techlef) -rd librelane_tracks=$(call KITPATH,tracks) \
+	  -rd orfs_tracks=$(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
+	@tclsh scripts/library.tcl width $(C) lef/$(C).lef
 
 $(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py
 	@$(KITCHECK)

@@ -1,86 +1,86 @@
 magic
 tech ihp-sg13g2
 << nwell >>
-rect 114 223 436 533
+rect 86 223 391 533
 << nmos >>
-rect 254 620 267 656
-rect 305 620 318 656
-rect 254 100 267 136
-rect 305 100 318 136
+rect 218 620 231 656
+rect 269 620 282 656
+rect 218 100 231 136
+rect 269 100 282 136
 << pmos >>
-rect 254 310 267 446
-rect 305 310 318 446
+rect 218 310 231 446
+rect 269 310 282 446
 << ndiff >>
-rect 220 646 254 656
-rect 220 630 227 646
-rect 243 630 254 646
-rect 220 620 254 630
-rect 267 646 305 656
-rect 267 630 278 646
-rect 294 630 305 646
-rect 267 620 305 630
-rect 318 646 352 656
-rect 318 630 329 646
-rect 345 630 352 646
-rect 318 620 352 630
-rect 220 126 254 136
-rect 220 110 227 126
-rect 243 110 254 126
-rect 220 100 254 110
-rect 267 126 305 136
-rect 267 110 278 126
-rect 294 110 305 126
-rect 267 100 305 110
-rect 318 126 352 136
-rect 318 110 329 126
-rect 345 110 352 126
-rect 318 100 352 110
+rect 184 646 218 656
+rect 184 630 191 646
+rect 207 630 218 646
+rect 184 620 218 630
+rect 231 646 269 656
+rect 231 630 242 646
+rect 258 630 269 646
+rect 231 620 269 630
+rect 282 646 316 656
+rect 282 630 293 646
+rect 309 630 316 646
+rect 282 620 316 630
+rect 184 126 218 136
+rect 184 110 191 126
+rect 207 110 218 126
+rect 184 100 218 110
+rect 231 126 269 136
+rect 231 110 242 126
+rect 258 110 269 126
+rect 231 100 269 110
+rect 282 126 316 136
+rect 282 110 293 126
+rect 309 110 316 126
+rect 282 100 316 110
 << pdiff >>
-rect 220 439 254 446
-rect 220 423 227 439
-rect 243 423 254 439
-rect 220 386 254 423
-rect 220 370 227 386
-rect 243 370 254 386
-rect 220 333 254 370
-rect 220 317 227 333
-rect 243 317 254 333
-rect 220 310 254 317
-rect 267 439 305 446
-rect 267 423 278 439
-rect 294 423 305 439
-rect 267 333 305 423
-rect 267 317 278 333
-rect 294 317 305 333
-rect 267 310 305 317
-rect 318 439 352 446
-rect 318 423 329 439
-rect 345 423 352 439
-rect 318 386 352 423
-rect 318 370 329 386
-rect 345 370 352 386
-rect 318 333 352 370
-rect 318 317 329 333
-rect 345 317 352 333
-rect 318 310 352 317
+rect 184 439 218 446
+rect 184 423 191 439
+rect 207 423 218 439
+rect 184 386 218 423
+rect 184 370 191 386
+rect 207 370 218 386
+rect 184 333 218 370
+rect 184 317 191 333
+rect 207 317 218 333
+rect 184 310 218 317
+rect 231 439 269 446
+rect 231 423 242 439
+rect 258 423 269 439
+rect 231 333 269 423
+rect 231 317 242 333
+rect 258 317 269 333
+rect 231 310 269 317
+rect 282 439 316 446
+rect 282 423 293 439
+rect 309 423 316 439
+rect 282 386 316 423
+rect 282 370 293 386
+rect 309 370 316 386
+rect 282 333 316 370
+rect 282 317 293 333
+rect 309 317 316 333
+rect 282 310 316 317
 << ndiffc >>
-rect 227 630 243 646
-rect 278 630 294 646
-rect 329 630 345 646
-rect 227 110 243 126
-rect 278 110 294 126
-rect 329 110 345 126
+rect 191 630 207 646
+rect 242 630 258 646
+rect 293 630 309 646
+rect 191 110 207 126
+rect 242 110 258 126
+rect 293 110 309 126
 << pdiffc >>
-rect 227 423 243 439
-rect 227 370 243 386
-rect 227 317 243 333
-rect 278 423 294 439
-rect 278 317 294 333
-rect 329 423 345 439
-rect 329 370 345 386
-rect 329 317 345 333
+rect 191 423 207 439
+rect 191 370 207 386
+rect 191 317 207 333
+rect 242 423 258 439
+rect 242 317 258 333
+rect 293 423 309 439
+rect 293 370 309 386
+rect 293 317 309 333
 << psubdiff >>
-rect 0 764 528 771
+rect 0 764 480 771
 rect 0 748 16 764
 rect 32 748 64 764
 rect 80 748 112 764
@@ -91,10 +91,9 @@ rect 272 748 304 764
 rect 320 748 352 764
 rect 368 748 400 764
 rect 416 748 448 764
-rect 464 748 496 764
-rect 512 748 528 764
-rect 0 741 528 748
-rect 0 8 528 15
+rect 464 748 480 764
+rect 0 741 480 748
+rect 0 8 480 15
 rect 0 -8 16 8
 rect 32 -8 64 8
 rect 80 -8 112 8
@@ -105,98 +104,79 @@ rect 272 -8 304 8
 rect 320 -8 352 8
 rect 368 -8 400 8
 rect 416 -8 448 8
-rect 464 -8 496 8
-rect 512 -8 528 8
-rect 0 -15 528 -8
+rect 464 -8 480 8
+rect 0 -15 480 -8
 << nsubdiff >>
-rect 138 502 412 509
-rect 138 486 145 502
-rect 161 486 232 502
-rect 248 486 341 502
-rect 357 486 389 502
-rect 405 486 412 502
-rect 138 479 412 486
-rect 138 439 168 479
-rect 138 423 145 439
-rect 161 423 168 439
-rect 138 386 168 423
-rect 138 370 145 386
-rect 161 370 168 386
-rect 138 333 168 370
-rect 138 317 145 333
-rect 161 317 168 333
-rect 138 277 168 317
-rect 382 439 412 479
-rect 382 423 389 439
-rect 405 423 412 439
-rect 382 333 412 423
-rect 382 317 389 333
-rect 405 317 412 333
-rect 382 277 412 317
-rect 138 270 412 277
-rect 138 254 145 270
-rect 161 254 232 270
-rect 248 254 341 270
-rect 357 254 389 270
-rect 405 254 412 270
-rect 138 247 412 254
+rect 110 502 367 509
+rect 110 486 198 502
+rect 214 486 286 502
+rect 302 486 344 502
+rect 360 486 367 502
+rect 110 479 367 486
+rect 110 475 140 479
+rect 110 459 117 475
+rect 133 459 140 475
+rect 110 386 140 459
+rect 110 370 117 386
+rect 133 370 140 386
+rect 110 297 140 370
+rect 110 281 117 297
+rect 133 281 140 297
+rect 337 439 367 479
+rect 337 423 344 439
+rect 360 423 367 439
+rect 337 333 367 423
+rect 337 317 344 333
+rect 360 317 367 333
+rect 110 277 140 281
+rect 337 277 367 317
+rect 110 270 367 277
+rect 110 254 198 270
+rect 214 254 286 270
+rect 302 254 344 270
+rect 360 254 367 270
+rect 110 247 367 254
 << ptapdiff >>
-rect 138 712 412 719
-rect 138 696 145 712
-rect 161 696 188 712
-rect 204 696 278 712
-rect 294 696 389 712
-rect 405 696 412 712
-rect 138 689 412 696
-rect 138 664 168 689
-rect 138 648 145 664
-rect 161 648 168 664
-rect 382 664 412 689
-rect 138 616 168 648
-rect 138 600 145 616
-rect 161 600 168 616
-rect 382 648 389 664
-rect 405 648 412 664
-rect 382 616 412 648
-rect 382 600 389 616
-rect 405 600 412 616
-rect 138 587 168 600
-rect 382 587 412 600
-rect 138 580 412 587
-rect 138 564 145 580
-rect 161 564 232 580
-rect 248 564 341 580
-rect 357 564 389 580
-rect 405 564 412 580
-rect 138 557 412 564
-rect 138 192 412 199
-rect 138 176 145 192
-rect 161 176 232 192
-rect 248 176 341 192
-rect 357 176 389 192
-rect 405 176 412 192
-rect 138 169 412 176
-rect 138 156 168 169
-rect 382 156 412 169
-rect 138 140 145 156
-rect 161 140 168 156
-rect 138 108 168 140
-rect 382 140 389 156
-rect 405 140 412 156
-rect 138 92 145 108
-rect 161 92 168 108
-rect 382 108 412 140
-rect 138 67 168 92
-rect 382 92 389 108
-rect 405 92 412 108
-rect 382 67 412 92
-rect 138 60 412 67
-rect 138 44 145 60
-rect 161 44 188 60
-rect 204 44 278 60
-rect 294 44 389 60
-rect 405 44 412 60
-rect 138 37 412 44
+rect 110 712 367 719
+rect 110 696 117 712
+rect 133 696 230 712
+rect 246 696 344 712
+rect 360 696 367 712
+rect 110 689 367 696
+rect 110 616 140 689
+rect 110 600 117 616
+rect 133 600 140 616
+rect 337 646 367 689
+rect 337 630 344 646
+rect 360 630 367 646
+rect 110 587 140 600
+rect 337 587 367 630
+rect 110 580 367 587
+rect 110 564 198 580
+rect 214 564 286 580
+rect 302 564 344 580
+rect 360 564 367 580
+rect 110 557 367 564
+rect 110 192 367 199
+rect 110 176 198 192
+rect 214 176 286 192
+rect 302 176 344 192
+rect 360 176 367 192
+rect 110 169 367 176
+rect 110 156 140 169
+rect 110 140 117 156
+rect 133 140 140 156
+rect 110 67 140 140
+rect 337 126 367 169
+rect 337 110 344 126
+rect 360 110 367 126
+rect 337 67 367 110
+rect 110 60 367 67
+rect 110 44 117 60
+rect 133 44 230 60
+rect 246 44 344 60
+rect 360 44 367 60
+rect 110 37 367 44
 << psubdiffcont >>
 rect 16 748 32 764
 rect 64 748 80 764
@@ -208,7 +188,6 @@ rect 304 748 320 764
 rect 352 748 368 764
 rect 400 748 416 764
 rect 448 748 464 764
-rect 496 748 512 764
 rect 16 -8 32 8
 rect 64 -8 80 8
 rect 112 -8 128 8
@@ -219,86 +198,75 @@ rect 304 -8 320 8
 rect 352 -8 368 8
 rect 400 -8 416 8
 rect 448 -8 464 8
-rect 496 -8 512 8
 << nsubdiffcont >>
-rect 145 486 161 502
-rect 232 486 248 502
-rect 341 486 357 502
-rect 389 486 405 502
-rect 145 423 161 439
-rect 145 370 161 386
-rect 145 317 161 333
-rect 389 423 405 439
-rect 389 317 405 333
-rect 145 254 161 270
-rect 232 254 248 270
-rect 341 254 357 270
-rect 389 254 405 270
+rect 198 486 214 502
+rect 286 486 302 502
+rect 344 486 360 502
+rect 117 459 133 475
+rect 117 370 133 386
+rect 117 281 133 297
+rect 344 423 360 439
+rect 344 317 360 333
+rect 198 254 214 270
+rect 286 254 302 270
+rect 344 254 360 270
 << ptapdiffcont >>
-rect 145 696 161 712
-rect 188 696 204 712
-rect 278 696 294 712
-rect 389 696 405 712
-rect 145 648 161 664
-rect 145 600 161 616
-rect 389 648 405 664
-rect 389 600 405 616
-rect 145 564 161 580
-rect 232 564 248 580
-rect 341 564 357 580
-rect 389 564 405 580
-rect 145 176 161 192
-rect 232 176 248 192
-rect 341 176 357 192
-rect 389 176 405 192
-rect 145 140 161 156
-rect 389 140 405 156
-rect 145 92 161 108
-rect 389 92 405 108
-rect 145 44 161 60
-rect 188 44 204 60
-rect 278 44 294 60
-rect 389 44 405 60
+rect 117 696 133 712
+rect 230 696 246 712
+rect 344 696 360 712
+rect 117 600 133 616
+rect 344 630 360 646
+rect 198 564 214 580
+rect 286 564 302 580
+rect 344 564 360 580
+rect 198 176 214 192
+rect 286 176 302 192
+rect 344 176 360 192
+rect 117 140 133 156
+rect 344 110 360 126
+rect 117 44 133 60
+rect 230 44 246 60
+rect 344 44 360 60
 << poly >>
-rect 254 656 267 674
-rect 305 656 318 674
-rect 183 631 213 638
-rect 183 615 190 631
-rect 206 615 213 631
-rect 183 613 213 615
-rect 254 613 267 620
-rect 305 613 318 620
-rect 183 600 318 613
-rect 183 453 318 466
-rect 183 444 213 453
-rect 254 446 267 453
-rect 305 446 318 453
-rect 183 428 190 444
-rect 206 428 213 444
-rect 183 421 213 428
-rect 183 328 213 335
-rect 183 312 190 328
-rect 206 312 213 328
-rect 183 303 213 312
-rect 254 303 267 310
-rect 305 303 318 310
-rect 183 290 318 303
-rect 183 143 318 156
-rect 183 141 213 143
-rect 183 125 190 141
-rect 206 125 213 141
-rect 254 136 267 143
-rect 305 136 318 143
-rect 183 118 213 125
-rect 254 82 267 100
-rect 305 82 318 100
+rect 218 656 231 674
+rect 269 656 282 674
+rect 147 631 177 638
+rect 147 615 154 631
+rect 170 615 177 631
+rect 147 613 177 615
+rect 218 613 231 620
+rect 269 613 282 620
+rect 147 600 282 613
+rect 147 453 282 466
+rect 147 444 177 453
+rect 218 446 231 453
+rect 269 446 282 453
+rect 147 428 154 444
+rect 170 428 177 444
+rect 147 421 177 428
+rect 147 328 177 335
+rect 147 312 154 328
+rect 170 312 177 328
+rect 147 303 177 312
+rect 218 303 231 310
+rect 269 303 282 310
+rect 147 290 282 303
+rect 147 143 282 156
+rect 147 141 177 143
+rect 147 125 154 141
+rect 170 125 177 141
+rect 218 136 231 143
+rect 269 136 282 143
+rect 147 118 177 125
+rect 218 82 231 100
+rect 269 82 282 100
 << polycont >>
-rect 190 615 206 631
-rect 190 428 206 444
-rect 190 312 206 328
-rect 190 125 206 141
+rect 154 615 170 631
+rect 154 428 170 444
+rect 154 312 170 328
+rect 154 125 170 141
 << metal1 >>
-rect 0 764 528 778
+rect 0 764 480 778
 rect 0 748 16 764
 rect 32 748 64 764
 rect 80 748 112 764
@@ -309,142 +277,114 @@ rect 272 748 304 764
 rect 320 748 352 764
 rect 368 748 400 764
 rect 416 748 448 764
-rect 464 748 496 764
-rect 512 748 528 764
-rect 0 734 528 748
-rect 145 712 161 734
-rect 140 696 145 712
-rect 161 696 188 712
-rect 204 696 209 712
-rect 145 664 161 696
-rect 145 616 161 648
-rect 227 646 243 734
-rect 261 712 311 713
-rect 261 696 278 712
-rect 294 696 311 712
-rect 261 695 311 696
-rect 145 580 161 600
-rect 181 631 207 636
-rect 181 615 190 631
-rect 206 615 207 631
-rect 227 625 243 630
-rect 273 646 299 651
-rect 273 630 278 646
-rect 294 630 299 646
-rect 140 564 145 580
-rect 161 564 163 580
-rect 145 559 161 564
-rect 145 502 161 507
-rect 140 486 145 502
-rect 161 486 163 502
-rect 145 439 161 486
-rect 181 444 207 615
-rect 225 580 255 587
-rect 225 564 232 580
-rect 248 564 255 580
-rect 225 557 255 564
-rect 225 502 255 509
-rect 225 486 232 502
-rect 248 486 255 502
-rect 225 479 255 486
-rect 181 428 190 444
-rect 206 428 207 444
-rect 181 423 207 428
-rect 227 439 243 444
-rect 145 418 161 423
-rect 227 400 243 423
-rect 273 439 299 630
-rect 329 646 345 734
-rect 363 696 389 712
-rect 405 696 410 712
-rect 329 625 345 630
-rect 389 664 405 696
-rect 389 616 405 648
-rect 389 580 405 600
-rect 317 564 341 580
-rect 357 564 389 580
-rect 405 564 410 580
-rect 389 502 405 507
-rect 317 486 341 502
-rect 357 486 389 502
-rect 405 486 410 502
-rect 273 423 278 439
-rect 294 423 299 439
-rect 273 418 299 423
-rect 329 439 345 444
-rect 329 400 345 423
-rect 389 439 405 486
-rect 389 418 405 423
-rect 0 386 528 400
-rect 0 370 145 386
-rect 161 370 227 386
-rect 243 370 329 386
-rect 345 370 528 386
-rect 0 356 528 370
-rect 145 333 161 338
-rect 227 333 243 356
-rect 145 270 161 317
-rect 181 328 207 333
-rect 181 312 190 328
-rect 206 312 207 328
-rect 227 312 243 317
-rect 273 333 299 338
-rect 273 317 278 333
-rect 294 317 299 333
-rect 140 254 145 270
-rect 161 254 163 270
-rect 145 249 161 254
-rect 145 192 161 197
-rect 140 176 145 192
-rect 161 176 163 192
-rect 145 156 161 176
-rect 145 108 161 140
-rect 181 141 207 312
-rect 225 270 255 277
-rect 225 254 232 270
-rect 248 254 255 270
-rect 225 247 255 254
-rect 225 192 255 199
-rect 225 176 232 192
-rect 248 176 255 192
-rect 225 169 255 176
-rect 181 125 190 141
-rect 206 125 207 141
-rect 181 120 207 125
-rect 227 126 243 131
-rect 145 60 161 92
-rect 140 44 145 60
-rect 161 44 188 60
-rect 204 44 209 60
-rect 145 22 161 44
-rect 227 22 243 110
-rect 273 126 299 317
-rect 329 333 345 356
-rect 329 312 345 317
-rect 389 333 405 338
-rect 389 270 405 317
-rect 317 254 341 270
-rect 357 254 389 270
-rect 405 254 410 270
-rect 389 249 405 254
-rect 317 176 341 192
-rect 357 176 389 192
-rect 405 176 410 192
-rect 389 156 405 176
-rect 273 110 278 126
-rect 294 110 299 126
-rect 273 105 299 110
-rect 329 126 345 131
-rect 261 60 311 61
-rect 261 44 278 60
-rect 294 44 311 60
-rect 261 43 311 44
-rect 329 22 345 110
-rect 389 108 405 140
-rect 389 60 405 92
-rect 363 44 389 60
-rect 405 44 410 60
-rect 0 8 528 22
+rect 464 748 480 764
+rect 0 734 480 748
+rect 117 712 133 734
+rect 117 616 133 696
+rect 191 646 207 734
+rect 225 696 230 712
+rect 246 696 251 712
+rect 225 677 251 696
+rect 117 595 133 600
+rect 151 631 173 636
+rect 151 615 154 631
+rect 170 615 173 631
+rect 191 625 207 630
+rect 237 646 263 651
+rect 237 630 242 646
+rect 258 630 263 646
+rect 117 475 133 480
+rect 117 418 133 459
+rect 151 444 173 615
+rect 193 564 198 580
+rect 214 564 219 580
+rect 193 545 219 564
+rect 193 502 219 521
+rect 193 486 198 502
+rect 214 486 219 502
+rect 151 428 154 444
+rect 170 428 173 444
+rect 151 423 173 428
+rect 191 439 207 444
+rect 191 400 207 423
+rect 237 439 263 630
+rect 293 646 309 734
+rect 339 696 344 712
+rect 360 696 365 712
+rect 293 625 309 630
+rect 344 646 360 696
+rect 344 580 360 630
+rect 281 564 286 580
+rect 302 564 344 580
+rect 360 564 365 580
+rect 281 486 286 502
+rect 302 486 344 502
+rect 360 486 365 502
+rect 237 423 242 439
+rect 258 423 263 439
+rect 237 418 263 423
+rect 293 439 309 444
+rect 293 400 309 423
+rect 344 439 360 486
+rect 344 418 360 423
+rect 0 386 480 400
+rect 0 370 117 386
+rect 133 370 191 386
+rect 207 370 293 386
+rect 309 370 480 386
+rect 0 356 480 370
+rect 117 297 133 338
+rect 191 333 207 356
+rect 117 276 133 281
+rect 151 328 173 333
+rect 151 312 154 328
+rect 170 312 173 328
+rect 191 312 207 317
+rect 237 333 263 338
+rect 237 317 242 333
+rect 258 317 263 333
+rect 151 258 173 312
+rect 110 179 173 258
+rect 193 254 198 270
+rect 214 254 219 270
+rect 193 235 219 254
+rect 117 156 133 161
+rect 117 60 133 140
+rect 151 141 173 179
+rect 193 192 219 211
+rect 193 176 198 192
+rect 214 176 219 192
+rect 237 157 263 317
+rect 293 333 309 356
+rect 293 312 309 317
+rect 344 333 360 338
+rect 344 270 360 317
+rect 281 254 286 270
+rect 302 254 344 270
+rect 360 254 365 270
+rect 281 176 286 192
+rect 302 176 344 192
+rect 360 176 365 192
+rect 151 125 154 141
+rect 170 125 173 141
+rect 151 120 173 125
+rect 191 126 207 131
+rect 117 22 133 44
+rect 191 22 207 110
+rect 227 126 273 157
+rect 227 110 242 126
+rect 258 110 273 126
+rect 227 105 273 110
+rect 293 126 309 131
+rect 225 60 251 79
+rect 225 44 230 60
+rect 246 44 251 60
+rect 293 22 309 110
+rect 344 126 360 176
+rect 344 60 360 110
+rect 339 44 344 60
+rect 360 44 365 60
+rect 0 8 480 22
 rect 0 -8 16 8
 rect 32 -8 64 8
 rect 80 -8 112 8
@@ -455,22 +395,21 @@ rect 272 -8 304 8
 rect 320 -8 352 8
 rect 368 -8 400 8
 rect 416 -8 448 8
-rect 464 -8 496 8
-rect 512 -8 528 8
-rect 0 -22 528 -8
+rect 464 -8 480 8
+rect 0 -22 480 -8
 << labels >>
-rlabel metal1 181 120 207 333 0 A
+rlabel metal1 110 179 173 258 0 A
 port 1 nsew signal input
-rlabel metal1 273 105 299 338 0 Y
+rlabel metal1 227 105 273 157 0 Y
 port 2 nsew signal output
-rlabel metal1 0 356 528 400 0 VDD
+rlabel metal1 0 356 480 400 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -22 528 22 0 VSS
+rlabel metal1 0 -22 480 22 0 VSS
 port 4 nsew ground bidirectional
-rlabel metal1 0 734 528 778 0 VSS
+rlabel metal1 0 734 480 778 0 VSS
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 528 756
+string FIXED_BBOX 0 0 480 756
 string LEFclass CORE
 string LEFsite exg_site
 string LEFsymmetry X Y

@@ -47,6 +47,10 @@ set here [pwd]
 cd $out
 lef write $cell.lef -pinonly
 cd $here
+# Magic writes NOWIREEXTENSIONATPIN, obsolete since LEF 5.6 (OpenROAD warns on it): drop the line.
+set f [open [file join $out $cell.lef]] ; set lef [read $f] ; close $f
+regsub -all -line {^\s*NOWIREEXTENSIONATPIN[^\n]*\n} $lef {} lef
+set f [open [file join $out $cell.lef] w] ; puts -nonewline $f $lef ; close $f
 
 # LVS netlist. The ptap-marked rings come out as ptap1 cards between the ring and the
 # substrate; the tie strips under the VSS rails short those two, and the kit's extractor
@@ -70,6 +74,9 @@ while {[gets $fin line] >= 0} {
 }
 close $fin ; close $fout
 step "dropped $dropped shorted ptap1 card(s)"
+# EXG_NO_PEX: stop here. The LVS gate cases need no parasitics, and Magic's extresist crashes on a
+# damaged layout whose VDD and VSS ports are shorted (a ptap ring strapped to VDD).
+if {[info exists env(EXG_NO_PEX)] && $env(EXG_NO_PEX) ne ""} { step "done (EXG_NO_PEX: no parasitic extraction)"; quit -noprompt }
 
 # Simulation netlist with parasitic R (extresist) and C, for characterization and upset.
 step "parasitic extraction -> $out/${cell}_pex.spice"

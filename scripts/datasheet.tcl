@@ -3,7 +3,7 @@
 #   tclsh scripts/datasheet.tcl CELL OUT.md
 #
 # Every figure is read, not computed anew: area from the LEF SIZE (ours: lef/CELL.lef, the kit's:
-# its stdcell LEF); pin capacitance, delay, transition, internal power and leakage from the Liberty
+# its stdcell LEF), the width beside the template minimum (exg::min_width, scripts/library.tcl); pin capacitance, delay, transition, internal power and leakage from the Liberty
 # (ours: lib/exg_<corner>/CELL.lib, the kit's Liberty of the same corner), looked up at the point the
 # Verilog model states; Qcrit and spacing from doc/upset/CELL.tsv. The kit's views are read from
 # the kit at build time.
@@ -68,6 +68,10 @@ emit ""
 emit "| | $cell | $twin | ours / kit |"
 emit "|---|---|---|---|"
 emit "| size (um) | $w x $h | $kw x $kh | |"
+# drawn width beside the template's minimum for this cell (exg::min_width, doc/template.md)
+set mw [exg::min_width $cell]
+set site [dict get $exg::width site]
+emit "| width in sites of $site um: drawn / template minimum ([dict get $exg::width fixed] + [dict get $exg::width finger] x [dict get $mw fingers] fingers = [fmt [dict get $mw um] 2] um) | [fmt [expr {$w / $site}] 0] / [dict get $mw sites] | [fmt [expr {$kw / $site}] 0] | [ratio $w $kw] |"
 set a [expr {$w * $h}] ; set ka [expr {$kw * $kh}]
 emit "| area (um2) | [fmt $a 2] | [fmt $ka 2] | [ratio $a $ka] |"
 foreach p $inputs {

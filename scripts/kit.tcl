@@ -21,6 +21,7 @@ namespace eval kit {
         stdgds    libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
         stdlef    libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
         techlef   libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+        tracks    libs.tech/librelane/sg13g2_stdcell/tracks.info
         stdcdl    libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
         stdspice  libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
         stdverilog libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v

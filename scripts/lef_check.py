@@ -1,22 +1,97 @@
-# lef_check.py -- KLayout: the cell's LEF against its GDS and its CDL.
+# lef_check.py -- KLayout: the cell's LEF against its GDS and its CDL, and its pins against the
+# routing grids of the flows that will route it.
 #
 #   klayout -b -r scripts/lef_check.py -rd lef=<cell.lef> -rd gds=<cell.gds> -rd cdl=<cell.cdl>
-#            -rd cell=<name> -rd report=<txt>
+#            -rd cell=<name> -rd report=<txt> -rd techlef=<sg13g2_tech.lef>
+#            -rd librelane_tracks=<kit librelane tracks.info> -rd orfs_tracks=<ORFS make_tracks.tcl>
 #
 # Checks, each a fail when broken:
 #   - MACRO <cell>, CLASS CORE, SITE exg_site, SYMMETRY X Y, ORIGIN 0 0, SIZE = prBoundary (189/4);
 #   - the LEF pins are exactly the CDL's subcircuit pins, DIRECTION/USE as the CDL's *.PININFO says;
 #   - every pin RECT lies inside the GDS Metal1 (8/0) shape that carries that pin's label (8/25);
 #   - every signal pin holds a Via1 landing (Via1 0.19 um, Metal1 enclosure 0.01/0.05, so a 0.21 x
-#     0.29 box either way) centred on a crossing of the kit's tracks: Metal1 (horizontal) at
-#     y = 0.42 k and Metal2 (vertical) at x = 0.48 i, both with offset 0, from sg13g2_tech.lef.
+#     0.29 box either way) centred on a track crossing of EACH grid: the kit's LibreLane tracks.info
+#     and the ORFS platform's make_tracks.tcl, both read here at run time. A crossing is a Metal2
+#     track across Metal1 (x from Metal2's vertical tracks, y from Metal1's horizontal tracks; the
+#     preferred directions come from the tech LEF), in cell coordinates (cell at the grid origin).
 import os
 import re
 import pya
 
-M1_PITCH, M2_PITCH = 0.42, 0.48
 LANDINGS = ((0.21, 0.29), (0.29, 0.21))
 fails, notes = [], []
+
+
+def nm(v):
+    return int(round(float(v) * 1000))
+
+
+def directions(path):
+    """Preferred routing direction of Metal1 and Metal2 in the tech LEF."""
+    d = {}
+    for m in re.finditer(r"LAYER\s+(Metal[12])\b(.*?)END\s+\1", open(path).read(), re.S):
+        k = re.search(r"DIRECTION\s+(HORIZONTAL|VERTICAL)", m.group(2))
+        if k:
+            d[m.group(1)] = k.group(1)
+    return d
+
+
+def librelane_grid(path):
+    """tracks.info lines: <layer> X|Y <offset> <pitch> -> {(layer, 'x'|'y'): (offset, pitch)} in nm."""
+    g = {}
+    for line in open(path):
+        w = line.split()
+        if len(w) == 4 and w[1] in ("X", "Y"):
+            g[(w[0], w[1].lower())] = (nm(w[2]), nm(w[3]))
+    return g
+
+
+def orfs_grid(path):
+    """make_tracks <layer> -x_offset o -x_pitch p -y_offset o -y_pitch p -> same form."""
+    g = {}
+    for line in open(path):
+        w = line.split()
+        if len(w) >= 2 and w[0] == "make_tracks":
+            opt = dict(zip(w[2::2], w[3::2]))
+            for a in ("x", "y"):
+                if "-%s_pitch" % a in opt:
+                    g[(w[1], a)] = (nm(opt.get("-%s_offset" % a, "0")), nm(opt["-%s_pitch" % a]))
+    return g
+
+
+def via1_crossings(grid, dirs):
+    """(x offset, x pitch, y offset, y pitch) of the Via1 crossings: x from the vertical layer's
+    tracks, y from the horizontal layer's, of Metal1 and Metal2."""
+    vert = [l for l in ("Metal1", "Metal2") if dirs.get(l) == "VERTICAL"]
+    horz = [l for l in ("Metal1", "Metal2") if dirs.get(l) == "HORIZONTAL"]
+    if len(vert) != 1 or len(horz) != 1:
+        raise ValueError("Metal1/Metal2 directions %s in the tech LEF are not one of each" % dirs)
+    if (vert[0], "x") not in grid or (horz[0], "y") not in grid:
+        raise ValueError("no %s x tracks or %s y tracks" % (vert[0], horz[0]))
+    return grid[(vert[0], "x")] + grid[(horz[0], "y")]
+
+
+grids = []
+try:
+    dirs = directions(techlef)
+    for label, path, reader in (("LibreLane tracks.info", librelane_tracks, librelane_grid),
+                                ("ORFS make_tracks.tcl", orfs_tracks, orfs_grid)):
+        grids.append((label, path, via1_crossings(reader(path), dirs)))
+except (NameError, OSError, ValueError) as e:
+    fails.append("cannot read the routing grids (-rd techlef, librelane_tracks, orfs_tracks): %s" % e)
+
+
+def landings(rect, grid):
+    """Track crossings (x, y in um) of grid at which a Via1 landing fits inside rect (a DBox)."""
+    xo, xp, yo, yp = grid
+    l, b, r, t = nm(rect.left), nm(rect.bottom), nm(rect.right), nm(rect.top)
+    found = set()
+    for (w, h) in LANDINGS:
+        w2, h2 = nm(w) // 2, nm(h) // 2
+        for i in range(-(-(l + w2 - xo) // xp), (r - w2 - xo) // xp + 1):
+            for k in range(-(-(b + h2 - yo) // yp), (t - h2 - yo) // yp + 1):
+                found.add(((xo + i * xp) / 1000.0, (yo + k * yp) / 1000.0))
+    return found
 
 text = open(lef).read()
 m = re.search(r"MACRO\s+(\S+)(.*?)END\s+\1", text, re.S)
@@ -89,18 +164,16 @@ for name, (pbody, rects) in sorted(lef_pins.items()):
         if not (rr - carriers).is_empty():
             fails.append("pin %s RECT %s is not inside its labelled Metal1 shape" % (name, r))
     if want_use == "SIGNAL":
-        ok = []
-        for r in rects:
-            for i in range(int(r.left // M2_PITCH), int(r.right // M2_PITCH) + 2):
-                for k in range(int(r.bottom // M1_PITCH), int(r.top // M1_PITCH) + 2):
-                    x, y = i * M2_PITCH, k * M1_PITCH
-                    for (w, h) in LANDINGS:
-                        if pya.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2).inside(r):
-                            ok.append((round(x, 3), round(y, 3)))
-        if not ok:
-            fails.append("pin %s holds no Via1 landing on a track crossing (x=0.48i, y=0.42k)" % name)
-        else:
-            notes.append("pin %s: %d track crossing(s) with a Via1 landing, e.g. %s" % (name, len(set(ok)), sorted(set(ok))[0]))
+        for label, path, grid in grids:
+            ok = set()
+            for r in rects:
+                ok |= landings(r, grid)
+            where = "x = %g + %g i, y = %g + %g k" % tuple(v / 1000.0 for v in grid)
+            if not ok:
+                fails.append("pin %s holds no Via1 landing on a crossing of the %s grid (%s; %s)" % (name, label, where, path))
+            else:
+                notes.append("pin %s: %s grid (%s): %d crossing(s) with a Via1 landing, e.g. %s"
+                             % (name, label, where, len(ok), sorted(ok)[0]))
 
 out = notes + ["FAIL " + f for f in fails]
 out.append("LEF check %s: %s" % (cell, "PASS" if not fails else "FAIL (%d)" % len(fails)))

@@ -1,11 +1,16 @@
 # LEF gates: the committed LEF equals the regenerated one; the LEF agrees with the GDS and the CDL
-# (pins inside their labelled Metal1, on the kit's tracks). Damaged copies must fail.
+# (pins inside their labelled Metal1, each holding a Via1 landing on a crossing of the LibreLane
+# tracks.info grid and one of the ORFS make_tracks.tcl grid). Damaged copies must fail.
 
 proc lef_check {lef {gds ""}} {
     if {$gds eq ""} { set gds $::top/build/exg_inv_2/exg_inv_2.gds }
     set d [file dirname $lef]
+    set kit [list tclsh $::top/scripts/kit.tcl path]
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
     return [sh_status klayout -b -r $::top/scripts/lef_check.py -rd lef=$lef -rd gds=$gds \
-        -rd cdl=$::top/netlist/exg_inv_2.cdl -rd cell=exg_inv_2 -rd report=$d/lef_check.txt]
+        -rd cdl=$::top/netlist/exg_inv_2.cdl -rd cell=exg_inv_2 -rd report=$d/lef_check.txt \
+        -rd techlef=[sh {*}$kit techlef] -rd librelane_tracks=[sh {*}$kit tracks] \
+        -rd orfs_tracks=$flow/platforms/ihp-sg13g2/make_tracks.tcl]
 }
 
 # A copy of the committed LEF with one pin RECT of PIN replaced by NEW (x0 y0 x1 y1).
@@ -27,7 +32,7 @@ test lef_committed_differs_fails {
     make_ok cell C=exg_inv_2
     set d [rundir lef_differs]
     # one coordinate one grid step off
-    spit $d/exg_inv_2.lef [string map {"RECT 1.810 1.200 2.070 3.330" "RECT 1.815 1.200 2.070 3.330"} [slurp $::top/lef/exg_inv_2.lef]]
+    spit $d/exg_inv_2.lef [string map {"RECT 1.100 1.790 1.730 2.580" "RECT 1.105 1.790 1.730 2.580"} [slurp $::top/lef/exg_inv_2.lef]]
     check {[slurp $d/exg_inv_2.lef] ne [slurp $::top/lef/exg_inv_2.lef]} "the damaged copy is not damaged"
     lassign [sh_status tclsh $::top/scripts/views.tcl lef exg_inv_2 $::top/build/exg_inv_2/exg_inv_2.lef -committed $d/exg_inv_2.lef] code out
     check {$code != 0 && [string match "*differs from the regenerated*" $out]} "a differing committed LEF passed: $out"
@@ -41,13 +46,24 @@ test lef_matches_gds_and_cdl {
     check {$code == 0} "the committed LEF fails its check:\n$out"
 }
 
-# Pin A is the Metal1 shape x 1.81..2.07, y 1.20..3.33; its Via1 landings sit on x = 1.92.
+# Pin A is the Metal1 pad x 1.10..1.73, y 1.79..2.58 (between the NMOS and the PMOS ring). Its Via1
+# landings (0.21 x 0.29 either way): LibreLane grid (x 0.48 i, y 0.42 k) only at (1.44, 2.10), which
+# needs x <= 1.545 - 0.21 wide landing - and y >= 1.995 (the 0.29 x 0.21 one); ORFS grid (x 0.42 i,
+# y 0.48 k) at (1.26, 1.92) (needs y >= 1.815) and (1.26, 2.40) (needs y <= 2.505), both needing
+# x >= 1.155. Each grid and axis: a rect at the limit passes, one 5 nm past fails naming that grid.
 foreach {name rect expect} {
-    pin_on_edge       {1.810 1.200 2.070 3.330}  pass
-    pin_moved_off     {2.310 1.200 2.570 3.330}  fail
-    pin_one_step_out  {1.805 1.200 2.070 3.330}  fail
-    pin_one_step_up   {1.810 1.200 2.070 3.335}  fail
-    pin_off_track     {1.960 1.200 2.070 3.330}  fail
+    pin_on_edge           {1.100 1.790 1.730 2.580}  pass
+    pin_moved_off         {3.000 1.790 3.630 2.580}  fail
+    pin_one_step_out      {1.095 1.790 1.730 2.580}  fail
+    pin_one_step_up       {1.100 1.790 1.730 2.585}  fail
+    librelane_x_at_limit  {1.100 1.790 1.545 2.580}  pass
+    librelane_x_past      {1.100 1.790 1.540 2.580}  {LibreLane tracks.info}
+    librelane_y_at_limit  {1.100 1.995 1.730 2.580}  pass
+    librelane_y_past      {1.100 2.000 1.730 2.580}  {LibreLane tracks.info}
+    orfs_x_at_limit       {1.155 1.790 1.730 2.580}  pass
+    orfs_x_past           {1.160 1.790 1.730 2.580}  {ORFS make_tracks.tcl}
+    orfs_y_at_limit       {1.100 1.815 1.730 2.500}  pass
+    orfs_y_past           {1.100 1.820 1.730 2.500}  {ORFS make_tracks.tcl}
 } {
     test lef_case_$name [list apply {{name rect expect} {
         make_ok cell C=exg_inv_2
@@ -57,8 +73,37 @@ foreach {name rect expect} {
             check {$code == 0} "expected pass:\n$out"
         } else {
             check {$code != 0} "damaged LEF ($rect) passed:\n$out"
+            if {$expect ne "fail"} {
+                check {[string match "*FAIL pin A holds no Via1 landing on a crossing of the $expect grid*" $out]} "failed, but not on the $expect grid:\n$out"
+                check {[llength [regexp -all -inline {FAIL pin} $out]] == 1} "more than the $expect grid failed:\n$out"
+            }
         }
     }} $name $rect $expect]
+}
+
+# The grids are read from the files at run time: in a copy of make_tracks.tcl with Metal2's x pitch
+# at 0.48 the ORFS crossings move, A still holds one (x 1.44) and Y none (its pad spans x 2.27..2.73).
+test lef_case_orfs_grid_read_from_file {
+    make_ok cell C=exg_inv_2
+    set d [rundir lef_orfs_grid]
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set t [slurp $flow/platforms/ihp-sg13g2/make_tracks.tcl]
+    check {[regsub {(make_tracks Metal2 -x_offset \S+ -x_pitch) 0\.42} $t {\1 0.48} t] == 1} "no Metal2 x pitch 0.42 in make_tracks.tcl"
+    spit $d/make_tracks.tcl $t
+    set kit [list tclsh $::top/scripts/kit.tcl path]
+    file copy -force $::top/lef/exg_inv_2.lef $d/exg_inv_2.lef
+    lassign [sh_status klayout -b -r $::top/scripts/lef_check.py -rd lef=$d/exg_inv_2.lef -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
+        -rd cdl=$::top/netlist/exg_inv_2.cdl -rd cell=exg_inv_2 -rd report=$d/lef_check.txt \
+        -rd techlef=[sh {*}$kit techlef] -rd librelane_tracks=[sh {*}$kit tracks] -rd orfs_tracks=$d/make_tracks.tcl] code out
+    check {[string match "*pin A: ORFS make_tracks.tcl grid (x = 0 + 0.48 i, y = 0 + 0.48 k): 2 crossing(s)*" $out]} "the edited grid was not read:\n$out"
+    check {$code != 0 && [string match "*FAIL pin Y holds no Via1 landing on a crossing of the ORFS make_tracks.tcl grid*" $out]} "Y passed on the edited grid:\n$out"
+}
+
+test lef_no_obsolete_lines {
+    make_ok cell C=exg_inv_2
+    foreach f [glob $::top/lef/*.lef] {
+        check {![string match "*NOWIREEXTENSIONATPIN*" [slurp $f]]} "$f has the obsolete NOWIREEXTENSIONATPIN line"
+    }
 }
 
 test lef_case_pin_direction_wrong {
@@ -67,4 +112,23 @@ test lef_case_pin_direction_wrong {
     spit $d/exg_inv_2.lef [string map {"DIRECTION OUTPUT" "DIRECTION INPUT"} [slurp $::top/lef/exg_inv_2.lef]]
     lassign [lef_check $d/exg_inv_2.lef] code out
     check {$code != 0 && [string match "*pin Y DIRECTION INPUT*" $out]} "a wrong DIRECTION passed:\n$out"
+}
+
+# Width: every cell's LEF width is the template minimum (exg::min_width from its fingers in
+# netlist/cells.tsv); one site wider or narrower fails.
+foreach c [exg::cells] {
+    test lef_width_${c}_at_template_minimum [list apply {{c} {
+        set out [sh tclsh $::top/scripts/library.tcl width $c $::top/lef/$c.lef]
+        check {[string match "*: PASS" $out]} $out
+    }} $c]
+}
+foreach {name step} {lef_width_one_site_wider 0.48 lef_width_one_site_narrower -0.48} {
+    test $name [list apply {{name step} {
+        set d [rundir $name]
+        set t [slurp $::top/lef/exg_inv_2.lef]
+        regexp {SIZE (\S+) BY} $t -> w
+        spit $d/exg_inv_2.lef [string map [list "SIZE $w BY" "SIZE [format %.3f [expr {$w + $step}]] BY"] $t]
+        lassign [sh_status tclsh $::top/scripts/library.tcl width exg_inv_2 $d/exg_inv_2.lef] code out
+        check {$code != 0 && [string match "*FAIL*" $out]} "a LEF $step um off the template minimum passed: $out"
+    }} $name $step]
 }

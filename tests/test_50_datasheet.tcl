@@ -1,6 +1,7 @@
 # Datasheet gates: the committed page equals the regenerated one, and each of its figures agrees
 # with an independent simulation or measurement:
 #   area            the prBoundary of the GDS (ours: build/<cell>/<cell>.gds; kit: its GDS), by KLayout
+#   width in sites  the same prBoundary widths over 0.48 um; the template minimum from exg::min_width
 #   pin capacitance, leakage, delay, transition, internal power
 #                   the re-simulation bench (scripts/resim.tcl, written apart from char.tcl), its
 #                   grid interpolated at the page's point; tolerances as resim's; where the bench
@@ -59,7 +60,13 @@ proc ds::check {cell twin page} {
             if {![ds::within [lindex $r 1] [expr {$w * $h}] 0.001 0.01]} { lappend fails "area [lindex $r 1] vs GDS [expr {$w * $h}]" }
             if {![ds::within [lindex $r 2] [expr {$kw * $kh}] 0.001 0.01]} { lappend fails "kit area [lindex $r 2] vs GDS [expr {$kw * $kh}]" }
         }
+        if {[string match "width in sites*" [lindex $r 0]]} {
+            set want "[expr {round($w / 0.48)}] / [dict get [exg::min_width $cell] sites]"
+            if {[lindex $r 1] ne $want} { lappend fails "width in sites '[lindex $r 1]' vs GDS and template '$want'" }
+            if {[lindex $r 2] ne [expr {round($kw / 0.48)}]} { lappend fails "kit width in sites [lindex $r 2] vs GDS [expr {$kw / 0.48}]" }
+        }
     }
+    if {![string match "*| width in sites*" $text]} { lappend fails "no width row" }
     # the page's point
     if {![regexp {input slew ([0-9.]+) ps and load ([0-9.]+) fF} $text -> ps lf]} { return [list "no point stated"] }
     set slew [expr {$ps / 1000.0}] ; set load [expr {$lf / 1000.0}]
@@ -189,6 +196,9 @@ foreach {cell twin} [ds::cells] {
         set cases [list \
             area_x2          [ds::damage $page "area (um2)" 2 {[format %.2f [expr {$v * 2}]]}] \
             kit_area_x2      [ds::damage $page "area (um2)" 3 {[format %.2f [expr {$v * 2}]]}] \
+            width_wider      [join [lmap l [split [slurp $page] \n] {
+                                 if {[regexp {^(\| width in sites[^|]*\| )(\d+)( /.*)$} $l -> a n b]} { set l "$a[incr n]$b" }
+                                 set l }] \n] \
             cap_half         [ds::damage $page "pin A capacitance, tt (fF)" 2 {[format %.2f [expr {$v / 2}]]}] \
             leakage_x2       [ds::damage $page "leakage, ss (pW, mean over states)" 2 {[format %.1f [expr {$v * 2}]]}] \
         ]
