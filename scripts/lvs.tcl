@@ -1,12 +1,16 @@
 # lvs.tcl -- LVS of one cell on both paths, each read strictly.
 #
-#   tclsh scripts/lvs.tcl CELL OUTDIR ?-gds F? ?-spice F? ?-cdl F?
+#   tclsh scripts/lvs.tcl CELL OUTDIR ?-gds F? ?-spice F? ?-cdl F? ?-mode flat|deep?
 #
+# -mode is the kit LVS run mode (default flat, the cell-level gate; deep keeps hierarchy as the
+# block's LVS does).
 # 1. the kit's run_lvs.py (KLayout) on the GDS against the CDL; verdict from the deck log AND the
 #    cross-reference (scripts/lvsdb_check.py): every device and net paired as Match, pins paired,
 #    no logged mismatch. Never --ignore_top_ports_mismatch.
-# 2. netgen with the kit's setup on Magic's LVS netlist against the same CDL; verdict from
-#    "Final result" AND the -json file (no bad nets, bad elements, pin or property differences).
+# 2. netgen with the kit's setup on Magic's LVS netlist against the same CDL with each ntap1 joined
+#    (scripts/cdl_join_ntap1.tcl writes it into the run folder: Magic extracts no ntap1 without
+#    nBuLay, so the ring ties the NWell straight to VDD there); verdict from "Final result" AND the
+#    -json file (no bad nets, bad elements, pin or property differences).
 # Both tools exit 0 on a mismatch; only these readings count. Exit 0 when both pass.
 set here [file dirname [file normalize [info script]]]
 set top [file dirname $here]
@@ -14,11 +18,12 @@ source [file join $here kit.tcl]
 package require json
 
 lassign $argv cell out
-if {$cell eq "" || $out eq ""} { puts stderr "usage: tclsh scripts/lvs.tcl CELL OUTDIR ?-gds F? ?-spice F? ?-cdl F?"; exit 2 }
+if {$cell eq "" || $out eq ""} { puts stderr "usage: tclsh scripts/lvs.tcl CELL OUTDIR ?-gds F? ?-spice F? ?-cdl F? ?-mode flat|deep?"; exit 2 }
 set opts [dict create -gds [file join $top build $cell $cell.gds] \
                       -spice [file join $top build $cell ${cell}_lvs.spice] \
-                      -cdl [file join $top netlist $cell.cdl]]
-foreach {k v} [lrange $argv 2 end] { dict set opts $k [file normalize $v] }
+                      -cdl [file join $top netlist $cell.cdl] -mode flat]
+foreach {k v} [lrange $argv 2 end] { dict set opts $k [expr {$k eq "-mode" ? $v : [file normalize $v]}] }
+if {[dict get $opts -mode] ni {flat deep}} { puts stderr "lvs.tcl: -mode is flat or deep"; exit 2 }
 set lvs_py [kit::path lvs]
 set netgen_setup [kit::path netgen]
 foreach k {-gds -spice -cdl} {
@@ -33,9 +38,9 @@ proc note {msg} { global report; lappend report $msg; puts "lvs.tcl: $msg" }
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 
 # --- 1. kit LVS ------------------------------------------------------------------------------
-note "kit run_lvs.py on [dict get $opts -gds] (run folder $out/kit)"
+note "kit run_lvs.py --run_mode=[dict get $opts -mode] on [dict get $opts -gds] (run folder $out/kit)"
 set code [catch {exec $python $lvs_py --layout=[dict get $opts -gds] --netlist=[dict get $opts -cdl] \
-    --topcell=$cell --run_dir=$out/kit > $out/kit_run_lvs.log 2>@1} msg]
+    --topcell=$cell --run_dir=$out/kit --run_mode=[dict get $opts -mode] > $out/kit_run_lvs.log 2>@1} msg]
 if {$code} { note "run_lvs.py stopped: [string range $msg 0 300]"; incr failed }
 set decklog [lindex [glob -nocomplain -directory $out/kit *.log] 0]
 set verdict "no deck log"
@@ -59,7 +64,12 @@ if {$lvsdb eq ""} {
 # --- 2. netgen -------------------------------------------------------------------------------
 note "netgen on [dict get $opts -spice] (run folder $out/netgen)"
 file mkdir $out/netgen
-set code [catch {exec netgen -batch lvs "[dict get $opts -spice] $cell" "[dict get $opts -cdl] $cell" \
+set netgen_cdl $out/netgen/$cell.cdl
+if {[catch {exec tclsh [file join $here cdl_join_ntap1.tcl] [dict get $opts -cdl] $netgen_cdl} msg]} {
+    note "netgen CDL: [string trim $msg]" ; incr failed
+}
+if {[file exists $netgen_cdl]} { note "netgen CDL $netgen_cdl: [string trimleft [lindex [split [slurp $netgen_cdl] \n] 1] {* }]" }
+set code [catch {exec netgen -batch lvs "[dict get $opts -spice] $cell" "$netgen_cdl $cell" \
     $netgen_setup $out/netgen/netgen.rpt -json > $out/netgen/netgen.log 2>@1} msg]
 set rpt [expr {[file exists $out/netgen/netgen.rpt] ? [slurp $out/netgen/netgen.rpt] : ""}]
 set final [regexp -all -inline {Final result: [^\n]*} $rpt]

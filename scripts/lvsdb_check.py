@@ -35,6 +35,7 @@ lvs.read(lvsdb)
 xref = lvs.xref()
 found = False
 counts = {"devices": 0, "nets": 0, "pins": 0}
+classes = {}
 for cp in xref.each_circuit_pair():
     a, b = cp.first(), cp.second()
     cname = (a or b).name
@@ -49,6 +50,9 @@ for cp in xref.each_circuit_pair():
                         ("pins", xref.each_pin_pair(cp))):
         for p in pairs:
             counts[kind] += 1
+            if kind == "devices":
+                d = p.first() or p.second()
+                classes[d.device_class().name] = classes.get(d.device_class().name, 0) + 1
             if p.status() != OK:
                 fails.append("%s %s <-> %s: %s" % (kind[:-1], name_of(p.first()), name_of(p.second()),
                                                    names.get(p.status(), p.status())))
@@ -61,6 +65,7 @@ for m in re.finditer(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", text):
     fails.append("log: " + m.group(1).replace("\\'", "'"))
 
 out.append("paired: %d devices, %d nets, %d pins" % (counts["devices"], counts["nets"], counts["pins"]))
+out.append("device pairs by class: %s" % ", ".join("%s %d" % kv for kv in sorted(classes.items())))
 out += ["FAIL " + f for f in fails]
 out.append("kit LVS cross-reference: %s" % ("PASS" if not fails else "FAIL (%d)" % len(fails)))
 with open(report, "w") as f:

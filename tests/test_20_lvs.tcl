@@ -1,11 +1,28 @@
-# LVS gates: the real cell passes both paths; each damaged copy in tests/cases/lvs_cases.tsv fails
-# on both paths (kit run_lvs.py read through its cross-reference, and netgen).
+# LVS gates: the real cell passes both paths, with its ntap1 paired on the kit path; each damaged
+# copy in tests/cases/lvs_cases.tsv fails on the kit path (run_lvs.py read through its
+# cross-reference), and on netgen too where the row says "both"; a "kit" row must pass netgen, which
+# shows what netgen cannot see (tests/unmet.tsv).
 
 test lvs_exg_inv_2_clean {
     make_ok lvs C=exg_inv_2
     set r [slurp $::top/build/lvs/exg_inv_2/lvs_report.txt]
     check {[string match "*kit LVS cross-reference: PASS*" $r]} "kit LVS not clean:\n$r"
+    check {[regexp {device pairs by class: [^\n]*ntap1 1} $r]} "the kit LVS paired no ntap1:\n$r"
     check {[string match "*netgen: Final result: Circuits match uniquely.*" $r]} "netgen not clean:\n$r"
+}
+
+# The CDL transform for netgen: ntap1 lines removed and their WELL joined to TIE, a WELL on a port refused.
+test lvs_cdl_join_ntap1 {
+    set d [rundir lvs_cdl_join]
+    sh tclsh $::top/scripts/cdl_join_ntap1.tcl $::top/netlist/exg_inv_2.cdl $d/joined.cdl
+    set t [slurp $d/joined.cdl]
+    check {[string match "\\**" $t]} "the joined CDL does not start with a comment line"
+    check {![regexp -line {^R\S* .*ntap1} $t]} "an ntap1 line is left:\n$t"
+    check {[regexp -line {^MP0 Y A VDD VDD sg13_lv_pmos} $t]} "the PMOS bulk is not joined to VDD:\n$t"
+    check {[regexp -line {^MN0 Y A VSS VSS sg13_lv_nmos w=1.44u} $t]} "another line changed:\n$t"
+    spit $d/port.cdl "* well on a port\n.SUBCKT c A W VDD\nMP0 A A VDD W sg13_lv_pmos w=1u l=0.13u\nR0 VDD W ntap1 A=1p P=4u\n.ENDS\n"
+    lassign [sh_status tclsh $::top/scripts/cdl_join_ntap1.tcl $d/port.cdl $d/port_joined.cdl] code out
+    check {$code != 0 && [string match "*would short two ports*" $out]} "a WELL on a port was joined: $out"
 }
 
 # Apply the edits of one case row to copies of the layout and the CDL in run folder d.
@@ -14,6 +31,7 @@ proc lvs_case_inputs {d edits} {
     file copy -force $::top/layout/exg_inv_2.mag $d/layout/exg_inv_2.mag
     file copy -force $::top/netlist/exg_inv_2.cdl $d/exg_inv_2.cdl
     set magic {}
+    set gds {}
     foreach e [split $edits ";"] {
         set w [string trim $e]
         switch -- [lindex $w 0] {
@@ -26,6 +44,7 @@ proc lvs_case_inputs {d edits} {
                 foreach l [split [slurp $f] \n] { lappend lines [regsub -- $old $l $new] }
                 spit $f [join $lines \n]
             }
+            gds { lappend gds [lrange $w 1 end] }
             default { error "unknown edit $e" }
         }
     }
@@ -33,22 +52,36 @@ proc lvs_case_inputs {d edits} {
         spit $d/edit.tcl "load $d/layout/exg_inv_2.mag\n[join $magic \n]\nsave $d/layout/exg_inv_2.mag\nquit -noprompt\n"
         sh magic -dnull -noconsole -rcfile [sh tclsh $::top/scripts/kit.tcl path magicrc] $d/edit.tcl
     }
+    return [join $gds "; "]
 }
 
 foreach line [split [slurp [file join $::top tests cases lvs_cases.tsv]] \n] {
     if {[string trim $line] eq "" || [string match #* $line]} continue
-    lassign [split $line \t] name edits
-    test lvs_case_$name [list apply {{name edits} {
+    lassign [split $line \t] name fails edits
+    if {$fails ni {both kit}} { error "lvs_cases.tsv: row $name: fails is '$fails', not both or kit" }
+    test lvs_case_$name [list apply {{name fails edits} {
         set d [rundir lvs_$name]
-        lvs_case_inputs $d $edits
-        make_ok BUILD=$d/build LAYOUT=$d/layout $d/build/exg_inv_2/cell.done
-        lassign [sh_status tclsh $::top/scripts/lvs.tcl exg_inv_2 $d/lvs -gds $d/build/exg_inv_2/exg_inv_2.gds \
+        set gds_ops [lvs_case_inputs $d $edits]
+        # no parasitic extraction: not needed here, and Magic's extresist crashes on a VDD-VSS short
+        sh env EXG_NO_PEX=1 make -C $::top --no-print-directory BUILD=$d/build LAYOUT=$d/layout $d/build/exg_inv_2/cell.done
+        set gds $d/build/exg_inv_2/exg_inv_2.gds
+        if {$gds_ops ne ""} {
+            sh klayout -b -r $::top/tests/cases/mutate_gds.py -rd src=$gds -rd dst=$d/damaged.gds \
+                -rd cell=exg_inv_2 -rd ops=$gds_ops
+            set gds $d/damaged.gds
+        }
+        lassign [sh_status tclsh $::top/scripts/lvs.tcl exg_inv_2 $d/lvs -gds $gds \
             -spice $d/build/exg_inv_2/exg_inv_2_lvs.spice -cdl $d/exg_inv_2.cdl] code out
         set r [slurp $d/lvs/lvs_report.txt]
         check {$code != 0} "damaged copy passed LVS:\n$r"
         check {[string match "*kit LVS cross-reference: FAIL*" $r]} "kit LVS did not fail:\n$r"
-        check {![string match "*netgen: Final result: Circuits match uniquely.*" $r]
-               || [string match "*netgen: property errors*" $r]
-               || [string match "*netgen: pins differ*" $r]} "netgen did not fail:\n$r"
-    }} $name $edits]
+        set netgen_failed [expr {![string match "*netgen: Final result: Circuits match uniquely.*" $r]
+               || [string match "*netgen: property errors*" $r] || [string match "*netgen: pins differ*" $r]
+               || [string match "*netgen CDL: *" $r] || [string match "*netgen: * not empty*" $r]}]
+        if {$fails eq "both"} {
+            check {$netgen_failed} "netgen did not fail:\n$r"
+        } else {
+            check {!$netgen_failed} "netgen failed on a fault it is not meant to see (update lvs_cases.tsv and tests/unmet.tsv):\n$r"
+        }
+    }} $name $fails $edits]
 }
