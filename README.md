@@ -33,9 +33,9 @@ sets it to the kit for the kit's own scripts.
 
 | command | what it does | report |
 |---|---|---|
-| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C). `scripts/lvs_marks.py` adds the `sub!` text the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it) and must agree with the GDS and the CDL (`scripts/lef_check.py`) | `build/<cell>/` |
+| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C). `scripts/lvs_marks.py` adds the `sub!` and `well` texts the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it), must agree with the GDS and the CDL, with each signal pin on both users' routing grids (`scripts/lef_check.py`), and its width must be the template minimum (`scripts/library.tcl width`) | `build/<cell>/` |
 | `make drc C=...` | the kit's `run_drc.py --no_density` on the cell plus an abutment array (itself in all orientations, kit cells on both sides in both row parities); the own deck `rules/exg_rules.drc`; a KLayout XOR against every kit cell | `build/drc/<cell>/drc_report.txt` |
-| `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` | `build/lvs/<cell>/lvs_report.txt` |
+| `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` (netgen: with each ntap1 joined, `scripts/cdl_join_ntap1.tcl`) | `build/lvs/<cell>/lvs_report.txt` |
 | `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power, leakage per state, limits. Table indices are the kit twin's. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps) | `build/char/` |
 | `make corners C=...` | the same at `mos_ff` (1.32 V, -40 C), `mos_sf` and `mos_fs` (1.20 V, 25 C); not in CI | `lib/exg_{ff,sf,fs}/` |
 | `make verilog` | `verilog/<cell>.v`: function plus specify delays from the tt Liberty at the point the file states | |
@@ -76,10 +76,13 @@ Every gate has a damaged case just past its limit that must fail:
 
 - kit DRC and the own deck: `tests/cases/drc_cases.tsv`. For each own rule there is a case at the limit
   that passes and one 5 nm past it that fails. Kit M1.b is cut in x and in y.
-- LVS on both paths: a ring's only strap cut, the ntap ring's strap removed, the only contact of a node
-  removed, pins swapped, a pin label missing, a wrong W in the CDL (`tests/cases/lvs_cases.tsv`).
-- LEF: a pin moved off its shape, one grid step out, off the tracks, a wrong direction, and a committed
-  LEF that differs from the regenerated one.
+- LVS on both paths: a ring's only strap cut, a ptap ring strapped to VDD, the ntap ring's strap
+  removed, the ntap1's TIE wrong or swapped, the only contact of a node removed, pins swapped, a pin
+  label missing, a wrong W in the CDL; on the kit path alone: the `well` text missing, the ntap1 line
+  missing, its A or P off (`tests/cases/lvs_cases.tsv`).
+- LEF: a pin moved off its shape, one grid step out, 5 nm off the LibreLane or the ORFS grid in x and
+  in y, a wrong direction, a width one site off the template minimum, and a committed LEF that
+  differs from the regenerated one.
 - Liberty, Verilog, upset, block: see `tests/test_char.tcl`, `test_resim.tcl`, `test_function.tcl`,
   `test_upset.tcl`, `test_block.tcl`.
 - No cell may equal a kit cell (KLayout XOR of Activ, GatPoly, Metal1); an unknown kit gives `nokit`.

@@ -7,25 +7,36 @@ named: the kit's decks (`run_drc.py`, `run_lvs.py`), netgen, or the project's ow
 
 ![exg_inv_2, the first cell on the template](img/exg_inv_2.png)
 
-*exg_inv_2 (5.28 x 7.56 um): VSS rails top and bottom, VDD in the middle. The two NMOS rings sit at the
-outer rails, and the one PMOS ring, in its own NWell, straddles the VDD rail.*
+*exg_inv_2 (4.80 x 7.56 um, 10 sites, the template minimum for two fingers): VSS rails top and bottom,
+VDD in the middle. The two NMOS rings sit at the outer rails, and the one PMOS ring, in its own NWell,
+straddles the VDD rail. The pin pads of A (left, between the lower NMOS ring and the NWell) and Y
+(above the lower NMOS drain) are the LEF pins.*
 
 ## Frame
 
 | item | value | why |
 |---|---|---|
 | height | 7.56 um = 2 x 3.78 | two kit rows, so that a cell fits in sg13g2_stdcell rows |
-| width | a multiple of 0.48 um | the kit's CoreSite width |
+| width | the template minimum for the cell's fingers, a whole number of 0.48 um sites (see *Minimum width*) | the kit's CoreSite width; `tclsh scripts/library.tcl width` (run by `make cell`) fails any other width |
 | site | `SITE exg_site`, CLASS CORE, SYMMETRY X Y, 0.48 BY 7.56 (`lef/exg_site.lef`) | OpenROAD places it in hybrid rows: `initialize_floorplan ... -site CoreSite -additional_sites exg_site` (exg_site as the main site puts VSS on VDD rails without an error) |
 | rails | Metal1, 0.44 um wide, across the whole width, centred on y = 0 (VSS), 3.78 (VDD), 7.56 (VSS) | the kit's rail width; VSS on both outer edges means the cell sits on a row pair whose middle rail is VDD and flips freely about x (MX) (`EXG.rail`) |
-| pins | Metal1; each signal pin holds a Via1 landing (0.21 x 0.29 um) centred on a crossing of the kit's tracks from `sg13g2_tech.lef`: Metal1 (horizontal, PITCH 0.42, OFFSET 0) at y = 0.42 k and Metal2 (vertical, PITCH 0.48, OFFSET 0) at x = 0.48 i | the router reaches every pin on the grid it routes on (`scripts/lef_check.py`, run by `make cell`) |
+| pins | Metal1; each signal pin holds a Via1 landing (0.21 x 0.29 um, either way) centred on a Metal2-over-Metal1 track crossing of **each** users' grid: the kit's LibreLane `tracks.info` (Metal2 x = 0.48 i, Metal1 y = 0.42 k) and the ORFS platform's `make_tracks.tcl` (Metal2 x = 0.42 i, Metal1 y = 0.48 k). `scripts/lef_check.py` reads both files (and the preferred directions from `sg13g2_tech.lef`) at run time | the router reaches every pin on the grid it routes on (`make cell`; cases just off each grid and axis in `tests/test_30_lef.tcl`) |
 
 The two VSS rails of a cell are joined inside the cell only through the substrate (both tie strips). In
 a block the power grid joins them. The kit's LVS and netgen both see one VSS net.
 
+The grids are checked in cell coordinates, with the cell at the grid origin. The LibreLane grid then
+holds wherever the cell is placed, as long as the core origin is on the grid (site 0.48 = 1 Metal2
+pitch, row pair 7.56 = 18 Metal1 pitches, and the width is a whole number of sites, so MX and MY keep
+the crossings). The ORFS grid does not: its Metal2 pitch 0.42 and Metal1 pitch 0.48 divide neither
+the site width nor the row pair, so a pin on its crossings in the cell is on them only at some
+placements. exg_inv_2's A pad (0.63 x 0.79 um)
+holds an ORFS landing at every placement anyway; Y's (0.46 x 0.52 um) does not.
+
 ## Taps: the scheme that was chosen, and what LVS sees
 
-`../shared/notes/tap-schemes.md` measured four schemes (P, D, DS, HS). extraguard uses **HS**:
+`../shared/notes/tap-schemes.md` measured four schemes (P, D, DS, HS). extraguard uses **DS** on the
+kit path and HS on netgen (the same layout and one CDL; netgen gets a documented transform of it):
 
 - **Every NMOS sits inside a p+ ring marked as a ptap1 device.** In Magic it is drawn with the `ptap`
   type, so the GDS gets Substrate (40/0) over the ring. `scripts/lvs_marks.py` adds the TEXT (63/0)
@@ -35,28 +46,54 @@ a block the power grid joins them. The kit's LVS and netgen both see one VSS net
   substrate to VSS. With the strip there, a ring whose strap is intact gives a ptap1 whose two terminals
   are both VSS. The kit's extractor drops such a shorted ptap1, and `scripts/cell.tcl` drops Magic's
   shorted ptap1 cards in the same way. The CDL therefore has no ptap1 line: NMOS bulk is VSS.
-- **Every PMOS sits inside a plain n+ ring (Magic `nsd`) in an NWell of its own.** The NWell is never
-  merged with a neighbour's NWell (see *NWell edge*). PMOS bulk is VDD in the CDL.
+- **Every PMOS sits inside a plain n+ ring (Magic `nsd`) in an NWell of its own**, never merged with a
+  neighbour's NWell (see *NWell edge*). `scripts/lvs_marks.py` adds the TEXT (63/0) `well` inside every
+  NWell, so the kit's LVS extracts the ring as an **ntap1** device: TIE = the ring (strapped to VDD by
+  one contact under the VDD rail), WELL = the NWell. The CDL has one ntap1 line per NWell, and the PMOS
+  bulk sits on that well net:
 
-What LVS then sees (each case is a test in `tests/test_20_lvs.tcl`, on both paths: the kit's
-run_lvs.py read through its cross-reference, and netgen):
+      MP0 Y A VDD nw sg13_lv_pmos ...
+      RW0 VDD nw ntap1 A=2.754p P=18.36u
+
+- **A and P of an ntap1 are the ring's n+ Activ**, planned from the template before the layout (the
+  kit compares them almost exactly: 0.001 um2 or 0.01 um off fails). With the ring's outer width w,
+  its outer height h and its width t = 0.30 um:
+
+      A = w h - (w - 2t)(h - 2t)          P = 2 (w + h) + 2 (w + h - 4t)
+
+  h = 2.62 um for every cell (y 2.47..5.09: the NMOS rings, the NWell and the implant rules fix it),
+  so A = 0.6 w + 1.212 um2 and P = 4 w + 8.08 um. At the template minimum (see *Minimum width*) the
+  ring's outer width is w = 2 x 0.30 (ring) + 0.44 (gate-contact column) + 0.30 + 0.51 n (diffusion,
+  n fingers) + 0.21 (ring gap) = 1.55 + 0.51 n um; rounding slack that a cell puts inside the ring
+  adds to w (exg_inv_2 puts its 0.03 um into the right NWell inset: w = 2.57, A = 2.754 um2,
+  P = 18.36 um). State the numbers in the CDL's comment, as `netlist/exg_inv_2.cdl` does.
+- **netgen** cannot see an ntap1: Magic's kit tech extracts `ntap` only under nBuLay and writes nBuLay
+  (32/0) over the whole NWell for it, which would put a buried n-layer under the PMOS. So
+  `scripts/lvs.tcl` gives netgen the same CDL after `scripts/cdl_join_ntap1.tcl` (written into the run
+  folder, `<run>/netgen/<cell>.cdl`): every ntap1 line removed and its WELL net renamed to its TIE
+  (nw -> VDD), which is what Magic's netlist has (the plain ring ties the NWell to VDD). The transform
+  refuses a WELL that is a port, or one WELL tied to two TIEs. It never touches the layout.
+
+What LVS then sees (each case is a test in `tests/test_20_lvs.tcl`: the kit's run_lvs.py, flat, read
+through its cross-reference, and netgen; rows in `tests/cases/lvs_cases.tsv`):
 
 | fault | kit LVS | netgen | why |
 |---|---|---|---|
+| none (`lvs_exg_inv_2_clean`) | passes: 3 devices (ntap1, nmos, pmos), 5 nets, 4 pins paired | passes | flat and deep alike |
 | a ptap ring's only Metal1 strap to VSS cut (`ring_strap_cut`) | fails | fails | the ring becomes its own net; its ptap1 is no longer shorted and appears as an extra device |
-| the ntap ring's only strap (its one contact under the VDD rail) removed (`ntap_strap_cut`) | fails | fails | the NWell, and with it the PMOS bulk, floats |
+| a ptap ring strapped to VDD instead of VSS (`ptap_strapped_to_vdd`; the kind of false pass IHP-Open-PDK #667 reports) | fails | fails | its ptap1 now joins VDD to the substrate (VSS): an extra `ptap1 VDD VSS` device (A 2.154, P 14.36) on the kit path, an extra Magic ptap1 card for netgen |
+| the ntap ring's only strap (its one contact under the VDD rail) removed (`ntap_strap_cut`) | fails | fails | kit: the ntap1 TIE floats; netgen: the NWell, and with it the PMOS bulk, floats |
+| the ntap1's TIE on VSS, or TIE and WELL swapped, in the CDL | fails | fails | kit: terminals compared; netgen: the joined bulk is VSS, or the transform refuses a WELL on a port |
 | the only contact of a node removed (`gate_contact_removed`) | fails | fails | topology |
 | pins swapped, a pin label missing, a wrong W in the CDL | fails | fails | port check / pin matching / property check |
+| the `well` text missing (`well_text_missing`) | fails | **passes** | no ntap1 in the layout; netgen never sees the text |
+| the ntap1 line missing from the CDL, or its A or P 0.001 off | fails | **passes** | the kit compares the device and its A and P; netgen gets the CDL with the ntap1 joined |
 | a ring missing, open, or without its marker | **passes** | **passes** | the tie strip still ties the substrate: a plain or missing ring is just another tie. `EXG.ring.n`, `EXG.ring.p`, `EXG.ring.mark` catch it |
-| a PMOS ring extracted as an **ntap1** device | not done | not done | see below |
 
-The mission asks that LVS see every PMOS ring as an ntap1. That is **not met**, and it is a row in
-`tests/unmet.tsv`. The kit's LVS extracts an ntap1 only where an NWell touches a TEXT 63/0 `well`, and
-then it turns every n+ tap in that NWell into an ntap1 TIE. Magic reads its `ntap` type only under
-nBuLay, and it writes nBuLay (32/0) over the whole NWell. That changes the device (a buried n-layer
-under the PMOS). Scheme DS (ntap1 in the CDL) passes the kit's LVS but fails netgen with the same CDL.
-No scheme measured here gives both paths an ntap1 with one CDL. The PMOS ring is still *seen*: cutting
-its strap fails both paths, because the well it ties is its own.
+The mission asks that LVS see every PMOS ring as an ntap1. The kit's LVS does, at cell level in flat
+and deep mode. netgen does not (the row left in `tests/unmet.tsv`): it sees the ring only as the tie of
+its well, so a fault that only the ntap1 device shows fails the kit path alone (the rows marked
+`kit` in `lvs_cases.tsv`, which must pass netgen: when netgen learns to see them, the test says so).
 
 ## Rules the project fixes
 
@@ -65,7 +102,7 @@ its strap fails both paths, because the well it ties is its own.
 | NWell edge | NWell at least **0.86 um** from the cell's left and right edges | a kit cell's NWell sticks out 0.24 um past its edge, and the kit checks NWell space by net: our NWell is VDD like theirs, so NW.b 0.62 applies. 0.24 + 0.62 = 0.86 keeps our well from merging with a neighbour's. A merged well would hide a cut ntap strap from LVS. | `EXG.NW.edge` |
 | pSD edge | within **0.38 um** of the left and right edges, pSD only in the tie-strip bands (+-0.18 um about an outer rail) | the kit's pSD sticks out 0.07 um past its cells' edges; 0.07 + pSD.b 0.31 = 0.38 | `EXG.pSD.edge` |
 | ring width | tap ring Activ **0.30 um** wide | one contact (Cnt.a 0.16) with Cnt.c 0.07 Activ on each side. The minimum: an NMOS ring and the PMOS ring must fit between a VSS rail and the VDD rail (7.56 / 2 um) with NW.f, NW.e, pSD.i and pSD.j between them | `EXG.ring.w` |
-| ring contact pitch | contacts 0.16 um, nominal pitch 0.48 um; no part of a ring more than **0.50 um** (larger of the x and y distances) from one of its contacts, i.e. contacts at most 1.16 um apart centre to centre | a ring row must open where a Metal1 wire crosses it (0.26 um wire + 2 x M1.b 0.18 + contact). 1.16 um still keeps every part of the ring within half a micron of a contact, so the ring's resistance to its rail stays low | `EXG.ring.cont` |
+| ring contact pitch | contacts 0.16 um; no part of a ring more than **0.50 um** (larger of the x and y distances) from one of its contacts, i.e. contacts at most 1.16 um apart centre to centre | a ring row must open where a Metal1 wire crosses it (0.26 um wire + 2 x M1.b 0.18 + contact). 1.16 um still keeps every part of the ring within half a micron of a contact, so the ring's resistance to its rail stays low | `EXG.ring.cont` |
 | NMOS-to-PMOS spacing | NMOS diffusion to PMOS diffusion (drains and sources alike) at least **1.70 um** | one strike should not reach an NMOS and a PMOS drain of the same node. 1.70 um is the room two rings, the NWell edge and the implant rules leave (exg_inv_2 has 1.74 um). It is also well over the kit's latch-up related spacings | `EXG.NP.space` |
 | spacing between sensitive drains | none added yet | exg_inv_2 has one output node. Rules for storage nodes of different nets come with exg_dfrbp_1 | (none) |
 | rings | every NMOS gate inside a Substrate-marked ptap ring; every PMOS gate inside an ntap ring in NWell; a Substrate marker never over a gate | LVS cannot see a missing or unmarked ring (see above), and the kit's LVS drops a transistor under Substrate | `EXG.ring.n`, `EXG.ring.p`, `EXG.ring.mark`, `EXG.ring.marker_on_gate` |
@@ -73,6 +110,39 @@ its strap fails both paths, because the well it ties is its own.
 
 Each rule has a damaged case at its limit that must pass and one 5 nm step past it that must fail
 (`tests/cases/drc_cases.tsv`, run by `tests/test_10_drc.tcl`).
+
+## Minimum width
+
+Every cell is drawn at the template's minimum width for its number of fingers n (the gate columns
+across its widest ring's diffusion, each between contacted stripes; stated per cell in the `fingers`
+column of `netlist/cells.tsv`):
+
+    W_min = ceil( (3.75 + 0.51 n) / 0.48 ) sites of 0.48 um        (exg_inv_2, n = 2: 10 sites, 4.80 um)
+
+that is 7.81 sites of fixed overhead and 1.06 sites per finger, rounded up to whole sites. The formula
+lives in one place, `exg::min_width` in `scripts/library.tcl`; `make cell` runs
+`tclsh scripts/library.tcl width CELL lef/CELL.lef`, which fails a LEF of any other width, and the
+datasheet states the drawn width beside it. A cell that cannot be drawn at W_min needs a template
+change (this section and `exg::min_width`), not a wider cell.
+
+Across the cell, left to right (um):
+
+| term | width | why |
+|---|---|---|
+| NWell edge, both sides | 2 x 0.86 | *NWell edge* above: kit NWell overhang 0.24 + NW.b 0.62 |
+| NWell enclosure of the n+ ring, both sides | 2 x 0.24 | NW.e: NWell enclosure of an n+ tap |
+| ring, both sides | 2 x 0.30 | *ring width*: Cnt.a 0.16 + 2 x Cnt.c 0.07 |
+| gate-contact column, left | 0.44 | Cnt.e 0.14 (contact on poly to the ring's Activ) + Cont 0.16 + Cnt.e 0.14 (to the diffusion). Metal1 fits it exactly: the ring's Metal1, the 0.22 um gate-contact Metal1 and the first source's Metal1 are M1.b 0.18 apart |
+| diffusion ends | 0.30 | Cnt.c 0.07 + Cont 0.16 (the first stripe) + Cnt.c 0.07 |
+| ring gap, right | 0.21 | Act.b: diffusion to the ring's Activ (p+ to n+ in the NWell, n+ to p+ outside it) |
+| per finger | 0.51 | gate 0.13 + 2 x Cnt.f 0.11 (contact to gate) + the next stripe's contact 0.16 |
+
+Fixed overhead 1.72 + 0.48 + 0.60 + 0.44 + 0.30 + 0.21 = 3.75 um. exg_inv_2 needs 3.75 + 1.02 = 4.77 um;
+10 sites leave 0.03 um, which it puts into the right NWell inset (0.89 um). The rows (y) are the
+same for every cell: the PMOS ring (y 2.47..5.09) and the NMOS rings fix the height, not the width.
+The formula assumes one gate-contact column and a contacted stripe between every two gates, as in
+exg_inv_2; a cell with a second input contacted from the right, or with uncontacted series
+stripes, extends it here first.
 
 ## The edge profile (what a neighbour meets)
 
@@ -92,10 +162,18 @@ and MX rows on the left, MY and R180 rows on the right).
 ## Devices and drawing
 
 - Hand-placed in Magic (`layout/<cell>.mag`, one cell a file). Only the kit's devices are used
-  (sg13_lv_nmos, sg13_lv_pmos; ptap1 for the marked rings).
+  (sg13_lv_nmos, sg13_lv_pmos; ptap1 for the marked rings, ntap1 for each NWell's ring).
 - NMOS fingers sit in the rings at the outer VSS rails. The PMOS straddles the VDD rail: its source
   stripes are contacted under the rail, and each drain stripe is contacted both below and above it.
   Signals that must cross the VDD rail do so in the PMOS gate poly (inputs) and in the PMOS drain
   diffusion (outputs). Metal1 never crosses a rail, and the cells use no Metal2.
 - Gate contacts sit beside the diffusion, inside the ring: poly cannot leave a closed ring.
+- Signal pins are Metal1 pads, not the wires: a 0.22 um gate-contact wire or a 0.26 um drain wire
+  holds no landing of both grids. exg_inv_2's A pad (x 1.10..1.73, y 1.79..2.58) sits between the
+  lower NMOS ring and the NWell, where the ring Metal1 stops short (the ptap ring's left column Metal1
+  ends at y 1.61, the ntap ring's starts at y 2.76); its Y pad (x 2.27..2.73, y 1.05..1.57) sits over
+  the NMOS drain, 0.22 um from the source Metal1. The rest of A and Y is OBS in the LEF.
+- Where a wire crosses a ring row, the row's contacts sit beside it (M1.b from the wire), and each
+  contact's Metal1 covers it as M1.c1 and M1.d ask (a 0.26 x 0.35 um pad, or a bar joining contacts).
+  Each ring has one Metal1 strap to its rail, so that a cut strap shows in LVS.
 - The CDL in `netlist/` is written by hand before the layout and is never derived from it.
