@@ -22,6 +22,7 @@ TOP         := $(abspath .)
 KIT         ?= ihp-sg13g2
 PDK_ROOT    ?= /opt/pdk
 PYTHON_EXE  ?= /opt/eda/bin/python3
+FLOW_HOME   ?= /opt/orfs/flow
 BUILD       ?= $(TOP)/build
 C           ?= exg_inv_2
 LAYOUT      ?= $(TOP)/layout
@@ -43,7 +44,10 @@ cell:
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
 	@klayout -b -r scripts/lef_check.py -rd lef=lef/$(C).lef -rd gds=$(BUILD)/$(C)/$(C).gds \
-	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt
+	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt \
+	  -rd techlef=$(call KITPATH,techlef) -rd librelane_tracks=$(call KITPATH,tracks) \
+	  -rd orfs_tracks=$(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
+	@tclsh scripts/library.tcl width $(C) lef/$(C).lef
 	@tclsh scripts/pex_check.tcl $(C) -pex $(BUILD)/$(C)/$(C)_pex.spice -conly $(BUILD)/$(C)/$(C)_conly.spice \
 	  -lvs $(BUILD)/$(C)/$(C)_lvs.spice -report $(BUILD)/$(C)/pex_check.txt > $(BUILD)/$(C)/pex_check.log 2>&1 \
 	  || { cat $(BUILD)/$(C)/pex_check.log; exit 1; }
