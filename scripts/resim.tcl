@@ -33,11 +33,16 @@
 # What is measured, per side state, table point and edge (SI in meas.dict, Liberty units in the
 # comparison):
 #   delay        input 50 % -> output 50 %;  transition  output 20-80 % (slew_derate 1)
-#   energy       VDD/2 (Q_VDD + Q_VSS - Q_load) over the edge's window, static currents (before and
-#                after the edge, from the operating points) taken out:
-#                the supplies' charge with the load's C*VDD^2/2 removed, the two edges weighted
-#                alike: the kit's split (its inv_2 tables agree with it within ~20 % up to 0.216 pF
-#                and ~35 % at their non-monotonic large-load points; char.tcl's within 3 %)
+#   energy       VDD/2 (Q_VDD + Q_high + Q_VSS + Q_low - Q_load) over the edge's window, static
+#                currents (before and after the edge, from the operating points) taken out: the
+#                kit's convention, the mean of the supply side (VDD and the side inputs held high,
+#                the charge they give) and the ground side (VSS and the side inputs held low, the
+#                charge they take), less the load's C VDD dV / 2. The side inputs' charge (coupling
+#                from the output and the internal nodes into their gates) nets to ~0 over a cycle
+#                but moves energy between the edges: without it nand2_2's per-edge energies were
+#                11-58 % off the kit's at (1,1)-(4,4), with it within 14.1 % (tests/test_resim.tcl). A
+#                single-input cell has no side inputs: its inv_2 tables agree within ~20 % up to
+#                0.216 pF and ~35 % at their non-monotonic large-load points; char.tcl's within 3 %
 #   capacitance  charge into the pin over its own edge (0 -> 100 %) / VDD; the Liberty's
 #                rise/fall_capacitance against the mean over the grid, _range against min and max
 #   leakage      per input vector, DC: power delivered by VDD and by the inputs held high (gate
@@ -501,6 +506,12 @@ proc resim::measure {cell corner args} {
             append d "alter cl_$o [format %.6g [expr {$C * 1e-12}]]\n"
             append d "tran [format %.4g $tmax] [format %.6e $tend] 0 [format %.4g $tmax]\n"
             append d "let qdd = i(vdd)\nlet qss = i(vss)\nlet qin = i(v$i)\nlet qcl = i(vcl_$o)\n"
+            # the side inputs' sources: their charge over the window belongs to the edge's energy
+            set sidemeas {}
+            foreach si [dict keys [dict get $a side]] {
+                append d "let qs_$si = i(v$si)\n"
+                lappend sidemeas qs_$si
+            }
             set res "RES kind=arc arc=$k r=$pr c=$pc slew=$s load=$C"
             foreach {w ws we tc e} [list R $ws_r $ws_f $tr $re F $ws_f $tend $tf $fe] {
                 lassign [edge_span $e] e0 e1
@@ -520,7 +531,8 @@ proc resim::measure {cell corner args} {
                     qss "integ qss from=$ws to=$we" \
                     qcl "integ qcl from=$ws to=$we" \
                     qinr "integ qin from=$ie0 to=$ie1" \
-                    qinw "integ qin from=$ws to=$we"] {
+                    qinw "integ qin from=$ws to=$we" \
+                    {*}[concat {*}[lmap q $sidemeas {list $q "integ $q from=$ws to=$we"}]]] {
                     append d "let $w$n = 9e99\nmeas tran $w$n $expr\n"
                     # echo prints 6 digits: give times relative to the window start
                     if {[string match "when *" $expr]} { append d "let $w$n = $w$n - [format %.9e $ws]\n" }
@@ -568,7 +580,9 @@ proc resim::measure {cell corner args} {
     set dcvec {}
     foreach r $res {
         if {[dict get $r kind] eq "leak"} {
-            dict set dcvec [dict get $r vec] [dict create ivdd [num $r ivdd leak] ivss [num $r ivss leak]]
+            set st [dict create ivdd [num $r ivdd leak] ivss [num $r ivss leak]]
+            foreach x $inputs { dict set st i_$x [num $r i_$x leak] }
+            dict set dcvec [dict get $r vec] $st
         }
     }
     set pairs {}
@@ -644,13 +658,29 @@ proc resim::measure {cell corner args} {
                 lassign [lmap b $vin {dict get $dcvec [join [lmap x $inputs {expr {$x eq $i ? $b : [dict get $side $x]}}] ""]}] st0 st1
                 set qdd [expr {-[num $r ${w}qdd $what] + [dict get $st0 ivdd] * $t50 + [dict get $st1 ivdd] * ($len - $t50)}]
                 set qss [expr {[num $r ${w}qss $what] - [dict get $st0 ivss] * $t50 - [dict get $st1 ivss] * ($len - $t50)}]
+                # the side inputs, each counted on the rail it is held at (the kit's convention):
+                # one held high is a supply, the charge it gives joins VDD's; one held low is a
+                # ground, the charge it takes joins VSS's. Capacitive coupling from the output and
+                # the internal nodes moves charge through them during the edge (nand2_2: the gate
+                # of the side input is pushed by the output's rise and pulled by its fall), so the
+                # rise and fall energies shift while their sum stays the same. Their static (gate
+                # leakage) current is taken out like the rails'.
+                set qside 0.0
+                set qeach {}
+                dict for {si x} $side {
+                    set q [expr {[num $r ${w}qs_$si $what] - [dict get $st0 i_$si] * $t50 - [dict get $st1 i_$si] * ($len - $t50)}]
+                    # ngspice's sign: positive is current into the source's + node from the cell
+                    set q [expr {$x ? -$q : $q}]
+                    dict set qeach qs_$si $q
+                    set qside [expr {$qside + $q}]
+                }
                 set qin [expr {abs([num $r ${w}qinr $what])}]
                 set qinw [expr {abs([num $r ${w}qinw $what])}]
                 set ikey [expr {$w eq "R" ? "rise" : "fall"}]
                 # charge that went into (or came out of) the load capacitor
                 set qcl [expr {abs([num $r ${w}qcl $what])}]
                 dict set tabs $odir,$pt [dict create delay $delay trans $trans inslew $inslew \
-                    qdd $qdd qss $qss qcl $qcl load $C]
+                    qdd $qdd qss $qss qside $qside qcl $qcl load $C {*}$qeach]
                 dict set tabs in_$ikey,$pt [dict create qin $qin qinw $qinw]
             }
         }
@@ -687,14 +717,17 @@ proc resim::measure {cell corner args} {
                                    fall_transition fall trans input_slew_r rise inslew input_slew_f fall inslew} {
             dict set out $name [apply $grid $key $field "dict get \$t $field"]
         }
-        # internal energy per output edge: half the charge through both rails at VDD, less the
-        # half of C*V^2 that belongs to the load (the kit's split; see compare); 0.5*V*Qload
-        # (= C V^2 / 2) integrated like the rails, so step errors cancel
+        # internal energy per output edge, the kit's convention: the mean of the supply side (VDD
+        # and the side inputs held high) and the ground side (VSS and the side inputs held low),
+        # each times VDD, less the load's C V dV / 2; 0.5*V*Qload (= C V^2 / 2) integrated like
+        # the rails, so step errors cancel
         foreach {name key} {rise_power rise fall_power fall} {
             dict set out $name [apply $grid $key - \
-                "expr {0.5 * $vdd * (\[dict get \$t qdd\] + \[dict get \$t qss\] - \[dict get \$t qcl\])}"]
+                "expr {0.5 * $vdd * (\[dict get \$t qdd\] + \[dict get \$t qss\] + \[dict get \$t qside\] - \[dict get \$t qcl\])}"]
             # raw charges too, for other conventions
-            foreach q {qdd qss qcl} { dict set out ${key}_$q [apply $grid $key $q "dict get \$t $q"] }
+            foreach q [concat {qdd qss qside qcl} [lmap si [dict keys [dict get $a side]] {string cat qs_ $si}]] {
+                dict set out ${key}_$q [apply $grid $key $q "dict get \$t $q"]
+            }
         }
         # input charge over the input edge -> capacitance per point
         foreach {name key} {rise_capacitance in_rise fall_capacitance in_fall} {

@@ -464,21 +464,44 @@ foreach corner $rs::corners {
 # on kit cells before any exg multi-input cell exists. The bench runs on the kit's schematic
 # netlists (read in place) and its measurement is compared with the kit's own Liberty (read in
 # place); damaged copies of that Liberty (one cell, written to build/tests/) must fail.
-# Table points (row = slew index, column = load index): (1,1) (3,3) (5,5) and the four corners,
-# every sensitizing side state of every input, both input edges. Cost on one core: about 31 s
-# for the six measurements (3 cells x tt, ss) and 2 s for the comparisons.
+# Table points (row = slew index, column = load index): the diagonal (1,1) to (5,5) and the four
+# corners, every sensitizing side state of every input, both input edges. Cost on one core: about
+# 33 s for the six measurements (3 cells x tt, ss), 3 s for the damaged copies and 6 s for the
+# power tolerance edges.
 #
 # Tolerances against the kit's Liberty (its netlist here has no layout parasitics):
 #   delay, transition   5 % where the load index is 1 or more; 15 % in the unloaded column (1 fF),
 #                       where the missing parasitics and the input waveform's tail weigh most
 #                       (measured, when groups and worst-state defaults: loaded within 3.3 %,
 #                       unloaded within 12.6 %, nand2_2 A cell_rise at (6,0), 9 ps)
-#   internal power      the kit splits a cycle's energy between rise and fall otherwise than the
-#                       bench (nand2_2 B at (3,3): fall +54 %, rise -34 %, the cycle +7 %; issue 5
-#                       item 4), and its large-load entries are not monotonic: per cycle (rise +
-#                       fall) within 40 % (measured: 14 % up to (3,3), 34 % at (0,6)); an
-#                       unconditioned group over several states per edge within 40 % of the
-#                       states' range (the kit's is one state's, not the largest: a21oi_1 B1)
+#   internal power      on the kit's convention (resim.tcl counts each side input's charge on the
+#                       rail it is held at; before it did, nand2_2's per-edge split was 11-58 % off
+#                       the kit's at (1,1)-(4,4), the cycle within 12 %). Per output edge, against
+#                       the when group of each state, at load index 0 to 4:
+#                         nand2_2  15 % (measured: loaded within 14.1 %, unloaded 14.6 %: the kit
+#                                  puts 5-15 % more in its fall, which its layout parasitics may
+#                                  hold; the bench runs the schematic)
+#                         xor2_1   15 % (measured: 11.7 %, A rise when B at (4,4) ss)
+#                         a21oi_1  20 % (measured: 17.4 %, A2 rise at (4,4) ss: A1 and A2 have one
+#                                  side input on each rail); B1 rise_power 30 % (measured: 27.0 %,
+#                                  when A1*!A2 at (4,4) ss): the kit's B1 rise lies 14-27 % below the
+#                                  bench in every side state whichever way the side inputs are
+#                                  counted (not at all, high only, low only, both), while its B1
+#                                  fall agrees within 10 %: the kit's own tables, not the convention
+#                       At the two largest loads (index 5, 6) per cycle (rise + fall) only: the
+#                       kit's nand2_2 window ends before its output has settled while it takes out
+#                       the whole C V^2 / 2. At 0.6 pF both edges come out low by about
+#                       C VDD dV / 2 for a dV of 1-4 mV (0.5-1.4 fJ, alike at slew index 0-4), its
+#                       entries fall with load (A rise at slew index 0: 3.27 fJ at 0.36 pF, 2.48 at
+#                       0.6) while the bench's stay flat (3.75, 3.69), and the bench's own waveforms
+#                       integrated only until the output is within 3 mV of its rail land within
+#                       12 % of the kit's at slew index 0 and 3 (17-35 % over the whole edge); at
+#                       the slowest slew, whose window is longest, the kit agrees with the whole
+#                       edge. Per cycle: nand2_2 30 % (measured 25.9 %), xor2_1 20 % (16.3 %),
+#                       a21oi_1 40 % (33.6 %).
+#                       An unconditioned group over several states: within the states' range, the
+#                       per-edge tolerance from its nearer end (the per-cycle one at the two
+#                       largest loads); the kit's holds one state's energy, not the largest.
 #   capacitance, range  20 %: the bench pools every side state's edges, the kit does not say
 #                       which it took (measured: a21oi_1 B1 rise_capacitance 17.9 %)
 #   leakage, structure, timing_sense, limits, header: resim's own checks unchanged
@@ -491,7 +514,16 @@ foreach corner $rs::corners {
 namespace eval rk {
     variable cells {sg13g2_nand2_2 sg13g2_a21oi_1 sg13g2_xor2_1}
     variable corners {tt ss}
-    variable points {1,1 3,3 5,5 0,0 0,6 6,0 6,6}
+    variable points {1,1 2,2 3,3 4,4 5,5 0,0 0,6 6,0 6,6}
+    # internal power per edge: {pattern on "out<-in table" tolerance ...} per cell, the first that
+    # matches (each list ends with *); why each, see above
+    variable power_tol {
+        sg13g2_nand2_2 {* 0.15}
+        sg13g2_xor2_1  {* 0.15}
+        sg13g2_a21oi_1 {{Y<-B1 rise_power} 0.30 * 0.20}
+    }
+    # internal power per cycle at the two largest loads, per cell
+    variable cycle_tol {sg13g2_nand2_2 0.30 sg13g2_xor2_1 0.20 sg13g2_a21oi_1 0.40}
     variable meas
     array set meas {}
 }
@@ -518,9 +550,11 @@ proc rk::timing_tol {where} {
     return [expr {$c == 0 ? 0.15 : 0.05}]
 }
 
-# The rows of a comparison that fail against the kit's Liberty at the tolerances above, as
-# "kind where: lib L sim S (reason)".
-proc rk::judge {out} {
+# The rows of a comparison of CELL that fail against the kit's Liberty at the tolerances above, as
+# "kind where: lib L sim S (reason)". NLOADS: the length of the table's load index.
+proc rk::judge {cell out nloads} {
+    variable cycle_tol
+    variable power_tol
     set bad {}
     set cyc {}
     foreach line [split $out \n] {
@@ -534,13 +568,8 @@ proc rk::judge {out} {
                 }
             }
             power {
-                if {[string match "within the range*" $note]} {
-                    if {![string is double -strict $lv] || abs($lv - $sv) > 0.40 * abs($sv)} { lappend bad "$tag (40 % of the states' range)" }
-                } else {
-                    regsub { (rise|fall)_power } $where " " key
-                    if {![string is double -strict $lv]} { lappend bad "$tag (not a number)"; continue }
-                    dict lappend cyc $key [list $lv $sv]
-                }
+                if {![string is double -strict $lv]} { lappend bad "$tag (not a number)" }
+                # judged below, from the power rows
             }
             capacitance - cap_range {
                 if {![string is double -strict $lv] || abs($lv - $sv) > 0.20 * abs($sv)} { lappend bad "$tag (more than 20 %)" }
@@ -549,14 +578,79 @@ proc rk::judge {out} {
             default { if {$st eq "FAIL"} { lappend bad [regsub -all {\s+} [string range $line 5 end] " "] } }
         }
     }
+    set ct [dict get $cycle_tol $cell]
+    foreach row [power_rows $cell $out $nloads] {
+        lassign $row where lv sv kind key
+        if {![string is double -strict $lv]} continue
+        set tag "power $where: lib $lv sim $sv"
+        switch -- $kind {
+            edge {
+                set t [dict get $power_tol $cell $key]
+                if {abs($lv - $sv) > $t * abs($sv)} { lappend bad "$tag (more than [expr {$t * 100}] % per edge)" }
+            }
+            range_large {
+                if {abs($lv - $sv) > $ct * abs($sv)} { lappend bad "$tag (more than [expr {$ct * 100}] % of the states' range)" }
+            }
+            cycle { dict lappend cyc $key [list $lv $sv] }
+        }
+    }
     dict for {key pairs} $cyc {
         set l [tcl::mathop::+ {*}[lmap p $pairs {lindex $p 0}]]
         set s [tcl::mathop::+ {*}[lmap p $pairs {lindex $p 1}]]
-        if {[llength $pairs] != 2 || abs($l - $s) > 0.40 * abs($s)} {
-            lappend bad "power $key per cycle: lib $l sim $s (more than 40 %)"
+        if {[llength $pairs] != 2 || abs($l - $s) > $ct * abs($s)} {
+            lappend bad "power $key per cycle: lib $l sim $s (more than [expr {$ct * 100}] %)"
         }
     }
     return $bad
+}
+
+# The power rows of a comparison: {where lib sim kind key} with kind edge (per edge, including a
+# group over several states, from its range's nearer end), cycle (one edge of a per-cycle pair at
+# the two largest loads) or range_large (a group over several states at the two largest loads);
+# key: the tolerance pattern (edge) or the pair's place without the table name (cycle)
+proc rk::power_rows {cell out nloads} {
+    variable power_tol
+    set rows {}
+    foreach line [split $out \n] {
+        if {![regexp {^(PASS|FAIL) power\s+(.*?)\s+lib=(.*?)\s+sim=(\S+)\s*(.*)$} $line -> st where lv sv note]} continue
+        if {![regexp {^(\S+) (?:when \S+ )?(rise_power|fall_power) \((\d+),(\d+)\)} $where -> arc table r c]} {
+            error "unreadable power row '$where'"
+        }
+        set range [string match "*within the range of*" $note]
+        if {$c >= $nloads - 2} {
+            regsub { (rise|fall)_power } $where " " key
+            lappend rows [list $where $lv $sv [expr {$range ? "range_large" : "cycle"}] $key $note]
+        } else {
+            foreach {pat t} [dict get $power_tol $cell] { if {[string match $pat "$arc $table"]} break }
+            lappend rows [list $where $lv $sv edge $pat $note]
+        }
+    }
+    return $rows
+}
+
+# For the log: the worst relative difference per edge (per tolerance pattern) and per cycle
+proc rk::power_summary {cell out nloads} {
+    set worst {}
+    set cyc {}
+    foreach row [power_rows $cell $out $nloads] {
+        lassign $row where lv sv kind key
+        if {$kind eq "cycle"} { dict lappend cyc $key [list $lv $sv]; continue }
+        if {$kind eq "range_large"} continue
+        set e [expr {($lv - $sv) / $sv * 100}]
+        if {![dict exists $worst $key] || abs($e) > abs([lindex [dict get $worst $key] 0])} {
+            dict set worst $key [list $e [lrange [regsub -all {\s+} $where " "] 0 end-4]]
+        }
+    }
+    set ce 0.0
+    dict for {key pairs} $cyc {
+        set l [tcl::mathop::+ {*}[lmap p $pairs {lindex $p 0}]]
+        set s [tcl::mathop::+ {*}[lmap p $pairs {lindex $p 1}]]
+        set e [expr {($l - $s) / $s * 100}]
+        if {abs($e) > abs($ce)} { set ce $e; regexp {^(.*?\(\d+,\d+\))} $key -> cat }
+    }
+    set parts [lmap {k v} $worst {format "per edge (%s) %+.1f%% at %s" $k [lindex $v 0] [lindex $v 1]}]
+    lappend parts [format "per cycle at the two largest loads %+.1f%% at %s" $ce $cat]
+    return [join $parts ", "]
 }
 
 # Entries of the kit's unconditioned timing groups that lie below the largest of its own when
@@ -619,7 +713,8 @@ test resim_kit_when_arcs {
             lassign [rs::compare $cell $corner $m [rk::kitlib $corner] -kit] code out
             set d [file dirname $m]
             spit $d/report.txt $out
-            set bad [rk::judge $out]
+            set nloads [llength [dict get [lindex [dict get [slurp $m] arcs] 0] loads]]
+            set bad [rk::judge $cell $out $nloads]
             # the kit's own non-worst default entries (xor2_1): each must fail, nothing else may
             set must [rk::kit_not_worst $cell $corner 0.03]
             set may [rk::kit_not_worst $cell $corner -0.03]
@@ -631,6 +726,7 @@ test resim_kit_when_arcs {
             }
             set missed [lmap e $must {if {$e in $caught} continue; set e}]
             puts "  $cell $corner: timing vs kit: [rk::summary $out]"
+            puts "  $cell $corner: internal power vs kit: [rk::power_summary $cell $out $nloads]"
             if {[llength $caught]} {
                 puts "  $cell $corner: [llength $caught] entries of the kit's own unconditioned groups are below its worst state, each flagged (e.g. [lindex $caught 0])"
             }
@@ -692,6 +788,10 @@ test resim_kit_damaged {
         set y [string map {{related_pin : "B1"} {related_pin : "A1"}} $y]
         set y [string map {{related_pin : "@"} {related_pin : "B1"}} $y]
         lappend cases $cell "related_pin A1 <-> B1" [string replace $text {*}$ysp $y] {structure Y<-A1 timing when * lib=names A1 *}
+        # nand2_2 A: rise_power and fall_power traded (the cycle kept: only a per-edge check sees it)
+        set cell sg13g2_nand2_2
+        set text [rk::kit_text $cell $corner]
+        lappend cases $cell "A rise_power <-> fall_power" [rs::swap_tables $text $cell Y A rise_power fall_power] {power Y<-A *_power (1,1) *}
         # xor2_1: a when string negated; the non-unate arc relabelled positive_unate
         set cell sg13g2_xor2_1
         set text [rk::kit_text $cell $corner]
@@ -708,12 +808,96 @@ test resim_kit_damaged {
             spit $file $damaged
             lassign [rs::compare $cell $corner $m [rk::kitlib $corner] -kit] - ref
             lassign [rs::compare $cell $corner $m $file -kit] code out
-            set before [rk::judge $ref]
-            set new [lmap b [rk::judge $out] {if {$b in $before} continue; set b}]
+            set nloads [llength [dict get [lindex [dict get [slurp $m] arcs] 0] loads]]
+            set before [rk::judge $cell $ref $nloads]
+            set new [lmap b [rk::judge $cell $out $nloads] {if {$b in $before} continue; set b}]
             set hit [lsearch -inline -glob $new $expect]
             puts "  $cell $corner: $what -> [expr {$hit ne "" ? "FAIL, [llength $new] new failing rows, e.g. $hit" : "not caught"}]"
             check {$code != 0 && $hit ne ""} "damaged copy ($what, $file) not caught on '$expect':\n[join $new \n]"
             incr k
+        }
+    }
+}
+
+# Every internal power tolerance against the kit has cases just past it: one kit entry moved to
+# 98 % of its allowed difference passes, to 102 % fails (both signs), per cell and corner: per
+# edge for each tolerance pattern of the cell, a group over several states from each end of its
+# range, and per cycle at the two largest loads (the rise entry moved, the fall entry kept).
+proc rk::set_entry {text cell out rel when table r c value} {
+    set g [group $text $cell $out internal_power $rel $when]
+    set sp [lindex [rs::spans $text $g "\\m$table\\s*\\("] 0]
+    set rows [rs::values_of $text $sp]
+    lset rows $r $c $value
+    return [rs::set_values $text $sp $rows]
+}
+
+test resim_kit_power_edges {
+    foreach corner $rk::corners {
+        foreach cell $rk::cells {
+            set m [rk::meas $cell $corner]
+            set nloads [llength [dict get [lindex [dict get [slurp $m] arcs] 0] loads]]
+            set text [rk::kit_text $cell $corner]
+            set d [rundir resim_kit_power_edges_${cell}_$corner]
+            lassign [rs::compare $cell $corner $m [rk::kitlib $corner] -kit] - ref
+            set before [rk::judge $cell $ref $nloads]
+            set rows [rk::power_rows $cell $ref $nloads]
+            # probes: {label where-of-the-row rel when table r c {value-for-fraction script} tag}
+            set probes {}
+            set seen {}
+            foreach row $rows {
+                lassign $row where lv sv kind key note
+                regexp {^(\S+)<-(\S+) (?:when \S+ )?(rise_power|fall_power) \((\d+),(\d+)\)} $where -> o i table r c
+                set w ""
+                regexp {when '([^']*)'} $note -> w
+                set range [string match "*within the range of*" $note]
+                if {$kind eq "edge" && !$range && "edge $key" ni $seen} {
+                    lappend seen "edge $key"
+                    set t [dict get $rk::power_tol $cell $key]
+                    foreach sign {1 -1} {
+                        lappend probes "per edge ($key, [expr {$t * 100}] %)" $where $o $i $w $table $r $c \
+                            [list apply {{sv t sign f} {expr {$sv * (1 + $sign * $f * $t)}}} $sv $t $sign] "power $where:*"
+                    }
+                }
+                if {$kind eq "edge" && $range && "range" ni $seen} {
+                    lappend seen range
+                    set t [dict get $rk::power_tol $cell $key]
+                    regexp {range of \d+ states (\S+)\.\.(\S+)} $note -> lo hi
+                    lappend probes "states' range, above its top ([expr {$t * 100}] %)" $where $o $i $w $table $r $c \
+                        [list apply {{hi t f} {expr {$hi * (1 + $f * $t)}}} $hi $t] "power $where:*"
+                    lappend probes "states' range, below its bottom ([expr {$t * 100}] %)" $where $o $i $w $table $r $c \
+                        [list apply {{lo t f} {expr {$lo * (1 - $f * $t)}}} $lo $t] "power $where:*"
+                }
+                if {$kind eq "cycle" && $table eq "rise_power" && "cycle" ni $seen} {
+                    lappend seen cycle
+                    set t [dict get $rk::cycle_tol $cell]
+                    # the fall row of the same place
+                    set fall [lsearch -inline -index 0 $rows [string map {rise_power fall_power} $where]]
+                    lassign $fall - lf sf
+                    foreach sign {1 -1} {
+                        lappend probes "per cycle ([expr {$t * 100}] %)" $where $o $i $w $table $r $c \
+                            [list apply {{sr sf lf t sign f} {expr {($sr + $sf) * (1 + $sign * $f * $t) - $lf}}} $sv $sf $lf $t $sign] \
+                            "power $key per cycle:*"
+                    }
+                }
+            }
+            set n 0
+            foreach {label where o i w table r c value expect} $probes {
+                foreach {f pass} {0.98 1 1.02 0} {
+                    set v [{*}$value $f]
+                    set file $d/case$n.lib
+                    spit $file [rk::set_entry $text $cell $o $i $w $table $r $c [format %.8g $v]]
+                    lassign [rs::compare $cell $corner $m $file -kit] - out
+                    set new [lmap b [rk::judge $cell $out $nloads] {if {$b in $before} continue; set b}]
+                    set what "$cell $corner $label: $where = [format %.6g $v] at [expr {$f * 100}] % of the tolerance"
+                    if {$pass} {
+                        check {[llength $new] == 0} "$what failed:\n[join $new \n]"
+                    } else {
+                        check {[lsearch -glob $new $expect] >= 0} "$what passed:\n[join $new \n]"
+                    }
+                    incr n
+                }
+            }
+            puts "  $cell $corner: $n power edge cases ([join [lsort -unique [lmap {l - - - - - - - - -} $probes {set l}]] {; }]), each on its side"
         }
     }
 }
