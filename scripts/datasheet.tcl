@@ -5,8 +5,9 @@
 # Every figure is read, not computed anew: area from the LEF SIZE (ours: lef/CELL.lef, the kit's:
 # its stdcell LEF); pin capacitance, delay, transition, internal power and leakage from the Liberty
 # (ours: lib/exg_<corner>/CELL.lib, the kit's Liberty of the same corner), looked up at the point the
-# Verilog model states; Qcrit and spacing from doc/upset/CELL.tsv. The kit's views are read from
-# the kit at build time.
+# Verilog model states, from each arc's unconditioned group (with side inputs: the worst state, the
+# group STA uses when no `when` holds); Qcrit and spacing from doc/upset/CELL.tsv. The kit's views are
+# read from the kit at build time.
 set here [file dirname [file normalize [info script]]]
 set top [file dirname $here]
 source [file join $here kit.tcl]
@@ -41,6 +42,14 @@ foreach k {tt ss} {
     set kits($k) [liberty::read [kit::path [dict get [exg::corner $k] kitlib]] [list $twin]]
 }
 proc cellattr {lib c name} { return [dict get $lib cells $c attrs $name] }
+# Table NAME of the arc I -> O from its unconditioned group: with side inputs, the group STA uses
+# when no `when` holds (ours: the worst state), never the first `when` group.
+proc deftable {lib c o i name} {
+    set kind [expr {$name in {rise_power fall_power} ? "internal_power" : "timing"}]
+    set a [liberty::arc $lib $c $o $i $kind ""]
+    if {![dict exists $a tables $name]} { fail "no $name table in the unconditioned $kind group $i -> $c/$o" }
+    return [dict get $a tables $name]
+}
 proc pins {lib c} { return [dict get $lib cells $c pins] }
 proc fmt {v d} { return [format "%.${d}f" $v] }
 proc ratio {a b} {
@@ -90,13 +99,13 @@ foreach k {tt ss} {
     foreach o $outputs {
         foreach i $inputs {
             foreach {fig unit scale} {cell_rise ps 1000 cell_fall ps 1000 rise_transition ps 1000 fall_transition ps 1000} {
-                set v [liberty::lookup [liberty::table $ours($k) $cell $o $i $fig] $slew $load]
-                set kv [liberty::lookup [liberty::table $kits($k) $twin $o $i $fig] $slew $load]
+                set v [liberty::lookup [deftable $ours($k) $cell $o $i $fig] $slew $load]
+                set kv [liberty::lookup [deftable $kits($k) $twin $o $i $fig] $slew $load]
                 emit "| $i -> $o | $fig ($unit) | $k | [fmt [expr {$v * $scale}] 1] | [fmt [expr {$kv * $scale}] 1] | [ratio $v $kv] |"
             }
             foreach fig {rise_power fall_power} {
-                set v [liberty::lookup [liberty::table $ours($k) $cell $o $i $fig] $slew $load]
-                set kv [liberty::lookup [liberty::table $kits($k) $twin $o $i $fig] $slew $load]
+                set v [liberty::lookup [deftable $ours($k) $cell $o $i $fig] $slew $load]
+                set kv [liberty::lookup [deftable $kits($k) $twin $o $i $fig] $slew $load]
                 emit "| $i -> $o | internal $fig (fJ) | $k | [fmt [expr {$v * 1000}] 2] | [fmt [expr {$kv * 1000}] 2] | [ratio $v $kv] |"
             }
         }

@@ -4,7 +4,11 @@
 #   pin capacitance, leakage, delay, transition, internal power
 #                   the re-simulation bench (scripts/resim.tcl, written apart from char.tcl), its
 #                   grid interpolated at the page's point; tolerances as resim's; where the bench
-#                   sees a rise and a fall figure at least 1 % apart, the page must order them alike
+#                   sees a rise and a fall figure at least 1 % apart, the page must order them alike.
+#                   The page reads each arc's unconditioned Liberty group, so with side inputs the
+#                   bench's counterpart is its own: timing, the worst side state entry by entry;
+#                   internal power, within the states' range; pin capacitance, the mean over that
+#                   pin's edges in every state (not the first arc of the measurement)
 #   Qcrit, spacing  doc/upset/<cell>.tsv, whose every row tests/test_upset.tcl checks against a
 #                   direct transient and against the layout read another way; the page must hold
 #                   the worst row (Qcrit: smallest; tap distance: largest; n-p gap: smallest)
@@ -45,6 +49,33 @@ proc ds::grid {arc name scale} {
 
 proc ds::within {page sim rel abs} { return [expr {abs($page - $sim) <= max($rel * abs($sim), $abs)}] }
 
+# The bench's counterpart of a page figure of the arc I -> O, which the page reads from the
+# Liberty's unconditioned group: every sensitizing side state's grid, interpolated at the page's
+# point, in the page's unit. Returns {lo hi kind}: timing, the worst state (hi, entry by entry
+# largest, then interpolated, as the unconditioned table is built); internal power, the states'
+# range (the unconditioned group may hold any state's energy). "" for a figure of no bench table.
+proc ds::figure {meas i o fig} {
+    upvar 1 slew slew load load
+    set map {"cell_rise (ps)" {cell_rise 1e12 delay} "cell_fall (ps)" {cell_fall 1e12 delay}
+             "rise_transition (ps)" {rise_transition 1e12 transition} "fall_transition (ps)" {fall_transition 1e12 transition}
+             "internal rise_power (fJ)" {rise_power 1e15 power} "internal fall_power (fJ)" {fall_power 1e15 power}}
+    if {![dict exists $map $fig]} { return "" }
+    lassign [dict get $map $fig] name scale kind
+    set arcs [lmap a [dict get $meas arcs] {expr {[dict get $a in] eq $i && [dict get $a out] eq $o ? $a : [continue]}}]
+    if {![llength $arcs]} { error "the bench has no arc $i -> $o" }
+    if {$kind eq "power"} {
+        set vals [lmap a $arcs {liberty::lookup [ds::grid $a $name $scale] $slew $load}]
+        return [list [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals] $kind]
+    }
+    set worst [ds::grid [lindex $arcs 0] $name $scale]
+    foreach a [lrange $arcs 1 end] {
+        set g [ds::grid $a $name $scale]
+        dict set worst values [lmap rw [dict get $worst values] rg [dict get $g values] {lmap x $rw y $rg {expr {max($x, $y)}}}]
+    }
+    set v [liberty::lookup $worst $slew $load]
+    return [list $v $v $kind]
+}
+
 # Check one page; returns the list of failures (empty: every figure agrees).
 proc ds::check {cell twin page} {
     set text [slurp $page]
@@ -65,47 +96,51 @@ proc ds::check {cell twin page} {
     set slew [expr {$ps / 1000.0}] ; set load [expr {$lf / 1000.0}]
     foreach corner {tt ss} {
         set m [dict create {*}[slurp [rs::meas $cell $corner]]]
-        set arc [lindex [dict get $m arcs] 0]
-        # pin capacitance: the bench's grid mean over both edges (fF)
-        set caps [concat {*}[dict get $arc rise_capacitance] {*}[dict get $arc fall_capacitance]]
-        set cap [expr {[tcl::mathop::+ {*}$caps] / [llength $caps] * 1e15}]
         # leakage: the mean over the states of VDD's and the inputs' power (pW)
         set lk [lmap s [dict get $m leakage] {expr {([dict get $s power] + [dict get $s input_power]) * 1e12}}]
         set leak [expr {[tcl::mathop::+ {*}$lk] / [llength $lk]}]
         set sim [dict create]
-        foreach {fig name scale kind} {
-            "cell_rise (ps)" cell_rise 1e12 delay           "cell_fall (ps)" cell_fall 1e12 delay
-            "rise_transition (ps)" rise_transition 1e12 transition "fall_transition (ps)" fall_transition 1e12 transition
-            "internal rise_power (fJ)" rise_power 1e15 power "internal fall_power (fJ)" fall_power 1e15 power
-        } {
-            dict set sim $fig [list [liberty::lookup [ds::grid $arc $name $scale] $slew $load] $kind]
-        }
         set page_vals [dict create]
         foreach r $rows {
             lassign $r a b c d
-            if {[string match "pin * capacitance, $corner (fF)" $a]} {
+            if {[regexp "^pin (\\S+) capacitance, $corner \\(fF\\)\$" $a -> p]} {
+                # pin capacitance: the bench's grid mean over both edges of every side state (fF)
+                set caps {}
+                foreach arc [dict get $m arcs] {
+                    if {[dict get $arc in] eq $p} { lappend caps {*}[concat {*}[dict get $arc rise_capacitance] {*}[dict get $arc fall_capacitance]] }
+                }
+                if {![llength $caps]} { lappend fails "$a: the bench has no arc from $p"; continue }
+                set cap [expr {[tcl::mathop::+ {*}$caps] / [llength $caps] * 1e15}]
                 if {![ds::within $b $cap [dict get $tol capacitance rel] 0.2]} { lappend fails "$a: $b vs bench $cap" }
             }
             if {[string match "leakage, $corner *" $a]} {
                 if {![ds::within $b $leak [dict get $tol leakage rel] [dict get $tol leakage abs]]} { lappend fails "$a: $b vs bench $leak" }
             }
-            if {[string match "* -> *" $a] && $c eq $corner && [dict exists $sim $b]} {
-                lassign [dict get $sim $b] v kind
+            if {[regexp {^(\S+) -> (\S+)$} $a -> i o] && $c eq $corner} {
+                set v [ds::figure $m $i $o $b]
+                if {$v eq ""} continue
+                lassign $v lo hi kind
                 set t [dict get $tol $kind]
-                # the absolute floors of resim::tol are in ns/pJ; here ps/fJ
-                if {![ds::within $d $v [dict get $t rel] [expr {[dict get $t abs] * 1000}]]} {
-                    lappend fails "$a $b $corner: $d vs bench [format %.2f $v]"
+                # the absolute floors of resim::tol are in ns/pJ; here ps/fJ. Timing: the worst
+                # state; internal power: within the states' range, from its nearer end (one state:
+                # lo = hi)
+                set ref [expr {$kind eq "power" ? min(max($d, $lo), $hi) : $hi}]
+                if {![ds::within $d $ref [dict get $t rel] [expr {[dict get $t abs] * 1000}]]} {
+                    lappend fails "$a $b $corner: $d vs bench [format %.2f $ref][expr {$lo != $hi ? " (states [format %.2f $lo]..[format %.2f $hi])" : ""}]"
                 }
-                dict set page_vals $b $d
+                dict set sim "$a|$b" $ref
+                dict set page_vals "$a|$b" $d
             }
         }
         # order of rise and fall, where the bench tells them apart by 1 % or more
-        foreach {r f} {"cell_rise (ps)" "cell_fall (ps)" "rise_transition (ps)" "fall_transition (ps)"
-                       "internal rise_power (fJ)" "internal fall_power (fJ)"} {
-            lassign [dict get $sim $r] sr ; lassign [dict get $sim $f] sf
-            if {abs($sr / $sf - 1) < 0.01 || ![dict exists $page_vals $r] || ![dict exists $page_vals $f]} continue
-            if {([dict get $page_vals $r] - [dict get $page_vals $f]) * ($sr - $sf) <= 0} {
-                lappend fails "$r / $f $corner: the page orders them unlike the bench ([format %.2f $sr] / [format %.2f $sf])"
+        foreach key [dict keys $sim] {
+            lassign [split $key |] a r
+            set f [string map {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} $r]
+            if {$f eq $r || ![dict exists $sim "$a|$f"]} continue
+            set sr [dict get $sim "$a|$r"] ; set sf [dict get $sim "$a|$f"]
+            if {abs($sr / $sf - 1) < 0.01} continue
+            if {([dict get $page_vals "$a|$r"] - [dict get $page_vals "$a|$f"]) * ($sr - $sf) <= 0} {
+                lappend fails "$a $r / $f $corner: the page orders them unlike the bench ([format %.2f $sr] / [format %.2f $sf])"
             }
         }
     }
