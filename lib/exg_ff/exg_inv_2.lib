@@ -1,5 +1,9 @@
 /* extraguard Liberty: exg_inv_2 at corner ff
-   generator      scripts/char.tcl (git 2a25157 (with uncommitted changes)), ngspice-45, one session, one thread
+   generator      scripts/char.tcl, ngspice-45, one session, one thread
+   inputs         as at git ad16fc0bdef6 (their last commit):
+                  layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
+                  scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
+                  scripts/library.tcl scripts/kit.tcl
    netlist        exg_inv_2_pex.spice (exg_inv_2)
    models         cornerMOSlv.lib mos_ff, 1.32 V, -40 C
    table indices  as the kit twin sg13g2_inv_2 in sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -8,10 +12,18 @@
                   the index (within 0.05 %)
    delay 50 %->50 %, transitions 20-80 % (slew_derate_from_library 1)
    time step      1/20 of the faster of input and output edge; window until output and pin settle to 0.1 %
-   internal power energy (pJ) per output edge: VDD/2 (Q_VDD + Q_VSS) - C_load VDD dV_out / 2, static
-                  current times the window taken out
+   internal power energy (pJ) per output edge, on the kit's convention: the mean of the supply side
+                  (VDD and the side inputs held high: VDD x the charge they give) and the ground side
+                  (VSS and the side inputs held low: VDD x the charge they take), less C_load VDD dV_out / 2;
+                  the static currents of the states before and after the edge taken out. By charge
+                  conservation: the supply side's energy + VDD Q_pin / 2, less C_load VDD^2 on an output
+                  rise (measured on the kit's nand2_2, a21oi_1, xor2_1 netlists against the kit's tables)
+   side inputs    a timing and internal_power group per sensitizing state of the other inputs
+                  (when, sdf_cond), and an unconditioned group whose every entry is the largest
+                  of the states' (non_unate where the states' senses differ); one state: one group
    capacitance    per point, charge into the pin until it has made 80 % of its swing / (0.8 VDD);
-                  rise_/fall_capacitance the mean over the 49 points, _range their min and max
+                  rise_/fall_capacitance the mean over the points of every arc and state from the
+                  pin, _range their min and max
    leakage (pW)   DC operating point per input state: VDD I(VDD) + the inputs' V I; cell_leakage_power
                   the mean over the states
    limits         max_capacitance, min_capacitance, max_transition as the kit twin's
@@ -57,14 +69,14 @@ library (extraguard_ff) {
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (exg_inv_2) {
-    area : 39.9168;
-    cell_leakage_power : 208.856;
+    area : 36.288;
+    cell_leakage_power : 208.852;
     leakage_power () {
-      value : 181.954;
+      value : 181.95;
       when : "!A&Y";
     }
     leakage_power () {
-      value : 235.759;
+      value : 235.754;
       when : "A&!Y";
     }
     pg_pin (VDD) {
@@ -90,52 +102,52 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0150175, 0.0519752, 0.0748962, 0.112676, 0.175865, 0.281135, 0.45656", \
-            "0.0253994, 0.0857737, 0.113118, 0.153787, 0.218273, 0.323903, 0.49942", \
-            "0.0297672, 0.108275, 0.141712, 0.188365, 0.257568, 0.365664, 0.541876", \
-            "0.0339386, 0.139163, 0.183294, 0.24229, 0.324174, 0.442767, 0.625069", \
-            "0.0355709, 0.177763, 0.237951, 0.317532, 0.424005, 0.568694, 0.774165", \
-            "0.0297066, 0.221517, 0.303788, 0.412976, 0.558446, 0.750727, 1.00856", \
-            "0.006287, 0.263209, 0.375158, 0.524652, 0.724623, 0.989142, 1.33749" \
+            "0.0142539, 0.0515013, 0.0744215, 0.112193, 0.17537, 0.28062, 0.45601", \
+            "0.0238118, 0.0851682, 0.112585, 0.153285, 0.217777, 0.323391, 0.498873", \
+            "0.0276997, 0.10752, 0.141078, 0.18781, 0.257049, 0.365147, 0.541331", \
+            "0.0312004, 0.138149, 0.182473, 0.241613, 0.323588, 0.442222, 0.624518", \
+            "0.0319382, 0.176386, 0.236846, 0.316633, 0.42327, 0.56806, 0.773571", \
+            "0.0249062, 0.219669, 0.30226, 0.41176, 0.557465, 0.74991, 1.00786", \
+            "0.000113, 0.260659, 0.373088, 0.522997, 0.723275, 0.988031, 1.33658" \
           );
         }
         rise_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00979288, 0.0565255, 0.0899467, 0.1456, 0.23895, 0.394554, 0.653894", \
-            "0.023138, 0.0726618, 0.102597, 0.153687, 0.242851, 0.395783, 0.654086", \
-            "0.0325526, 0.0911632, 0.121485, 0.170786, 0.255512, 0.402891, 0.656746", \
-            "0.0480036, 0.123417, 0.15778, 0.209006, 0.291455, 0.430958, 0.673677", \
-            "0.0738463, 0.174961, 0.218641, 0.278903, 0.367357, 0.505491, 0.735919", \
-            "0.11838, 0.256091, 0.314365, 0.392824, 0.500944, 0.654618, 0.888084", \
-            "0.199109, 0.385307, 0.465082, 0.571161, 0.713922, 0.907261, 1.17719" \
+            "0.00918221, 0.0558524, 0.08926, 0.144898, 0.238225, 0.393794, 0.653075", \
+            "0.0220448, 0.0720397, 0.101957, 0.153042, 0.242141, 0.395035, 0.653264", \
+            "0.0311179, 0.0905543, 0.120913, 0.170175, 0.25483, 0.402171, 0.655934", \
+            "0.0460955, 0.122625, 0.15708, 0.208354, 0.290831, 0.430284, 0.672904", \
+            "0.0712544, 0.174009, 0.217835, 0.278174, 0.36666, 0.504855, 0.735191", \
+            "0.114933, 0.254731, 0.313334, 0.391916, 0.500171, 0.653892, 0.887399", \
+            "0.194923, 0.38357, 0.463683, 0.569926, 0.712925, 0.90639, 1.17645" \
           );
         }
         cell_fall (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0166747, 0.0560895, 0.0803648, 0.120348, 0.187212, 0.2986, 0.484218", \
-            "0.0311747, 0.0934797, 0.122533, 0.165848, 0.234334, 0.346164, 0.531851", \
-            "0.0398244, 0.119529, 0.154551, 0.203997, 0.277692, 0.392528, 0.579128", \
-            "0.0526091, 0.158169, 0.203466, 0.264907, 0.351372, 0.47754, 0.671374", \
-            "0.0715543, 0.213257, 0.273969, 0.355195, 0.465453, 0.617551, 0.835763", \
-            "0.100223, 0.290953, 0.373118, 0.482881, 0.630581, 0.8286, 1.09828", \
-            "0.145809, 0.401281, 0.51276, 0.661756, 0.862241, 1.12968, 1.48641" \
+            "0.0158731, 0.0555948, 0.0798719, 0.119853, 0.186712, 0.298092, 0.483694", \
+            "0.0295941, 0.0928474, 0.121973, 0.165329, 0.233828, 0.345654, 0.531328", \
+            "0.0377737, 0.118748, 0.153893, 0.203422, 0.277164, 0.392014, 0.578604", \
+            "0.0499072, 0.157149, 0.202626, 0.264212, 0.350772, 0.476993, 0.670841", \
+            "0.0679562, 0.211896, 0.272859, 0.354286, 0.464707, 0.616913, 0.835186", \
+            "0.0954824, 0.289093, 0.371607, 0.48167, 0.629596, 0.827789, 1.09759", \
+            "0.139671, 0.398769, 0.51074, 0.66012, 0.860909, 1.1286, 1.48552" \
           );
         }
         fall_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00957838, 0.0569989, 0.0906253, 0.146711, 0.24084, 0.397763, 0.659305", \
-            "0.0224649, 0.0738149, 0.104559, 0.156225, 0.245808, 0.399507, 0.659625", \
-            "0.0317562, 0.0920013, 0.123567, 0.174276, 0.260103, 0.408248, 0.663262", \
-            "0.0471473, 0.123379, 0.159066, 0.212437, 0.29746, 0.439388, 0.683593", \
-            "0.0729535, 0.173953, 0.218452, 0.280881, 0.372985, 0.516027, 0.751197", \
-            "0.117489, 0.254119, 0.312568, 0.392073, 0.503238, 0.663094, 0.905535", \
-            "0.198211, 0.383597, 0.462377, 0.567866, 0.711919, 0.909863, 1.18928" \
+            "0.00893169, 0.0563309, 0.0899445, 0.146022, 0.240141, 0.397051, 0.658568", \
+            "0.0213617, 0.0732188, 0.103922, 0.155571, 0.245124, 0.398801, 0.658887", \
+            "0.0303172, 0.0913563, 0.122922, 0.173649, 0.259466, 0.407569, 0.66254", \
+            "0.0452229, 0.122616, 0.158412, 0.211812, 0.296803, 0.438744, 0.682879", \
+            "0.0703201, 0.172968, 0.217626, 0.280161, 0.372342, 0.515413, 0.750558", \
+            "0.113975, 0.252866, 0.311502, 0.391154, 0.502508, 0.662419, 0.904885", \
+            "0.193827, 0.381846, 0.460957, 0.566663, 0.71095, 0.909047, 1.18857" \
           );
         }
       }
@@ -145,26 +157,26 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00549489, 0.00679646, 0.0069256, 0.00700726, 0.00704369, 0.00707052, 0.00708378", \
-            "0.0063816, 0.00634024, 0.00651631, 0.00668745, 0.00683876, 0.00694608, 0.00701869", \
-            "0.00796285, 0.00675418, 0.00672836, 0.00676862, 0.00685831, 0.00696406, 0.00702342", \
-            "0.0115519, 0.00852811, 0.00801215, 0.00765226, 0.00741542, 0.00731407, 0.00726332", \
-            "0.0192828, 0.0136108, 0.0122036, 0.0108916, 0.0098038, 0.00895672, 0.00838547", \
-            "0.0353886, 0.0261037, 0.0232152, 0.0202159, 0.0172881, 0.0146625, 0.0125417", \
-            "0.0683313, 0.0545499, 0.0494692, 0.0436864, 0.0374699, 0.0312819, 0.0255562" \
+            "0.00539091, 0.00674503, 0.00687533, 0.00695586, 0.00700636, 0.00703617, 0.00705393", \
+            "0.00637185, 0.00628524, 0.00646243, 0.00664043, 0.00678969, 0.00689994, 0.00697405", \
+            "0.00799461, 0.00670724, 0.00667701, 0.00673073, 0.00682051, 0.00691012, 0.00698123", \
+            "0.0116372, 0.00849926, 0.00797622, 0.00760222, 0.00738005, 0.0072613, 0.00720595", \
+            "0.0194352, 0.0136016, 0.0121772, 0.0108621, 0.00975493, 0.00892219, 0.00833226", \
+            "0.0356178, 0.0261326, 0.0232188, 0.0201944, 0.0172518, 0.0146322, 0.012491", \
+            "0.0686424, 0.0546264, 0.0495147, 0.0436958, 0.0374549, 0.0312512, 0.0255142" \
           );
         }
         fall_power (exg_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00499364, 0.00658536, 0.00673168, 0.00682661, 0.00688458, 0.00692666, 0.00694988", \
-            "0.00558335, 0.00589205, 0.00615638, 0.00640127, 0.00659911, 0.00674157, 0.00683501", \
-            "0.00706869, 0.00612838, 0.00621353, 0.00636959, 0.00654133, 0.0067075, 0.00680091", \
-            "0.01059, 0.00763334, 0.00723702, 0.0070057, 0.00691453, 0.00693332, 0.00693144", \
-            "0.0183279, 0.0123104, 0.0109796, 0.00982054, 0.00891055, 0.00827947, 0.00787413", \
-            "0.0345671, 0.0243302, 0.0213279, 0.0183634, 0.0156123, 0.0132809, 0.0114205", \
-            "0.067877, 0.0524814, 0.0468903, 0.040714, 0.0343926, 0.0284076, 0.0231167" \
+            "0.00387686, 0.00554066, 0.0056923, 0.00578914, 0.00584829, 0.00588375, 0.00590536", \
+            "0.00457254, 0.00484708, 0.00511573, 0.00536366, 0.00556202, 0.00570375, 0.00579926", \
+            "0.00610804, 0.00508935, 0.00517229, 0.00533289, 0.00550877, 0.00565897, 0.00577056", \
+            "0.00969649, 0.00660642, 0.00620305, 0.00596919, 0.005883, 0.00588169, 0.00590998", \
+            "0.0175149, 0.0113071, 0.00995973, 0.0087898, 0.0078718, 0.00723169, 0.00681624", \
+            "0.033843, 0.0233692, 0.020337, 0.0173509, 0.0145894, 0.0122421, 0.010401", \
+            "0.0672427, 0.0515832, 0.0459482, 0.0397369, 0.0333906, 0.0273931, 0.0220727" \
           );
         }
       }
@@ -174,11 +186,11 @@ library (extraguard_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.011397;
-      rise_capacitance : 0.0115081;
-      rise_capacitance_range (0.0100904, 0.0132987);
-      fall_capacitance : 0.0112859;
-      fall_capacitance_range (0.00977283, 0.0131262);
+      capacitance : 0.0101077;
+      rise_capacitance : 0.0102185;
+      rise_capacitance_range (0.00879668, 0.012005);
+      fall_capacitance : 0.00999696;
+      fall_capacitance_range (0.00847928, 0.0118325);
     }
   }
 }

@@ -1,5 +1,9 @@
 /* extraguard Liberty: exg_inv_2 at corner fs
-   generator      scripts/char.tcl (git fd1eeb6 (with uncommitted changes)), ngspice-45, one session, one thread
+   generator      scripts/char.tcl, ngspice-45, one session, one thread
+   inputs         as at git ad16fc0bdef6 (their last commit):
+                  layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
+                  scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
+                  scripts/library.tcl scripts/kit.tcl
    netlist        exg_inv_2_pex.spice (exg_inv_2)
    models         cornerMOSlv.lib mos_fs, 1.2 V, 25 C
    table indices  as the kit twin sg13g2_inv_2 in sg13g2_stdcell_typ_1p20V_25C.lib
@@ -8,10 +12,18 @@
                   the index (within 0.05 %)
    delay 50 %->50 %, transitions 20-80 % (slew_derate_from_library 1)
    time step      1/20 of the faster of input and output edge; window until output and pin settle to 0.1 %
-   internal power energy (pJ) per output edge: VDD/2 (Q_VDD + Q_VSS) - C_load VDD dV_out / 2, static
-                  current times the window taken out
+   internal power energy (pJ) per output edge, on the kit's convention: the mean of the supply side
+                  (VDD and the side inputs held high: VDD x the charge they give) and the ground side
+                  (VSS and the side inputs held low: VDD x the charge they take), less C_load VDD dV_out / 2;
+                  the static currents of the states before and after the edge taken out. By charge
+                  conservation: the supply side's energy + VDD Q_pin / 2, less C_load VDD^2 on an output
+                  rise (measured on the kit's nand2_2, a21oi_1, xor2_1 netlists against the kit's tables)
+   side inputs    a timing and internal_power group per sensitizing state of the other inputs
+                  (when, sdf_cond), and an unconditioned group whose every entry is the largest
+                  of the states' (non_unate where the states' senses differ); one state: one group
    capacitance    per point, charge into the pin until it has made 80 % of its swing / (0.8 VDD);
-                  rise_/fall_capacitance the mean over the 49 points, _range their min and max
+                  rise_/fall_capacitance the mean over the points of every arc and state from the
+                  pin, _range their min and max
    leakage (pW)   DC operating point per input state: VDD I(VDD) + the inputs' V I; cell_leakage_power
                   the mean over the states
    limits         max_capacitance, min_capacitance, max_transition as the kit twin's
@@ -57,14 +69,14 @@ library (extraguard_fs) {
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (exg_inv_2) {
-    area : 39.9168;
-    cell_leakage_power : 109.065;
+    area : 36.288;
+    cell_leakage_power : 109.06;
     leakage_power () {
-      value : 117.403;
+      value : 117.401;
       when : "!A&Y";
     }
     leakage_power () {
-      value : 100.726;
+      value : 100.72;
       when : "A&!Y";
     }
     pg_pin (VDD) {
@@ -90,52 +102,52 @@ library (extraguard_fs) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0224959, 0.0837182, 0.123619, 0.189474, 0.299662, 0.48326, 0.78923", \
-            "0.0435283, 0.126878, 0.16902, 0.235839, 0.34633, 0.530058, 0.836111", \
-            "0.0557371, 0.161913, 0.209389, 0.280067, 0.392357, 0.57653, 0.882666", \
-            "0.0728655, 0.216864, 0.276215, 0.358448, 0.479812, 0.668672, 0.97608", \
-            "0.0965552, 0.296715, 0.377394, 0.483754, 0.629783, 0.839328, 1.15899", \
-            "0.129301, 0.40702, 0.520682, 0.668144, 0.862274, 1.12256, 1.48795", \
-            "0.17549, 0.556785, 0.716437, 0.925071, 1.19763, 1.55158, 2.01913" \
+            "0.0214121, 0.0829063, 0.122804, 0.188652, 0.298826, 0.482401, 0.788333", \
+            "0.0413659, 0.125983, 0.168184, 0.235013, 0.345498, 0.529201, 0.835216", \
+            "0.0528245, 0.160874, 0.208477, 0.27921, 0.391518, 0.575674, 0.881773", \
+            "0.0689003, 0.215531, 0.275112, 0.357493, 0.478929, 0.667808, 0.975185", \
+            "0.0911536, 0.294874, 0.375934, 0.48256, 0.628769, 0.838406, 1.15808", \
+            "0.122014, 0.404427, 0.518634, 0.666508, 0.860978, 1.12147, 1.48697", \
+            "0.1658, 0.55313, 0.713539, 0.922806, 1.19582, 1.55013, 2.01793" \
           );
         }
         rise_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0133469, 0.0959243, 0.153512, 0.248825, 0.408429, 0.674435, 1.11778", \
-            "0.0291138, 0.106433, 0.159843, 0.251652, 0.409215, 0.674536, 1.11777", \
-            "0.0410337, 0.124428, 0.175335, 0.262454, 0.414796, 0.676379, 1.11806", \
-            "0.0599742, 0.160947, 0.212309, 0.295771, 0.439462, 0.690147, 1.1232", \
-            "0.0901478, 0.224986, 0.283557, 0.370481, 0.509969, 0.74621, 1.15771", \
-            "0.139508, 0.327622, 0.404309, 0.508151, 0.658496, 0.892241, 1.28209", \
-            "0.223943, 0.486537, 0.593719, 0.733839, 0.921428, 1.18418, 1.5809" \
+            "0.0123206, 0.0947655, 0.152342, 0.247642, 0.407224, 0.673193, 1.11647", \
+            "0.0277008, 0.10542, 0.158726, 0.250492, 0.408027, 0.673291, 1.11647", \
+            "0.0391361, 0.123383, 0.174291, 0.261355, 0.413638, 0.675148, 1.11676", \
+            "0.057343, 0.159856, 0.211285, 0.294693, 0.438361, 0.68896, 1.12192", \
+            "0.0864914, 0.223765, 0.282499, 0.369491, 0.508969, 0.74512, 1.15647", \
+            "0.134445, 0.325956, 0.402908, 0.506975, 0.657343, 0.891237, 1.28092", \
+            "0.217224, 0.484212, 0.591885, 0.732304, 0.920099, 1.18309, 1.57973" \
           );
         }
         cell_fall (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0209765, 0.0724461, 0.10539, 0.159794, 0.250848, 0.402583, 0.655462", \
-            "0.0388662, 0.114885, 0.151442, 0.207809, 0.299509, 0.451358, 0.704272", \
-            "0.0482841, 0.146721, 0.189414, 0.251224, 0.346501, 0.49967, 0.752767", \
-            "0.0598504, 0.194753, 0.24948, 0.324073, 0.431283, 0.592899, 0.849596", \
-            "0.0724003, 0.26168, 0.336948, 0.435468, 0.568926, 0.756059, 1.03249", \
-            "0.0829118, 0.34795, 0.454981, 0.592969, 0.773516, 1.01284, 1.34221", \
-            "0.084607, 0.45151, 0.603316, 0.800379, 1.05618, 1.38616, 1.8183" \
+            "0.019987, 0.0717801, 0.104723, 0.159125, 0.250173, 0.401899, 0.654762", \
+            "0.0368584, 0.114104, 0.150732, 0.207129, 0.298833, 0.450676, 0.703573", \
+            "0.0455562, 0.145782, 0.188609, 0.250499, 0.34581, 0.498987, 0.752069", \
+            "0.0561011, 0.193522, 0.24848, 0.323226, 0.430534, 0.592195, 0.848894", \
+            "0.0672454, 0.259945, 0.3356, 0.434381, 0.568025, 0.755274, 1.03176", \
+            "0.075882, 0.345485, 0.453041, 0.591476, 0.772319, 1.01187, 1.34137", \
+            "0.075193, 0.448016, 0.600614, 0.798223, 1.05452, 1.38486, 1.81723" \
           );
         }
         fall_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0112856, 0.0761693, 0.12174, 0.197346, 0.324006, 0.53511, 0.88695", \
-            "0.0261896, 0.0905029, 0.132087, 0.203229, 0.326367, 0.535645, 0.886992", \
-            "0.0375927, 0.109619, 0.150527, 0.218608, 0.336454, 0.540386, 0.888288", \
-            "0.0558567, 0.145771, 0.189111, 0.256967, 0.369844, 0.563693, 0.900238", \
-            "0.085049, 0.207572, 0.259061, 0.33323, 0.448179, 0.635373, 0.954036", \
-            "0.132831, 0.306677, 0.375293, 0.467082, 0.597092, 0.79259, 1.1049", \
-            "0.21433, 0.460815, 0.558466, 0.684797, 0.851773, 1.08115, 1.4166" \
+            "0.0104382, 0.0752602, 0.120822, 0.196422, 0.323072, 0.534162, 0.885978", \
+            "0.0249076, 0.0897043, 0.131221, 0.202333, 0.325453, 0.534698, 0.886016", \
+            "0.0358701, 0.108818, 0.149668, 0.217749, 0.335567, 0.539466, 0.887316", \
+            "0.0534134, 0.144824, 0.188279, 0.256158, 0.368998, 0.562825, 0.899281", \
+            "0.081583, 0.206497, 0.258045, 0.332401, 0.447318, 0.634565, 0.953149", \
+            "0.128006, 0.305106, 0.374101, 0.466006, 0.596133, 0.7917, 1.10407", \
+            "0.207708, 0.458591, 0.556788, 0.683444, 0.850657, 1.0802, 1.41569" \
           );
         }
       }
@@ -145,26 +157,26 @@ library (extraguard_fs) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00437125, 0.00547259, 0.00555192, 0.00558252, 0.00562242, 0.00561351, 0.00565094", \
-            "0.00419535, 0.0048832, 0.00509606, 0.0052693, 0.00540283, 0.00549809, 0.00554891", \
-            "0.00454412, 0.00471069, 0.00491261, 0.00511019, 0.00528104, 0.00540814, 0.00549239", \
-            "0.00549589, 0.00486075, 0.00489218, 0.00502135, 0.00515602, 0.00529289, 0.00540965", \
-            "0.00774885, 0.00586086, 0.00558263, 0.00539549, 0.00533221, 0.00535792, 0.00541962", \
-            "0.0127087, 0.00890111, 0.00803439, 0.0072656, 0.00662232, 0.00619843, 0.00592281", \
-            "0.0231985, 0.0165807, 0.0147141, 0.0128278, 0.0110302, 0.00946069, 0.00823499" \
+            "0.00426355, 0.0054356, 0.00550946, 0.00555145, 0.00557581, 0.00558889, 0.0055966", \
+            "0.00415146, 0.00483306, 0.00504995, 0.00522992, 0.00536409, 0.00545544, 0.00551427", \
+            "0.00452296, 0.00467171, 0.00486184, 0.00506003, 0.00523377, 0.00536548, 0.0054566", \
+            "0.00550606, 0.00482125, 0.00485847, 0.00497131, 0.00512146, 0.00526756, 0.00538505", \
+            "0.00780194, 0.00583378, 0.00554487, 0.00536443, 0.00530219, 0.00532936, 0.00539532", \
+            "0.0128177, 0.00888446, 0.00801309, 0.00722913, 0.00659376, 0.00615428, 0.00589795", \
+            "0.0233738, 0.0165927, 0.0147096, 0.0128119, 0.0110067, 0.00943331, 0.00818948" \
           );
         }
         fall_power (exg_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00459323, 0.00566986, 0.00571889, 0.00573653, 0.00574804, 0.00577168, 0.00575291", \
-            "0.00418907, 0.00510176, 0.00530747, 0.00547018, 0.00558121, 0.0056517, 0.00570494", \
-            "0.00445866, 0.00489131, 0.00511722, 0.00532264, 0.00548136, 0.00558176, 0.00564805", \
-            "0.00530056, 0.00491514, 0.00502697, 0.00520051, 0.00537368, 0.00547589, 0.00562629", \
-            "0.0073908, 0.005716, 0.00552694, 0.00544246, 0.0054772, 0.00556155, 0.00564013", \
-            "0.0121051, 0.00840749, 0.00764917, 0.00700137, 0.00649972, 0.00617694, 0.00598554", \
-            "0.0221831, 0.0154579, 0.0136879, 0.0119477, 0.0103425, 0.0089876, 0.00800866" \
+            "0.00364954, 0.00480749, 0.00485635, 0.00488234, 0.00489622, 0.00490332, 0.00490751", \
+            "0.00331506, 0.00423792, 0.00444946, 0.00461016, 0.00472284, 0.00479652, 0.00484377", \
+            "0.00360987, 0.00402836, 0.0042494, 0.00445088, 0.00460932, 0.0047212, 0.00479568", \
+            "0.00448586, 0.00405428, 0.00416814, 0.00433057, 0.00449877, 0.00463777, 0.00473949", \
+            "0.00662613, 0.00486299, 0.00466857, 0.00458836, 0.00460593, 0.00467539, 0.00474966", \
+            "0.0114046, 0.00756914, 0.00679988, 0.0061441, 0.00565111, 0.00533857, 0.00516607", \
+            "0.0215574, 0.0146463, 0.0128556, 0.0111093, 0.00950093, 0.00814969, 0.00711843" \
           );
         }
       }
@@ -174,11 +186,11 @@ library (extraguard_fs) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0105962;
-      rise_capacitance : 0.0107831;
-      rise_capacitance_range (0.00958348, 0.012724);
-      fall_capacitance : 0.0104093;
-      fall_capacitance_range (0.00930741, 0.01257);
+      capacitance : 0.00930914;
+      rise_capacitance : 0.00949538;
+      rise_capacitance_range (0.00828897, 0.0114306);
+      fall_capacitance : 0.00912291;
+      fall_capacitance_range (0.00803303, 0.0112759);
     }
   }
 }

@@ -1,5 +1,9 @@
 /* extraguard Liberty: exg_inv_2 at corner sf
-   generator      scripts/char.tcl (git fd1eeb6 (with uncommitted changes)), ngspice-45, one session, one thread
+   generator      scripts/char.tcl, ngspice-45, one session, one thread
+   inputs         as at git ad16fc0bdef6 (their last commit):
+                  layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
+                  scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
+                  scripts/library.tcl scripts/kit.tcl
    netlist        exg_inv_2_pex.spice (exg_inv_2)
    models         cornerMOSlv.lib mos_sf, 1.2 V, 25 C
    table indices  as the kit twin sg13g2_inv_2 in sg13g2_stdcell_typ_1p20V_25C.lib
@@ -8,10 +12,18 @@
                   the index (within 0.05 %)
    delay 50 %->50 %, transitions 20-80 % (slew_derate_from_library 1)
    time step      1/20 of the faster of input and output edge; window until output and pin settle to 0.1 %
-   internal power energy (pJ) per output edge: VDD/2 (Q_VDD + Q_VSS) - C_load VDD dV_out / 2, static
-                  current times the window taken out
+   internal power energy (pJ) per output edge, on the kit's convention: the mean of the supply side
+                  (VDD and the side inputs held high: VDD x the charge they give) and the ground side
+                  (VSS and the side inputs held low: VDD x the charge they take), less C_load VDD dV_out / 2;
+                  the static currents of the states before and after the edge taken out. By charge
+                  conservation: the supply side's energy + VDD Q_pin / 2, less C_load VDD^2 on an output
+                  rise (measured on the kit's nand2_2, a21oi_1, xor2_1 netlists against the kit's tables)
+   side inputs    a timing and internal_power group per sensitizing state of the other inputs
+                  (when, sdf_cond), and an unconditioned group whose every entry is the largest
+                  of the states' (non_unate where the states' senses differ); one state: one group
    capacitance    per point, charge into the pin until it has made 80 % of its swing / (0.8 VDD);
-                  rise_/fall_capacitance the mean over the 49 points, _range their min and max
+                  rise_/fall_capacitance the mean over the points of every arc and state from the
+                  pin, _range their min and max
    leakage (pW)   DC operating point per input state: VDD I(VDD) + the inputs' V I; cell_leakage_power
                   the mean over the states
    limits         max_capacitance, min_capacitance, max_transition as the kit twin's
@@ -57,14 +69,14 @@ library (extraguard_sf) {
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (exg_inv_2) {
-    area : 39.9168;
-    cell_leakage_power : 264.216;
+    area : 36.288;
+    cell_leakage_power : 264.212;
     leakage_power () {
-      value : 100.923;
+      value : 100.92;
       when : "!A&Y";
     }
     leakage_power () {
-      value : 427.509;
+      value : 427.504;
       when : "A&!Y";
     }
     pg_pin (VDD) {
@@ -90,52 +102,52 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0189792, 0.0678338, 0.0995292, 0.151875, 0.239483, 0.385475, 0.628784", \
-            "0.0330578, 0.105564, 0.139803, 0.193274, 0.28121, 0.427308, 0.670676", \
-            "0.0381073, 0.134159, 0.174135, 0.23194, 0.322084, 0.468782, 0.712256", \
-            "0.0408515, 0.175213, 0.227621, 0.297806, 0.397968, 0.550256, 0.79549", \
-            "0.0357661, 0.226357, 0.300583, 0.395768, 0.522076, 0.69701, 0.95651", \
-            "0.0111214, 0.278893, 0.386251, 0.523078, 0.699007, 0.927281, 1.23609", \
-            "-0.057263, 0.313237, 0.466386, 0.664466, 0.919597, 1.2435, 1.65875" \
+            "0.0180722, 0.0671855, 0.0988779, 0.151217, 0.238811, 0.384782, 0.628055", \
+            "0.0310316, 0.104828, 0.139124, 0.192611, 0.280541, 0.426618, 0.669948", \
+            "0.0353323, 0.133262, 0.173374, 0.231242, 0.321407, 0.468089, 0.711533", \
+            "0.0370261, 0.174018, 0.226659, 0.296999, 0.397247, 0.549559, 0.794766", \
+            "0.0305138, 0.224633, 0.299229, 0.394707, 0.521209, 0.696245, 0.955769", \
+            "0.0040032, 0.276418, 0.384297, 0.521586, 0.697846, 0.926326, 1.23526", \
+            "-0.06677, 0.309767, 0.46364, 0.662288, 0.917946, 1.24218, 1.6577" \
           );
         }
         rise_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0113641, 0.0772573, 0.123553, 0.200217, 0.328608, 0.542591, 0.899228", \
-            "0.0273196, 0.0889115, 0.130851, 0.203667, 0.32966, 0.542753, 0.899232", \
-            "0.0391609, 0.107763, 0.147483, 0.21568, 0.336239, 0.545121, 0.899663", \
-            "0.0578707, 0.145158, 0.185994, 0.251144, 0.363442, 0.561023, 0.906097", \
-            "0.0875678, 0.209691, 0.258673, 0.328492, 0.438009, 0.622093, 0.945157", \
-            "0.136054, 0.311742, 0.379314, 0.467865, 0.590484, 0.775443, 1.07836", \
-            "0.218653, 0.468847, 0.567276, 0.693251, 0.855343, 1.07373, 1.39004" \
+            "0.010558, 0.0763243, 0.122609, 0.199261, 0.327629, 0.541577, 0.898153", \
+            "0.0260845, 0.0880849, 0.129963, 0.202736, 0.3287, 0.541742, 0.898157", \
+            "0.0374406, 0.106912, 0.146624, 0.214817, 0.335288, 0.54411, 0.898599", \
+            "0.0554072, 0.144247, 0.185198, 0.25028, 0.362557, 0.560087, 0.905028", \
+            "0.0840567, 0.208597, 0.257803, 0.327711, 0.437222, 0.621209, 0.944174", \
+            "0.131149, 0.310128, 0.37818, 0.466855, 0.589527, 0.774644, 1.07739", \
+            "0.212236, 0.466522, 0.565549, 0.691909, 0.854294, 1.07281, 1.3891" \
           );
         }
         cell_fall (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0245623, 0.0887578, 0.130168, 0.198497, 0.312813, 0.503285, 0.820706", \
-            "0.0491929, 0.136489, 0.18085, 0.250576, 0.36531, 0.555903, 0.873394", \
-            "0.0655515, 0.174978, 0.225144, 0.299612, 0.416928, 0.608215, 0.925765", \
-            "0.0911922, 0.23687, 0.29892, 0.385647, 0.513612, 0.711315, 1.03089", \
-            "0.13206, 0.331869, 0.414413, 0.524932, 0.678489, 0.899607, 1.23511", \
-            "0.199167, 0.474516, 0.588672, 0.738632, 0.939116, 1.21174, 1.59711", \
-            "0.314021, 0.691247, 0.850035, 1.05882, 1.33445, 1.69765, 2.18496" \
+            "0.0233914, 0.0879218, 0.129333, 0.19766, 0.311971, 0.502433, 0.819838", \
+            "0.0470253, 0.135556, 0.179981, 0.249733, 0.364467, 0.55505, 0.872526", \
+            "0.062673, 0.173887, 0.224189, 0.298732, 0.416077, 0.607363, 0.924897", \
+            "0.0872935, 0.23549, 0.297764, 0.384654, 0.51271, 0.710455, 1.03002", \
+            "0.126751, 0.330013, 0.412904, 0.523697, 0.677444, 0.89867, 1.23422", \
+            "0.192, 0.471933, 0.586598, 0.736998, 0.937791, 1.21062, 1.59613", \
+            "0.304451, 0.687666, 0.847188, 1.05652, 1.33263, 1.6962, 2.18375" \
           );
         }
         fall_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0129452, 0.0928229, 0.148618, 0.24102, 0.395762, 0.653667, 1.08351", \
-            "0.0280533, 0.105414, 0.156942, 0.245205, 0.397157, 0.653891, 1.08351", \
-            "0.0395762, 0.124215, 0.174296, 0.258522, 0.404936, 0.656951, 1.08412", \
-            "0.0580459, 0.160674, 0.212562, 0.295236, 0.434686, 0.675631, 1.09226", \
-            "0.0876546, 0.22316, 0.28316, 0.371429, 0.510819, 0.741246, 1.13704", \
-            "0.136202, 0.323207, 0.400572, 0.506559, 0.660412, 0.895807, 1.27851", \
-            "0.219177, 0.479196, 0.585871, 0.726339, 0.917264, 1.18574, 1.5878" \
+            "0.0119225, 0.0917087, 0.147496, 0.239893, 0.394626, 0.652516, 1.08233", \
+            "0.0266026, 0.104406, 0.155884, 0.244106, 0.396024, 0.652745, 1.08234", \
+            "0.0376635, 0.123251, 0.173271, 0.2575, 0.403854, 0.655824, 1.08295", \
+            "0.0554138, 0.1596, 0.211547, 0.294249, 0.433641, 0.674539, 1.0911", \
+            "0.0839915, 0.221872, 0.282062, 0.370382, 0.509791, 0.740241, 1.13596", \
+            "0.131136, 0.321489, 0.399146, 0.505384, 0.659324, 0.894768, 1.27749", \
+            "0.212394, 0.476782, 0.58389, 0.724713, 0.915979, 1.18463, 1.58672" \
           );
         }
       }
@@ -145,26 +157,26 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00477602, 0.00572722, 0.00578357, 0.00579197, 0.00582558, 0.00580132, 0.00584326", \
-            "0.0046158, 0.00523675, 0.00540996, 0.00554289, 0.00564611, 0.0057192, 0.00575334", \
-            "0.0049711, 0.00509946, 0.00527413, 0.00543252, 0.00556409, 0.00565784, 0.00571651", \
-            "0.00593202, 0.00527893, 0.00529112, 0.00539654, 0.00548533, 0.00557849, 0.00565992", \
-            "0.00819831, 0.00630275, 0.00601685, 0.00581122, 0.00571902, 0.00570249, 0.0057189", \
-            "0.0131781, 0.00938507, 0.00851039, 0.00773036, 0.00706445, 0.00661352, 0.00629225", \
-            "0.0236983, 0.0171243, 0.0152622, 0.01337, 0.0115535, 0.0099544, 0.00869399" \
+            "0.00467145, 0.00569214, 0.00573996, 0.00576389, 0.00577546, 0.00578096, 0.00578377", \
+            "0.00457271, 0.00518614, 0.00536353, 0.00550505, 0.00560722, 0.00567564, 0.00571964", \
+            "0.00495034, 0.00506237, 0.00522183, 0.00537963, 0.00551359, 0.00561205, 0.00567908", \
+            "0.00594213, 0.00523868, 0.00525942, 0.0053428, 0.00545289, 0.00555711, 0.00563948", \
+            "0.00825027, 0.00627694, 0.00597812, 0.00578114, 0.00569086, 0.00567745, 0.00569917", \
+            "0.0132849, 0.00936787, 0.00849038, 0.00769324, 0.00703697, 0.00656731, 0.00626822", \
+            "0.0238701, 0.0171368, 0.0152587, 0.0133553, 0.011532, 0.00992945, 0.00864559" \
           );
         }
         fall_power (exg_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00412191, 0.00544235, 0.0055253, 0.00556833, 0.0055942, 0.00562262, 0.00561618", \
-            "0.00377541, 0.00472308, 0.00498619, 0.00520408, 0.00536001, 0.00546386, 0.00553619", \
-            "0.00409265, 0.00447931, 0.00474028, 0.0049985, 0.00521192, 0.00535865, 0.00545806", \
-            "0.00502977, 0.00453576, 0.00464116, 0.00483467, 0.0050256, 0.00524636, 0.00534737", \
-            "0.00731537, 0.0054764, 0.00524222, 0.00513297, 0.00515324, 0.0052163, 0.00538005", \
-            "0.01242, 0.00849306, 0.00765429, 0.00692154, 0.00634297, 0.00597064, 0.00576479", \
-            "0.0232779, 0.0162678, 0.0143632, 0.0124719, 0.0107032, 0.00918633, 0.00806401" \
+            "0.00317669, 0.00457938, 0.00466338, 0.00471212, 0.00474035, 0.00475706, 0.00476651", \
+            "0.0029042, 0.00385747, 0.00412681, 0.00434356, 0.00450151, 0.00460781, 0.004676", \
+            "0.00324693, 0.00361507, 0.00387261, 0.00412775, 0.00434108, 0.00449863, 0.00460581", \
+            "0.00421937, 0.00367513, 0.00378165, 0.00396609, 0.00417926, 0.00436873, 0.004515", \
+            "0.00655567, 0.00462461, 0.00438458, 0.0042706, 0.00428326, 0.0043787, 0.00449271", \
+            "0.0117252, 0.0076569, 0.00680677, 0.00606561, 0.0054937, 0.00512936, 0.0049423", \
+            "0.0226582, 0.0154592, 0.0135339, 0.0116338, 0.00986001, 0.00834598, 0.00717696" \
           );
         }
       }
@@ -174,11 +186,11 @@ library (extraguard_sf) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0106774;
-      rise_capacitance : 0.010721;
-      rise_capacitance_range (0.00956839, 0.0128331);
-      fall_capacitance : 0.0106339;
-      fall_capacitance_range (0.0093748, 0.0126496);
+      capacitance : 0.00938999;
+      rise_capacitance : 0.00943417;
+      rise_capacitance_range (0.00828844, 0.0115397);
+      fall_capacitance : 0.00934581;
+      fall_capacitance_range (0.00808073, 0.0113558);
     }
   }
 }

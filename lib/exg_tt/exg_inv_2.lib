@@ -1,5 +1,9 @@
 /* extraguard Liberty: exg_inv_2 at corner tt
-   generator      scripts/char.tcl (git 16a1678 (with uncommitted changes)), ngspice-45, one session, one thread
+   generator      scripts/char.tcl, ngspice-45, one session, one thread
+   inputs         as at git ad16fc0bdef6 (their last commit):
+                  layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
+                  scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
+                  scripts/library.tcl scripts/kit.tcl
    netlist        exg_inv_2_pex.spice (exg_inv_2)
    models         cornerMOSlv.lib mos_tt, 1.2 V, 25 C
    table indices  as the kit twin sg13g2_inv_2 in sg13g2_stdcell_typ_1p20V_25C.lib
@@ -8,10 +12,18 @@
                   the index (within 0.05 %)
    delay 50 %->50 %, transitions 20-80 % (slew_derate_from_library 1)
    time step      1/20 of the faster of input and output edge; window until output and pin settle to 0.1 %
-   internal power energy (pJ) per output edge: VDD/2 (Q_VDD + Q_VSS) - C_load VDD dV_out / 2, static
-                  current times the window taken out
+   internal power energy (pJ) per output edge, on the kit's convention: the mean of the supply side
+                  (VDD and the side inputs held high: VDD x the charge they give) and the ground side
+                  (VSS and the side inputs held low: VDD x the charge they take), less C_load VDD dV_out / 2;
+                  the static currents of the states before and after the edge taken out. By charge
+                  conservation: the supply side's energy + VDD Q_pin / 2, less C_load VDD^2 on an output
+                  rise (measured on the kit's nand2_2, a21oi_1, xor2_1 netlists against the kit's tables)
+   side inputs    a timing and internal_power group per sensitizing state of the other inputs
+                  (when, sdf_cond), and an unconditioned group whose every entry is the largest
+                  of the states' (non_unate where the states' senses differ); one state: one group
    capacitance    per point, charge into the pin until it has made 80 % of its swing / (0.8 VDD);
-                  rise_/fall_capacitance the mean over the 49 points, _range their min and max
+                  rise_/fall_capacitance the mean over the points of every arc and state from the
+                  pin, _range their min and max
    leakage (pW)   DC operating point per input state: VDD I(VDD) + the inputs' V I; cell_leakage_power
                   the mean over the states
    limits         max_capacitance, min_capacitance, max_transition as the kit twin's
@@ -57,14 +69,14 @@ library (extraguard_tt) {
     index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (exg_inv_2) {
-    area : 39.9168;
-    cell_leakage_power : 123.547;
+    area : 36.288;
+    cell_leakage_power : 123.542;
     leakage_power () {
-      value : 83.2273;
+      value : 83.2236;
       when : "!A&Y";
     }
     leakage_power () {
-      value : 163.866;
+      value : 163.861;
       when : "A&!Y";
     }
     pg_pin (VDD) {
@@ -90,52 +102,52 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0207332, 0.0758665, 0.111746, 0.170985, 0.270115, 0.435298, 0.710587", \
-            "0.0381832, 0.116094, 0.154329, 0.214587, 0.314026, 0.479325, 0.754683", \
-            "0.0467145, 0.14777, 0.191509, 0.255818, 0.357213, 0.523018, 0.798462", \
-            "0.0564642, 0.195566, 0.251404, 0.327594, 0.438431, 0.609289, 0.886197", \
-            "0.0654132, 0.26071, 0.338087, 0.438802, 0.574933, 0.767208, 1.05719", \
-            "0.0687892, 0.341331, 0.451721, 0.593807, 0.778737, 1.0229, 1.35992", \
-            "0.056364, 0.431977, 0.588226, 0.791422, 1.05506, 1.39379, 1.83498" \
+            "0.019738, 0.0751357, 0.111012, 0.170242, 0.269359, 0.434521, 0.709773", \
+            "0.0360902, 0.115278, 0.153565, 0.213841, 0.31327, 0.478549, 0.753871", \
+            "0.0438716, 0.146804, 0.190669, 0.255044, 0.356451, 0.522241, 0.797654", \
+            "0.0525779, 0.194302, 0.250373, 0.326715, 0.437633, 0.608502, 0.885384", \
+            "0.0600959, 0.258908, 0.336684, 0.437677, 0.573994, 0.766363, 1.05636", \
+            "0.0616061, 0.338805, 0.449734, 0.592246, 0.777511, 1.02187, 1.35902", \
+            "0.04679, 0.428372, 0.585413, 0.789208, 1.05333, 1.39241, 1.83385" \
           );
         }
         rise_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0123829, 0.0869678, 0.139138, 0.225502, 0.370127, 0.611166, 1.0129", \
-            "0.0282406, 0.0979183, 0.145832, 0.228573, 0.371021, 0.611286, 1.01289", \
-            "0.0401165, 0.116251, 0.161704, 0.239817, 0.376988, 0.613335, 1.01324", \
-            "0.0589556, 0.153155, 0.199166, 0.273908, 0.402524, 0.628, 1.0189", \
-            "0.0889312, 0.217409, 0.271304, 0.349762, 0.474794, 0.68589, 1.0551", \
-            "0.137887, 0.319626, 0.391837, 0.487964, 0.625058, 0.835208, 1.18278", \
-            "0.221602, 0.47779, 0.580735, 0.713291, 0.888598, 1.12869, 1.48603" \
+            "0.0114638, 0.0859177, 0.138078, 0.224428, 0.36903, 0.610034, 1.01171", \
+            "0.0269127, 0.0970006, 0.144856, 0.227521, 0.369927, 0.610157, 1.0117", \
+            "0.0383092, 0.115364, 0.160806, 0.238828, 0.375935, 0.612216, 1.01205", \
+            "0.0564098, 0.152199, 0.198279, 0.272997, 0.401524, 0.62692, 1.01772", \
+            "0.0853465, 0.216161, 0.270244, 0.348767, 0.473827, 0.684901, 1.054", \
+            "0.132976, 0.318019, 0.390513, 0.486937, 0.624101, 0.834232, 1.18177", \
+            "0.215096, 0.475467, 0.578886, 0.711855, 0.8874, 1.12756, 1.48507" \
           );
         }
         cell_fall (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0226812, 0.0797087, 0.116348, 0.176834, 0.27805, 0.446707, 0.727781", \
-            "0.0439872, 0.12503, 0.165004, 0.227192, 0.32893, 0.497694, 0.778815", \
-            "0.0569077, 0.16028, 0.206283, 0.273648, 0.378539, 0.54832, 0.829547", \
-            "0.0755675, 0.215342, 0.273335, 0.353325, 0.469662, 0.647035, 0.931128", \
-            "0.102396, 0.29644, 0.375002, 0.478918, 0.621305, 0.823416, 1.1257", \
-            "0.141465, 0.411118, 0.52136, 0.664811, 0.854299, 1.10856, 1.46267", \
-            "0.200257, 0.571649, 0.72667, 0.928995, 1.19382, 1.53885, 1.99558" \
+            "0.0216102, 0.0789684, 0.115608, 0.176092, 0.277302, 0.445949, 0.727008", \
+            "0.0419064, 0.124182, 0.164224, 0.226439, 0.32818, 0.496936, 0.778041", \
+            "0.0541144, 0.159275, 0.205412, 0.272856, 0.37778, 0.54756, 0.828774", \
+            "0.0717513, 0.214038, 0.272266, 0.352411, 0.468844, 0.646262, 0.930352", \
+            "0.0971686, 0.294645, 0.37357, 0.477758, 0.620338, 0.822564, 1.1249", \
+            "0.13437, 0.40861, 0.519385, 0.663257, 0.853047, 1.10752, 1.46177", \
+            "0.190769, 0.568128, 0.723897, 0.926805, 1.19209, 1.53749, 1.99446" \
           );
         }
         fall_transition (exg_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0120145, 0.083404, 0.133425, 0.216337, 0.355208, 0.586662, 0.972419", \
-            "0.0270548, 0.0970618, 0.142911, 0.221454, 0.357116, 0.587038, 0.972441", \
-            "0.0385341, 0.116145, 0.160985, 0.236048, 0.366245, 0.591038, 0.973383", \
-            "0.0569473, 0.152533, 0.199621, 0.273874, 0.3983, 0.612437, 0.983661", \
-            "0.0864132, 0.214875, 0.270121, 0.350473, 0.475839, 0.682004, 1.03385", \
-            "0.134715, 0.314492, 0.387198, 0.485324, 0.625719, 0.838356, 1.18164", \
-            "0.217186, 0.469943, 0.571782, 0.704416, 0.88204, 1.12898, 1.49321" \
+            "0.0110947, 0.082405, 0.132419, 0.215324, 0.354187, 0.585626, 0.971359", \
+            "0.0256958, 0.096168, 0.141994, 0.220487, 0.356113, 0.586004, 0.971377", \
+            "0.0367277, 0.115241, 0.160111, 0.235136, 0.365258, 0.590015, 0.972326", \
+            "0.0544124, 0.151513, 0.198688, 0.272954, 0.397374, 0.611466, 0.982629", \
+            "0.0828639, 0.213627, 0.269057, 0.349564, 0.474918, 0.681076, 1.03289", \
+            "0.129781, 0.312849, 0.385882, 0.484223, 0.624685, 0.837391, 1.1807", \
+            "0.21051, 0.467526, 0.570006, 0.702956, 0.880857, 1.12797, 1.4922" \
           );
         }
       }
@@ -145,26 +157,26 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00457711, 0.00560146, 0.0056689, 0.00568781, 0.00572381, 0.00570791, 0.00574641", \
-            "0.00441152, 0.00506409, 0.0052565, 0.00540895, 0.00552612, 0.00560982, 0.00565198", \
-            "0.00476643, 0.0049108, 0.00509808, 0.00527488, 0.00542497, 0.00553482, 0.00560579", \
-            "0.00573045, 0.00507802, 0.00509903, 0.00521495, 0.00532653, 0.00544072, 0.00553905", \
-            "0.00800905, 0.00609813, 0.00581275, 0.00561451, 0.00553392, 0.00553771, 0.00557377", \
-            "0.0130193, 0.00918165, 0.00830309, 0.00752222, 0.00686205, 0.00642031, 0.00611839", \
-            "0.0236096, 0.0169518, 0.0150693, 0.0131634, 0.0113412, 0.00974488, 0.00849172" \
+            "0.00447103, 0.00556539, 0.00562591, 0.00565836, 0.00567589, 0.00568512, 0.00569038", \
+            "0.00436806, 0.00501406, 0.00521019, 0.00536986, 0.0054873, 0.00556659, 0.00561721", \
+            "0.00474571, 0.00487272, 0.00504687, 0.00522442, 0.00537685, 0.00549086, 0.00556903", \
+            "0.00574115, 0.00503825, 0.00506629, 0.00516363, 0.0052923, 0.00541595, 0.00551503", \
+            "0.00806239, 0.00607172, 0.0057752, 0.00558352, 0.00550538, 0.0055108, 0.00555287", \
+            "0.0131283, 0.00916501, 0.00828303, 0.00748523, 0.0068343, 0.00637555, 0.00609442", \
+            "0.023785, 0.0169646, 0.015066, 0.0131482, 0.0113184, 0.00971833, 0.00844496" \
           );
         }
         fall_power (exg_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0043617, 0.00555923, 0.00562399, 0.0056532, 0.00567132, 0.00569639, 0.00568379", \
-            "0.0039838, 0.00492016, 0.00515408, 0.00534281, 0.00547383, 0.00555971, 0.00562196", \
-            "0.00428084, 0.00469295, 0.00493714, 0.00516842, 0.00535256, 0.0054738, 0.00555522", \
-            "0.0051792, 0.00473366, 0.00484378, 0.00502809, 0.00519399, 0.0053489, 0.00546426", \
-            "0.00738686, 0.0056143, 0.00540037, 0.00529851, 0.00532941, 0.00538075, 0.00551978", \
-            "0.0123372, 0.00849908, 0.00769221, 0.0069945, 0.00644782, 0.0060964, 0.00589364", \
-            "0.0228859, 0.015984, 0.0141313, 0.012297, 0.0105942, 0.00914219, 0.00807947" \
+            "0.00341654, 0.00469658, 0.00476175, 0.00479772, 0.0048185, 0.00482941, 0.00483599", \
+            "0.00311124, 0.00405556, 0.00429578, 0.00448218, 0.00461539, 0.00470415, 0.0047609", \
+            "0.00343368, 0.00382926, 0.00406966, 0.00429735, 0.00448117, 0.00461407, 0.00470306", \
+            "0.00436722, 0.00387302, 0.00398398, 0.00415873, 0.00434846, 0.00451055, 0.00463181", \
+            "0.00662539, 0.00476208, 0.00454179, 0.00444414, 0.00445845, 0.00453896, 0.00463088", \
+            "0.0116405, 0.00766199, 0.00684417, 0.00613735, 0.00559919, 0.00525607, 0.00507328", \
+            "0.0222634, 0.0151745, 0.0133007, 0.0114593, 0.00975169, 0.00830318, 0.00719041" \
           );
         }
       }
@@ -174,11 +186,11 @@ library (extraguard_tt) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0106349;
-      rise_capacitance : 0.0107513;
-      rise_capacitance_range (0.00957467, 0.0127774);
-      fall_capacitance : 0.0105184;
-      fall_capacitance_range (0.0093474, 0.0126073);
+      capacitance : 0.0093479;
+      rise_capacitance : 0.00946436;
+      rise_capacitance_range (0.00830211, 0.0114836);
+      fall_capacitance : 0.00923143;
+      fall_capacitance_range (0.00805354, 0.0113135);
     }
   }
 }

@@ -8,29 +8,30 @@ from the committed views; do not edit by hand.
 
 | | exg_inv_2 | sg13g2_inv_2 | ours / kit |
 |---|---|---|---|
-| size (um) | 5.280 x 7.560 | 1.92 x 3.78 | |
-| area (um2) | 39.92 | 7.26 | 5.50 |
-| pin A capacitance, tt (fF) | 10.63 | 5.67 | 1.87 |
+| size (um) | 4.800 x 7.560 | 1.92 x 3.78 | |
+| width in sites of 0.48 um: drawn / template minimum (3.75 + 0.51 x 2 fingers = 4.77 um) | 10 / 10 | 4 | 2.50 |
+| area (um2) | 36.29 | 7.26 | 5.00 |
+| pin A capacitance, tt (fF) | 9.35 | 5.67 | 1.65 |
 | leakage, tt (pW, mean over states) | 123.5 | 126.0 | 0.98 |
 | leakage, ss (pW, mean over states) | 674.6 | 612.9 | 1.10 |
 
-Timing and energy at input slew 50.0 ps and load 42.54 fF (the point
+Timing and energy at input slew 50.0 ps and load 37.39 fF (the point
 verilog/exg_inv_2.v states), interpolated in both Liberty files as STA does:
 
 | arc | figure | corner | exg_inv_2 | sg13g2_inv_2 | ours / kit |
 |---|---|---|---|---|---|
-| A -> Y | cell_rise (ps) | tt | 86.1 | 94.2 | 0.91 |
-| A -> Y | cell_fall (ps) | tt | 91.7 | 83.9 | 1.09 |
-| A -> Y | rise_transition (ps) | tt | 84.6 | 95.6 | 0.89 |
-| A -> Y | fall_transition (ps) | tt | 82.3 | 73.8 | 1.11 |
-| A -> Y | internal rise_power (fJ) | tt | 5.30 | 3.37 | 1.57 |
-| A -> Y | internal fall_power (fJ) | tt | 5.20 | 3.18 | 1.64 |
-| A -> Y | cell_rise (ps) | ss | 122.3 | 134.4 | 0.91 |
-| A -> Y | cell_fall (ps) | ss | 137.1 | 122.5 | 1.12 |
-| A -> Y | rise_transition (ps) | ss | 125.8 | 143.3 | 0.88 |
-| A -> Y | fall_transition (ps) | ss | 132.0 | 115.8 | 1.14 |
-| A -> Y | internal rise_power (fJ) | ss | 4.33 | 2.84 | 1.53 |
-| A -> Y | internal fall_power (fJ) | ss | 4.33 | 2.64 | 1.64 |
+| A -> Y | cell_rise (ps) | tt | 77.9 | 85.5 | 0.91 |
+| A -> Y | cell_fall (ps) | tt | 83.3 | 76.5 | 1.09 |
+| A -> Y | rise_transition (ps) | tt | 75.4 | 85.7 | 0.88 |
+| A -> Y | fall_transition (ps) | tt | 73.4 | 66.4 | 1.11 |
+| A -> Y | internal rise_power (fJ) | tt | 5.16 | 3.28 | 1.57 |
+| A -> Y | internal fall_power (fJ) | tt | 4.20 | 3.08 | 1.37 |
+| A -> Y | cell_rise (ps) | ss | 110.6 | 121.8 | 0.91 |
+| A -> Y | cell_fall (ps) | ss | 124.2 | 111.4 | 1.11 |
+| A -> Y | rise_transition (ps) | ss | 111.6 | 128.0 | 0.87 |
+| A -> Y | fall_transition (ps) | ss | 117.0 | 103.6 | 1.13 |
+| A -> Y | internal rise_power (fJ) | ss | 4.21 | 2.75 | 1.53 |
+| A -> Y | internal fall_power (fJ) | ss | 3.53 | 2.56 | 1.38 |
 
 Single-event upset, simulation only (no beam data): worst Qcrit over the sensitive nodes of each
 state; double-exponential strike, tau_r 5.0 ps, tau_f 50.0 ps, each output loaded
@@ -38,10 +39,10 @@ by 4xsg13g2_inv_1; upset = an output pin crosses VDD/2 away from its logic level
 
 | state | corner | Qcrit exg_inv_2 (fC) | Qcrit sg13g2_inv_2 (fC) | ours / kit |
 |---|---|---|---|---|
-| A=0 | ss | 31.8 | 26.6 | 1.20 |
-| A=1 | ss | 31.3 | 30.9 | 1.01 |
-| A=0 | tt | 47.6 | 40.1 | 1.19 |
-| A=1 | tt | 49.3 | 49.4 | 1.00 |
+| A=0 | ss | 31.3 | 26.6 | 1.18 |
+| A=1 | ss | 30.8 | 30.9 | 1.00 |
+| A=0 | tt | 47.0 | 40.1 | 1.17 |
+| A=1 | tt | 48.7 | 49.4 | 0.99 |
 
 Spacing measured from the GDS files (um, edge to edge):
 
