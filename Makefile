@@ -25,7 +25,7 @@ BUILD       ?= $(TOP)/build
 C           ?= exg_inv_2
 LAYOUT      ?= $(TOP)/layout
 CORNER      ?= tt
-CELLS       := $(sort $(basename $(notdir $(wildcard $(TOP)/layout/*.mag))))
+CELLS       := $(sort $(basename $(notdir $(wildcard $(LAYOUT)/*.mag))))
 # The kit's own ngspice/KLayout set-up reads PDK; on this machine PDK names another kit.
 PDK         := $(KIT)
 export KIT PDK PDK_ROOT PYTHON_EXE

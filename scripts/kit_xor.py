@@ -1,11 +1,14 @@
 # kit_xor.py -- KLayout: no extraguard cell may equal a kit cell.
 #
-#   klayout -b -r scripts/kit_xor.py -rd gds="<a.gds> <b.gds> ..." -rd kitgds=<kit stdcell gds> -rd report=<txt>
+#   klayout -b -r scripts/kit_xor.py -rd gds="<a.gds> <b.gds> ..." -rd cells="<cell> ..."
+#            -rd kitgds=<kit stdcell gds> -rd report=<txt>
 #
-# For every cell named exg_* in the given GDS files and every kit cell, the XOR of Activ (1/0),
-# GatPoly (5/0) and Metal1 (8/0), each cell flattened and moved so that its prBoundary starts at
-# the origin, is taken in the four orientations R0, MX, MY, R180. A cell is "equal" to a kit cell
-# when all three XORs are empty in one orientation; any such pair is a fail (exit 1).
+# For every cell named in cells (make drc passes every cell of layout/, whatever its name) and
+# every kit cell, the XOR of Activ (1/0), GatPoly (5/0) and Metal1 (8/0), each cell flattened and
+# moved so that its prBoundary starts at the origin, is taken in the four orientations R0, MX, MY,
+# R180. A cell is "equal" to a kit cell when all three XORs are empty in one orientation. Fails
+# (exit 1): any such pair; a named cell found in none of the GDS files; no comparison at all (no
+# cell named, or no kit cell read), since a check that compared nothing cannot pass.
 import os
 import pya
 
@@ -38,27 +41,42 @@ for c in kit.each_cell():
         # compare against a dbu of 1 nm like ours
         kit_cells[c.name] = normalized(regs, box, "R0")
 
-lines, equal = [], []
+try:
+    wanted = cells.split()
+except NameError:
+    raise SystemExit("kit_xor: -rd cells=\"<cell> ...\" is required (the cells to compare)")
+lines, fails = [], []
 ncmp = 0
+found = set()
 for path in gds.split():
     ly = pya.Layout()
     ly.read(path)
     if abs(ly.dbu - kit.dbu) > 1e-12:
         raise SystemExit("kit_xor: dbu %g in %s differs from the kit's %g" % (ly.dbu, path, kit.dbu))
-    for c in ly.each_cell():
-        if not c.name.startswith("exg_"):
+    for name in wanted:
+        c = ly.cell(name)
+        if c is None or name in found:
             continue
+        found.add(name)
         regs, box = shapes(ly, c)
+        n = 0
         for o in ORIENT:
             mine = normalized(regs, box, o)
             for kname, kregs in kit_cells.items():
-                ncmp += 1
+                n += 1
                 if all((mine[k] ^ kregs[k]).is_empty() for k in mine):
-                    equal.append("%s (%s) equals kit cell %s in Activ, GatPoly and Metal1" % (c.name, o, kname))
-        lines.append("%s: compared with %d kit cells in 4 orientations" % (c.name, len(kit_cells)))
+                    fails.append("%s (%s) equals kit cell %s in Activ, GatPoly and Metal1" % (name, o, kname))
+        ncmp += n
+        lines.append("%s: compared with %d kit cells in 4 orientations (%d comparisons)" % (name, len(kit_cells), n))
+for name in wanted:
+    if name not in found:
+        fails.append("%s is not in %s" % (name, gds))
+if ncmp == 0:
+    fails.append("(none) no comparison made (cells: %d named, kit cells read: %d)" % (len(wanted), len(kit_cells)))
 
-lines += ["FAIL " + e for e in equal]
-lines.append("kit XOR: %s (%d comparisons)" % ("PASS, no cell equals a kit cell" if not equal else "FAIL", ncmp))
+lines += ["FAIL " + e for e in fails]
+lines.append("kit XOR: %s (%d cell(s), %d comparisons)" % (
+    "PASS, no cell equals a kit cell" if not fails else "FAIL", len(found), ncmp))
 open(report, "w").write("\n".join(lines) + "\n")
 print("\n".join(lines))
-os._exit(1 if equal else 0)
+os._exit(1 if fails else 0)

@@ -2,9 +2,9 @@
 
 test nokit_unknown_kit {
     set d [rundir nokit_unknown]
-    lassign [sh_status env KIT=sky130A BUILD=$d make -C $::top --no-print-directory cell C=exg_inv_2 BUILD=$d/out] code out
-    check {$code != 0} "make cell with KIT=sky130A did not fail"
-    check {[string match "*nokit: unknown kit 'sky130A'*" $out]} "no nokit message: $out"
+    lassign [sh_status env KIT=nokit BUILD=$d make -C $::top --no-print-directory cell C=exg_inv_2 BUILD=$d/out] code out
+    check {$code != 0} "make cell with KIT=nokit did not fail"
+    check {[string match "*nokit: unknown kit 'nokit'*" $out]} "no nokit message: $out"
     check {![file exists $d/out]} "make cell wrote $d/out although the kit is unknown"
 }
 

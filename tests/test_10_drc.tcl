@@ -1,5 +1,6 @@
 # DRC gates: the real cell is clean in both decks; each damaged copy in tests/cases/drc_cases.tsv
-# fails with the named rule, and the copy at the rule's limit passes.
+# fails with the named rule, and the copy at the rule's limit passes; `make drc` with no C takes
+# every cell of the layout folder in one run and names the cell a violation belongs to.
 
 test drc_exg_inv_2_clean {
     make_ok drc C=exg_inv_2
@@ -26,4 +27,31 @@ foreach line [split [slurp [file join $::top tests cases drc_cases.tsv]] \n] {
             check {[regexp "(kit DRC|own deck) '?[string map {. \\.} $expect]'?: \[1-9\]" $r]} "failed, but not with $expect:\n$r"
         }
     }} $name $deck $expect $ops]
+}
+
+# `make drc` with no C on a library of three cells (exg_inv_2 and two copies under other names,
+# in a layout folder of the test's own): one GDS, one run of each deck. One copy is damaged after
+# Magic wrote it (a kit M1.b and an own-deck EXG.NW.edge case past their limits): the run fails,
+# and the report puts every violation on that cell and passes the other two.
+test drc_library_one_damaged_cell {
+    set d [rundir drc_library]
+    file mkdir $d/layout
+    foreach c {exg_inv_2 exg_drc_copy exg_drc_damaged} {
+        file copy [file join $::top layout exg_inv_2.mag] $d/layout/$c.mag
+    }
+    set lib [list LAYOUT=$d/layout BUILD=$d/build]
+    foreach c {exg_inv_2 exg_drc_copy exg_drc_damaged} { make_ok $d/build/$c/cell.done {*}$lib }
+    set g $d/build/exg_drc_damaged/exg_drc_damaged.gds
+    sh klayout -b -r $::top/tests/cases/mutate_gds.py -rd src=$g -rd dst=$g -rd cell=exg_drc_damaged \
+        -rd "ops=add 8/0 1.785 2.95 1.81 3.15; add 31/0 0.855 2.50 1.16 3.00"
+    lassign [sh_status make -C $::top --no-print-directory drc {*}$lib] code out
+    set r [slurp $d/build/drc/library/drc_report.txt]
+    check {$code != 0} "make drc passed a library with a damaged cell:\n$r"
+    check {[regexp -line {^DRC library \(3 cells\): FAIL in exg_drc_damaged$} $r]} "the run's verdict does not name the damaged cell:\n$r"
+    check {[regexp -line {^DRC exg_drc_damaged: FAIL \(.*kit M1\.b [1-9].*own EXG\.NW\.edge [1-9]} $r]} "the damaged cell's violations are not put on it:\n$r"
+    foreach c {exg_inv_2 exg_drc_copy} {
+        check {[regexp -line "^DRC $c: PASS$" $r]} "the good cell $c is not passed:\n$r"
+    }
+    check {![regexp {not put on a cell} $r]} "a violation was put on no cell:\n$r"
+    check {[regexp {kit XOR: PASS, no cell equals a kit cell \(3 cell\(s\)} $r]} "the kit XOR did not compare all three cells:\n$r"
 }
