@@ -11,9 +11,9 @@
 #   make datasheet C=exg_inv_2     the one-page datasheet doc/<cell>.md
 #   make block                     Yosys + OpenROAD block with the cells, kit DRC/LVS, STA
 #   make corners                   Liberty at the other cornerMOSlv.lib corners (ff, sf, fs)
-#   make signoff                   all of the above for every cell, the main job
+#   make signoff [J=n]             all of the above for every cell (J cells at once), the main job
 #   make test                      the test suite (tests/run.tcl); T='glob' runs some tests only
-#   make bench                     wall time of each step for exg_inv_2 -> doc/bench.md
+#   make bench                     main job wall time vs cells (1 and 4) and J (1, 2) -> doc/bench.md
 
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -56,27 +56,14 @@ $(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py
 	@touch $@
 	@echo "== cell $*: done; GDS $(BUILD)/$*/$*.gds, netlists $(BUILD)/$*/$*_{lvs,pex}.spice"
 
-# The main job: every cell through every sign-off step, then the block. Each step compares what
-# it regenerates with the committed view and stops on a difference or a failed check.
+# The main job: every cell through every sign-off step, cells side by side (J at once; default the
+# cores this job may run on; J=1 is serial), then the library DRC and the block (scripts/signoff.tcl).
+# Each step compares what it regenerates with the committed view and fails on a difference or a
+# failed check. One log per cell under $(BUILD)/signoff/, a summary table at the end.
 signoff:
 	@bash scripts/setup.sh
 	@$(KITCHECK)
-	@for c in $(CELLS); do \
-	  echo "==== signoff $$c"; \
-	  $(MAKE) --no-print-directory cell C=$$c && \
-	  $(MAKE) --no-print-directory drc C=$$c && \
-	  $(MAKE) --no-print-directory lvs C=$$c && \
-	  $(MAKE) --no-print-directory char C=$$c CORNER=tt && \
-	  $(MAKE) --no-print-directory char C=$$c CORNER=ss && \
-	  tclsh scripts/verilog.tcl -check $$c verilog/$$c.v && \
-	  $(MAKE) --no-print-directory function C=$$c CORNER=tt && \
-	  $(MAKE) --no-print-directory function C=$$c CORNER=ss && \
-	  $(MAKE) --no-print-directory upset C=$$c && \
-	  $(MAKE) --no-print-directory datasheet C=$$c || exit 1; \
-	done
-	@echo "==== signoff block"
-	@$(MAKE) --no-print-directory block
-	@echo "==== signoff: every cell and the block passed (reports under $(BUILD)/)"
+	@tclsh scripts/signoff.tcl -j "$(J)" -build $(BUILD) -layout $(LAYOUT)
 
 # The test suite; its first test runs the main job (make signoff).
 test:
@@ -86,7 +73,8 @@ test:
 # Each area of the flow adds its targets in a fragment of its own.
 -include mk/*.mk
 
-# A benchmark, not a test: wall time of each step for one cell -> doc/bench.md
+# A benchmark, not a test: make signoff for the library and for it plus copies of exg_inv_2, at
+# J=1 and J=2, in scratch copies under build/bench -> doc/bench.md (see scripts/bench.tcl)
 bench:
 	@$(KITCHECK)
-	@tclsh scripts/bench.tcl $(C) doc/bench.md
+	@tclsh scripts/bench.tcl doc/bench.md

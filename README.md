@@ -15,7 +15,7 @@ project's rules are in [doc/template.md](doc/template.md).
 On a fresh machine of the `chip` kind (kit in `/opt/pdk/ihp-sg13g2`, tools on PATH), from the repository:
 
 ```sh
-make signoff     # the main job: set-up, then build and sign off every cell and the block
+make signoff     # the main job: set-up, then build and sign off every cell (side by side) and the block
 make test        # the tests (their first test runs the main job); ends with "N passed, N failed"
 ```
 
@@ -23,6 +23,12 @@ Both start with `scripts/setup.sh`. It checks every tool and installs what is mi
 with apt-get, and the kit scripts' Python modules (klayout, docopt) with pip into `$PYTHON_EXE`. CI runs
 `.ci/run`, which does the same set-up and then `make test`. It prints the unmet list
 (`tests/unmet.tsv`) and ends with `N passed, N failed`.
+
+`make signoff` runs `J` cells at once (default: the cores it may run on, as `nproc` counts them
+without `OMP_NUM_THREADS`, so `taskset -c 0,1` gives 2; `J=1` is serial). Each cell's steps go to
+`build/signoff/<cell>.log`; at the end a table names each cell's result, time and log (also
+`build/signoff/summary.tsv`), then come the library DRC and the block. It exits non-zero if any of
+them failed.
 
 Settings: `PDK_ROOT` (default `/opt/pdk`), `KIT` (only `ihp-sg13g2` is known; anything else, or a
 missing kit, stops every step with `nokit: ...` before anything is written), `PYTHON_EXE` (default
@@ -34,7 +40,8 @@ sets it to the kit for the kit's own scripts.
 | command | what it does | report |
 |---|---|---|
 | `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C). `scripts/lvs_marks.py` adds the `sub!` text the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it) and must agree with the GDS and the CDL (`scripts/lef_check.py`) | `build/<cell>/` |
-| `make drc C=...` | the kit's `run_drc.py --no_density` on the cell plus an abutment array (itself in all orientations, kit cells on both sides in both row parities); the own deck `rules/exg_rules.drc`; a KLayout XOR against every kit cell | `build/drc/<cell>/drc_report.txt` |
+| `make drc` | every cell of `layout/` in one GDS: each cell alone and its abutment array (itself in all orientations, kit cells on both sides in both row parities). One kit `run_drc.py --no_density` run on all of it, one own-deck run (`rules/exg_rules.drc`) on the cells alone, and a KLayout XOR of every cell against every kit cell. Each violation is put on its cell; the report has a verdict line per cell | `build/drc/library/drc_report.txt` |
+| `make drc C=...` | the same for one cell | `build/drc/<cell>/drc_report.txt` |
 | `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` | `build/lvs/<cell>/lvs_report.txt` |
 | `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power, leakage per state, limits. Table indices are the kit twin's. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps) | `build/char/` |
 | `make corners C=...` | the same at `mos_ff` (1.32 V, -40 C), `mos_sf` and `mos_fs` (1.20 V, 25 C); not in CI | `lib/exg_{ff,sf,fs}/` |
@@ -44,7 +51,7 @@ sets it to the kit for the kit's own scripts.
 | `make upset C=...` | double-exponential strikes on every sensitive node in every state at tt and ss, Qcrit by bisection; the same bench on the kit twin; drain spacing measured from both GDS files | `doc/upset/<cell>.md` |
 | `make datasheet C=...` | the one-page datasheet beside the kit twin | `doc/<cell>.md` |
 | `make block` | Yosys, then OpenROAD (`-site CoreSite -additional_sites exg_site`), placed and routed. Then the merged GDS through the kit's DRC and LVS, a rail audit, and OpenSTA at tt and ss. Everything follows `block/spec.tcl` | `block/report.md` |
-| `make bench` | wall time of each step for exg_inv_2 and the ngspice transient count | `doc/bench.md` |
+| `make bench` | wall time of `make signoff` for the library and for it plus 3 copies of exg_inv_2 under other names, at J=1 and J=2, in scratch copies under `build/bench/`; the wall time and ngspice transients of each step of exg_inv_2 | `doc/bench.md` |
 
 Every long step prints what it is doing and where its report lies. Generated files go to `build/`;
 git holds sources, LEF, Liberty, Verilog and short reports only (no GDS, extraction output, DEF/SPEF,
@@ -82,7 +89,10 @@ Every gate has a damaged case just past its limit that must fail:
   LEF that differs from the regenerated one.
 - Liberty, Verilog, upset, block: see `tests/test_char.tcl`, `test_resim.tcl`, `test_function.tcl`,
   `test_upset.tcl`, `test_block.tcl`.
-- No cell may equal a kit cell (KLayout XOR of Activ, GatPoly, Metal1); an unknown kit gives `nokit`.
+- No cell may equal a kit cell (KLayout XOR of Activ, GatPoly, Metal1): every cell of `layout/` is
+  compared, whatever its name; a cell missing from the GDS, or no comparison at all, fails.
+- `make drc` with no C: a damaged cell among good ones fails the run, and the report names it.
+- An unknown kit (`KIT=nokit`) or a missing one gives `nokit`.
 
 Figures not yet met are rows of `tests/unmet.tsv`. No release is cut while it holds a row.
 
