@@ -92,6 +92,8 @@ Every gate has a damaged case just past its limit that must fail:
 - No cell may equal a kit cell (KLayout XOR of Activ, GatPoly, Metal1): every cell of `layout/` is
   compared, whatever its name; a cell missing from the GDS, or no comparison at all, fails.
 - `make drc` with no C: a damaged cell among good ones fails the run, and the report names it.
+- `make signoff`: failing cells fail the job; the summary names each cell, its failed step and its log
+  (`tests/test_01_signoff.tcl`).
 - An unknown kit (`KIT=nokit`) or a missing one gives `nokit`.
 
 Figures not yet met are rows of `tests/unmet.tsv`. No release is cut while it holds a row.
