@@ -249,12 +249,15 @@ proc first_after {times t0 window} {
 # where the kit Liberty and the kit's transistor netlist differ by up to ~10 %, kit-facts.md) and
 # the data part (Q -> D: kit gates, exg cells, wires); a port start is all data part.
 # r = STA's delay as timed (derate included) / ngspice's. STA must be on the safe side or close
-# to it: late (setup) delays not below the simulation by more than 5 %, early (hold) delays not
-# above it by more than 5 %; and not further to the safe side than 25 %. STA's min analysis also
-# takes the low end of each pin's capacitance range, so hold delays sit well below the simulation.
+# to it: late (setup) delays not below the simulation by more than 5 %, early (hold) data delays
+# never above it; and not further to the safe side than 25 %. STA's min analysis also takes the
+# low end of each pin's capacitance range, so hold delays sit well below the simulation (r about
+# 0.79-0.83), while the max analysis of the same hold paths lands at r 1.03-1.07: a hold bound of
+# 1.05 could not tell max taken for min at ss, 1.00 does. The launch segment is the kit flop's
+# CLK->Q, where the kit Liberty and its transistor netlist differ by up to ~10 % (kit-facts.md).
 set bounds {
     setup {data {0.95 1.25} launch {0.85 1.25}}
-    hold  {data {0.75 1.05} launch {0.75 1.15}}
+    hold  {data {0.75 1.00} launch {0.75 1.15}}
 }
 set results {}
 set fails 0

@@ -11,10 +11,10 @@ under other names (exg_b1_inv_2, exg_b2_inv_2, exg_b3_inv_2), 4 cells. The block
 
 | library | cells | J | main job | sum of cell jobs | slowest cell job | drc (library) | block | result |
 |---|---|---|---|---|---|---|---|---|
-| base | 1 | 1 | 181.4 | 66.5 | 66.5 | 21.4 | 92.9 | ok |
-| base | 1 | 2 | 153.3 | 60.0 | 60.0 | 30.4 | 92.8 | ok |
-| scaled | 4 | 1 | 364.5 | 258.9 | 69.3 | 26.6 | 78.5 | ok |
-| scaled | 4 | 2 | 238.2 | 277.9 | 71.8 | 41.0 | 97.8 | ok |
+| base | 1 | 1 | 180.0 | 71.1 | 71.1 | 24.0 | 84.2 | ok |
+| base | 1 | 2 | 173.4 | 68.6 | 68.6 | 29.6 | 104.3 | ok |
+| scaled | 4 | 1 | 382.4 | 276.9 | 71.3 | 29.6 | 75.1 | ok |
+| scaled | 4 | 2 | 225.2 | 294.5 | 79.9 | 33.3 | 75.8 | ok |
 
 The main job is the whole `make signoff` (set-up, the cells side by side J at once, then the library
 DRC and the block side by side when J > 1). A cell job is one cell's steps in a row (below).
@@ -23,18 +23,18 @@ DRC and the block side by side when J > 1). A cell job is one cell's steps in a 
 
 | step | wall time (s) | ngspice transients | result |
 |---|---|---|---|
-| cell | 4.2 | 0 | ok |
-| lvs | 5.9 | 0 | ok |
-| char tt | 20.1 | 180 | ok |
-| char ss | 23.5 | 174 | ok |
+| cell | 5.1 | 0 | ok |
+| lvs | 6.9 | 0 | ok |
+| char tt | 21.1 | 180 | ok |
+| char ss | 23.4 | 174 | ok |
 | verilog | 0.0 | 0 | ok |
-| function tt | 0.3 | 0 | ok |
+| function tt | 0.4 | 0 | ok |
 | function ss | 0.4 | 0 | ok |
-| upset | 12.0 | 210 | ok |
+| upset | 13.7 | 210 | ok |
 | datasheet | 0.1 | 0 | ok |
-| drc (library) | 21.4 | 0 | ok |
-| block (library) | 92.9 | 2 | ok |
-| **all** | 180.8 | 566 | |
+| drc (library) | 24.0 | 0 | ok |
+| block (library) | 84.2 | 2 | ok |
+| **all** | 179.3 | 566 | |
 
 Transients per cell scale with table points x arcs x corners (char) and with sensitive nodes x
 states x bisection steps x corners (upset); drc and lvs scale with layout size; the library DRC
