@@ -88,8 +88,15 @@ switch -- $mode {
         lappend L ""
         lappend L "The routed block simulated at each corner's transistor corner (kit transistor netlists, Magic's parasitic netlist"
         lappend L "of each exg cell, the corner's SPEF as R and C); delays of STA's worst setup and hold paths ending on a D pin, as"
-        lappend L "timed (derate included). Bounds on STA/ngspice: setup data 0.95..1.25 (STA on the safe side or within 5 %),"
-        lappend L "hold data 0.75..1.00 (STA never above the simulation); a flip-flop's CLK -> Q (the kit's own arc) 0.85..1.25 / 0.75..1.15."
+        # the bounds as block/path_sim.tcl applied them (each result carries its own)
+        set bounds {}
+        foreach {corner cfg} $spec::corners {
+            array unset sim
+            eval [slurp [file join $run sim $corner result.tcl]]
+            foreach r $sim(results) { dict set bounds "[dict get $r check] [dict get $r segment]" [join [dict get $r limits] ..] }
+        }
+        lappend L "timed (derate included). Bounds on STA/ngspice, as block/path_sim.tcl applies them (launch: a flip-flop's"
+        lappend L "CLK -> Q, the kit's own arc): [join [lmap k [lsort [dict keys $bounds]] {string cat $k " " [dict get $bounds $k]}] {, }]."
         lappend L ""
         lappend L "| corner | check | segment | from -> to (end edge) | STA (ns) | ngspice (ns) | STA/ngspice |"
         lappend L "|---|---|---|---|---|---|---|"

@@ -8,6 +8,7 @@
 #   near A B REL ABS    true when |A-B| <= max(REL*|B|, ABS)
 #   check COND MSG      error MSG unless COND (an expr) holds
 #   slurp FILE, spit FILE DATA
+#   brace_end TEXT FROM  index of the "}" closing the group whose "{" is the first at or after FROM
 #   exg::cells, exg::cell NAME, exg::corner NAME   from scripts/library.tcl
 set ::top [file dirname [file dirname [file normalize [info script]]]]
 # the library's cells and corners (exg::cells, exg::cell, exg::corner, exg::states)
@@ -49,6 +50,17 @@ proc near {a b rel abs} {
 
 proc check {cond msg} {
     if {![uplevel 1 [list expr $cond]]} { error $msg }
+}
+
+proc brace_end {text from} {
+    set i [string first "\{" $text $from]
+    set depth 1
+    while {$depth > 0} {
+        set a [string first "\{" $text [expr {$i + 1}]]
+        set b [string first "\}" $text [expr {$i + 1}]]
+        if {$a >= 0 && $a < $b} { incr depth; set i $a } else { incr depth -1; set i $b }
+    }
+    return $i
 }
 
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }

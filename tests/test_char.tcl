@@ -32,6 +32,11 @@ proc charT::wrapper {cell pins file} {
     spit $file "module top ([join $decl {, }]);\n  $cell u0 ([join $conn {, }]);\nendmodule\n"
 }
 
+# The names of the pins (a liberty::read pins dict) whose direction is DIR.
+proc charT::pins_of {pins dir} {
+    return [dict keys [dict filter $pins script {k v} {expr {[dict get $v attrs direction] eq $dir}}]]
+}
+
 proc charT::lib {corner cell} { return [file join $::top lib exg_$corner $cell.lib] }
 
 # The regenerated Liberty of CELL at CORNER: `make char` into a test run folder (it compares with
@@ -367,7 +372,7 @@ charT::test char_loads_in_opensta {
                 check {($ie ne $oe) == $sense} "$cell $corner: STA arc $head against the timing_sense"
                 incr checked
             }
-            check {$checked == 2 * [llength [dict get $pins [lindex [dict keys [dict filter $pins script {k v} {expr {[dict get $v attrs direction] eq "output"}}]] 0] timing]]} \
+            check {$checked == 2 * [llength [dict get $pins [lindex [charT::pins_of $pins output] 0] timing]]} \
                 "$cell $corner: STA reported $checked arcs"
         }
     }
@@ -382,8 +387,8 @@ charT::test char_loads_in_yosys {
             set l [liberty::read $f]
             set d [rundir char_yosys_${corner}_$cell]
             set pins [dict get $l cells $cell pins]
-            set inputs [dict keys [dict filter $pins script {k v} {expr {[dict get $v attrs direction] eq "input"}}]]
-            set outputs [dict keys [dict filter $pins script {k v} {expr {[dict get $v attrs direction] eq "output"}}]]
+            set inputs [charT::pins_of $pins input]
+            set outputs [charT::pins_of $pins output]
             charT::wrapper $cell $pins $d/top.v
             set out [sh yosys -p "read_liberty -lib $f; read_verilog $d/top.v; hierarchy -top top; stat -liberty $f"]
             check {[regexp {Chip area for (?:module|top module) '\\?[^']*': ([0-9.]+)} $out -> area]} "$cell $corner: no area from yosys: [tail $out 10]"
@@ -707,13 +712,7 @@ proc charT::group_span {text rel kind w} {
     set pos 0
     while {[regexp -indices -start $pos "\\n(\\s*)$kind \\(\\) \\\{" $text m]} {
         set s [lindex $m 0]
-        set i [string first "\{" $text $s]
-        set depth 1
-        while {$depth > 0} {
-            set a [string first "\{" $text [expr {$i + 1}]]
-            set b [string first "\}" $text [expr {$i + 1}]]
-            if {$a >= 0 && $a < $b} { incr depth; set i $a } else { incr depth -1; set i $b }
-        }
+        set i [brace_end $text $s]
         set g [string range $text $s $i]
         set gw [expr {[regexp {\n\s*when : "([^"]*)";} $g -> x] ? $x : ""}]
         # the group's own when (tables hold none), and its related pin

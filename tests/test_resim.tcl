@@ -52,25 +52,13 @@ proc rs::caught {cell corner meas lib kind where what args} {
 # Liberty text surgery for the damaged copies. Spans are found by brace matching inside the cell,
 # so one group (a pin, a timing arc, a table) can be changed and nothing else.
 
-# End index of the group whose "{" is the first at or after FROM.
-proc rs::group_end {text from} {
-    set i [string first "\{" $text $from]
-    set depth 1
-    while {$depth > 0} {
-        set a [string first "\{" $text [expr {$i + 1}]]
-        set b [string first "\}" $text [expr {$i + 1}]]
-        if {$a >= 0 && $a < $b} { incr depth; set i $a } else { incr depth -1; set i $b }
-    }
-    return $i
-}
-
 # Spans {start end} of the groups matching RE (a regexp for the group's head) inside SPAN.
 proc rs::spans {text span re} {
     lassign $span s e
     set out {}
     foreach m [regexp -all -indices -inline $re [string range $text $s $e]] {
         set gs [expr {$s + [lindex $m 0]}]
-        lappend out [list $gs [group_end $text $gs]]
+        lappend out [list $gs [brace_end $text $gs]]
     }
     return $out
 }

@@ -41,8 +41,8 @@ ss takes the kit's max-RC rules (ihp-sg13g2.max.magic.rules, made with open tool
 
 The routed block simulated at each corner's transistor corner (kit transistor netlists, Magic's parasitic netlist
 of each exg cell, the corner's SPEF as R and C); delays of STA's worst setup and hold paths ending on a D pin, as
-timed (derate included). Bounds on STA/ngspice: setup data 0.95..1.25 (STA on the safe side or within 5 %),
-hold data 0.75..1.00 (STA never above the simulation); a flip-flop's CLK -> Q (the kit's own arc) 0.85..1.25 / 0.75..1.15.
+timed (derate included). Bounds on STA/ngspice, as block/path_sim.tcl applies them (launch: a flip-flop's
+CLK -> Q, the kit's own arc): hold data 0.75..1.00, hold launch 0.75..1.15, setup data 0.95..1.25.
 
 | corner | check | segment | from -> to (end edge) | STA (ns) | ngspice (ns) | STA/ngspice |
 |---|---|---|---|---|---|---|
