@@ -12,7 +12,8 @@
 #                                        which must equal doc/kitproof/<cell>_<corner>.md (UPDATE=1
 #                                        writes it). Not in CI (tests/test_char_seq.tcl takes a sub-grid)
 #   make corners C=<cell>                the same at ff, sf and fs (not in CI)
-#   make verilog                         verilog/<cell>.v from lib/exg_tt/<cell>.lib for every cell of cells.tsv
+#   make verilog                         verilog/<cell>.v from lib/exg_tt/<cell>.lib for every cell of cells.tsv,
+#                                        each then held to its Liberty by scripts/specify_check.tcl
 CHAR_RUN ?= $(BUILD)/char/$(C)_$(CORNER)
 CHAR_LIB  = lib/exg_$(CORNER)/$(C).lib
 
@@ -56,4 +57,5 @@ corners:
 verilog:
 	@$(KITCHECK)
 	@for c in $$(grep -v '^#' netlist/cells.tsv | cut -f1); do \
-	  tclsh scripts/verilog.tcl $$c || exit 1; done
+	  tclsh scripts/verilog.tcl $$c || exit 1; \
+	  tclsh scripts/specify_check.tcl $$c verilog/$$c.v lib/exg_tt/$$c.lib || exit 1; done

@@ -59,6 +59,15 @@ proc at_once {args} {
     for {set k 0} {$k < $n} {incr k} { append sh "; wait \$p$k || rc=1" }
     return [list sh -c "$sh; exit \$rc"]
 }
+# The Verilog step: the writer's own check (verilog.tcl -check: the model is what it writes) and the
+# independent one (specify_check.tcl: ports, function, every path and limit against the Liberty,
+# by code that shares nothing with the writer), one after the other.
+proc verilog_checks {c} {
+    global top
+    set v [file join $top verilog $c.v]
+    return [list sh -c "[shq [list tclsh [file join $top scripts verilog.tcl] -check $c $v]] && [shq [list tclsh \
+        [file join $top scripts specify_check.tcl] $c $v [file join $top lib exg_tt $c.lib]]]"]
+}
 proc cell_steps {c} {
     global top
     if {[exg::is_filler $c]} {
@@ -69,7 +78,7 @@ proc cell_steps {c} {
             "dc ss"     [mk dc C=$c CORNER=ss] \
             "char tt"   [mk char C=$c CORNER=tt] \
             "char ss"   [mk char C=$c CORNER=ss] \
-            verilog     [list tclsh [file join $top scripts verilog.tcl] -check $c [file join $top verilog $c.v]] \
+            verilog     [verilog_checks $c] \
             datasheet   [mk datasheet C=$c]]
     }
     # the two corners' characterisations and the upset bench side by side: the longest steps of
@@ -79,7 +88,7 @@ proc cell_steps {c} {
         cell        [mk cell C=$c] \
         lvs         [mk lvs C=$c] \
         "char tt+ss, upset" [at_once [mk char C=$c CORNER=tt] [mk char C=$c CORNER=ss] [mk upset C=$c]] \
-        verilog     [list tclsh [file join $top scripts verilog.tcl] -check $c [file join $top verilog $c.v]] \
+        verilog     [verilog_checks $c] \
         "function tt" [mk function C=$c CORNER=tt] \
         "function ss" [mk function C=$c CORNER=ss] \
         datasheet   [mk datasheet C=$c]]

@@ -6,6 +6,8 @@ source [file join $::top scripts liberty.tcl]
 source [file join $::top scripts libcompare.tcl]
 source [file join $::top scripts verilog.tcl]
 source [file join $::top scripts char.tcl]
+# the independent check of a model against its Liberty (shares no code with verilog.tcl/liberty.tcl)
+source [file join $::top scripts specify_check.tcl]
 
 namespace eval charT {
     variable corners {tt ss}
@@ -468,16 +470,147 @@ charT::test char_verilog_matches_liberty {
     }
 }
 
+# TEXT with the specify path of KEY ("ifnone (B1 => Y)", "if (COND) (B1 => Y)", "(A => Y)": the
+# statement up to its "=") given the delays (R, F) in ns.
+proc charT::set_path {text head r f} {
+    set re "(?n)^(\\s*)[regsub -all {[][()\\.*+?^$|{}]} $head {\\&}]\\s*=\\s*\\(\\s*\[-0-9.\]+\\s*,\\s*\[-0-9.\]+\\s*\\);"
+    set n [regsub -all $re $text "\\1[string map {\\ \\\\ & \\&} [format "%s = (%.3f, %.3f);" $head $r $f]]" out]
+    check {$n == 1} "$n specify paths '$head' in the model"
+    return $out
+}
+
+charT::test char_verilog_independent {
+    # every committed model against its tt Liberty by scripts/specify_check.tcl, which reads the
+    # Liberty, interpolates and matches `when` to `if` by its own code (none of verilog.tcl's or
+    # liberty.tcl's): the model passes; where an arc's states differ, the ifnone path given the
+    # smallest state's rise and fall fails, and the fastest state's if path given the unconditioned
+    # group's (largest) fails, each naming its path; a value 2 ps off, doubled, rise/fall swapped, two
+    # states' conditions swapped, a path dropped or added fail too; so does the writer with the
+    # min-for-max fault of tests/fixtures/c-verilog-ifnone (a scratch copy), and a Liberty whose
+    # `when` tables are raised by 3 %
+    set spec [file join $::top scripts specify_check.tcl]
+    set states_cases 0
+    foreach cell [charT::cells] {
+        set v [file join $::top verilog $cell.v]
+        set lib [charT::lib tt $cell]
+        set d [rundir char_vind_$cell]
+        lassign [sh_status tclsh $spec $cell $v $lib] code out
+        check {$code == 0 && [string match "*specify check $cell: PASS*" $out]} "specify_check on verilog/$cell.v: $out"
+        set text [slurp $v]
+        set x [spec::expected $lib $cell]
+        set damages {}
+        foreach p [dict get $x paths] {
+            set head [expr {[dict get $p kind] eq "ifnone" ? "ifnone ([dict get $p in] => [dict get $p out])" : "([dict get $p in] => [dict get $p out])"}]
+            if {[dict get $p kind] eq "if"} continue
+            lassign [list [dict get $p rise] [dict get $p fall]] r f
+            lappend damages "$head rise +2 ps" [charT::set_path $text $head [expr {$r + 0.002}] $f] $head
+            lappend damages "$head fall doubled" [charT::set_path $text $head $r [expr {2 * $f}]] $head
+            if {abs($r - $f) > 0.0015} { lappend damages "$head rise/fall swapped" [charT::set_path $text $head $f $r] $head }
+        }
+        # the arcs with states: the Liberty's figures of each if path (from this check's reading)
+        set byarc {}
+        foreach p [dict get $x paths] {
+            if {[dict get $p kind] in {if ifnone}} { dict lappend byarc "[dict get $p in] => [dict get $p out]" $p }
+        }
+        dict for {arc ps} $byarc {
+            set none [lsearch -inline -regexp $ps {kind ifnone}]
+            check {$none ne ""} "$cell: ($arc) has if paths and no ifnone path"
+            set ifs [lmap p $ps { expr {[dict get $p kind] eq "if" ? $p : [continue]} }]
+            set lines [regexp -all -inline -line "^\\s*if \\((.*)\\) \\([string map {" => " "\\s*=>\\s*"} $arc]\\) = .*$" $text]
+            set rmin [tcl::mathfunc::min {*}[lmap p $ifs {dict get $p rise}]]
+            set fmin [tcl::mathfunc::min {*}[lmap p $ifs {dict get $p fall}]]
+            set head "ifnone ($arc)"
+            if {abs([dict get $none rise] - $rmin) > 0.0015 || abs([dict get $none fall] - $fmin) > 0.0015} {
+                lappend damages "$head: the smallest state's delays" [charT::set_path $text $head $rmin $fmin] $head
+                incr states_cases
+            }
+            # the fastest state (its rise the least) given the unconditioned group's figures
+            set fast [lindex [lsort -real -index 1 [lmap p $ifs {list $p [dict get $p rise]}]] 0 0]
+            if {abs([dict get $none rise] - [dict get $fast rise]) > 0.0015} {
+                set hit ""
+                foreach {line c} $lines {
+                    if {[spec::same_function [spec::verilog_expr $c] [dict get $fast cond]]} { set hit "if ($c) ($arc)" }
+                }
+                check {$hit ne ""} "$cell: no if path of the state [dict get $fast when] in the model"
+                lappend damages "$hit: the worst state's delays" [charT::set_path $text $hit [dict get $none rise] [dict get $none fall]] "if ("
+                incr states_cases
+                # two states' conditions swapped
+                set other [lindex [lsort -real -decreasing -index 1 [lmap p $ifs {list $p [dict get $p rise]}]] 0 0]
+                foreach {line c} $lines {
+                    if {[spec::same_function [spec::verilog_expr $c] [dict get $other cond]]} { set cother $c }
+                    if {[spec::same_function [spec::verilog_expr $c] [dict get $fast cond]]} { set cfast $c }
+                }
+                lappend damages "conditions of [dict get $fast when] and [dict get $other when] swapped" \
+                    [string map [list "if ($cfast) (" "if ($cother) (" "if ($cother) (" "if ($cfast) ("] $text] "if ("
+            }
+        }
+        # a path dropped, a path added
+        set first [lindex [regexp -all -inline -line {^\s*\(\w+ => \w+\) = .*$} $text] 0]
+        if {$first ne ""} {
+            lappend damages "path dropped" [string map [list $first ""] $text] "no specify path"
+            lappend damages "path added" [string map [list $first "$first\n    (Y => Y) = (0.001, 0.001);"] $text] "has no Liberty group"
+        }
+        foreach {what bad want} $damages {
+            check {$bad ne $text} "$cell: damage '$what' made no change"
+            spit $d/bad.v $bad
+            lassign [sh_status tclsh $spec $cell $d/bad.v $lib] code out
+            check {$code == 1} "$cell: specify_check passed a model with $what"
+            check {[string first $want $out] >= 0} "$cell ($what): specify_check does not name '$want': $out"
+        }
+        puts "  $cell: [llength [dict get $x paths]] paths pass; [expr {[llength $damages] / 3}] damaged models fail"
+        # the Liberty side: each `when` group's cell_rise 3 % higher around the point
+        set lt [slurp $lib]
+        set starts [lmap m [regexp -all -indices -inline {when : "[^"]*";\s*cell_rise} $lt] {lindex $m 0}]
+        if {[llength $starts]} {
+            foreach st [lreverse $starts] {
+                set rest [string range $lt $st end]
+                foreach {i j} {0 0 0 1 0 2 1 0 1 1 1 2} { set rest [charT::edit_table $rest cell_rise $i $j {expr {$x * 1.03}}] }
+                set lt [string range $lt 0 [expr {$st - 1}]]$rest
+            }
+            spit $d/bad.lib $lt
+            lassign [sh_status tclsh $spec $cell $v $d/bad.lib] code out
+            check {$code == 1 && [regexp {if \(when [^)]*\)[^\n]*rise} $out]} "$cell: specify_check passed against a Liberty whose when tables are 3 % higher: $out"
+        }
+    }
+    check {$states_cases >= 2} "no arc whose states differ enough to test the ifnone and if paths ($states_cases cases)"
+    # the writer with the fixture's min-for-max fault, in a scratch copy: its model fails, naming
+    # exg_a21oi_2's ifnone (B1 => Y) with the Liberty's unconditioned figure
+    set cell exg_a21oi_2
+    set d [rundir char_vind_writer_fault]
+    file mkdir $d/scripts
+    foreach f {verilog.tcl liberty.tcl} { file copy [file join $::top scripts $f] $d/scripts/$f }
+    sh sh -c "cd [list $d] && patch -p1 < [list [file join $::top tests fixtures c-verilog-ifnone writer_min_for_max.patch]]"
+    sh tclsh $d/scripts/verilog.tcl $cell -lib [charT::lib tt $cell] -out $d/$cell.v
+    check {[regexp {ifnone \(B1 => Y\) = \(([0-9.]+),} [slurp $d/$cell.v] -> r] && $r < 0.150} "the faulty writer's ifnone (B1 => Y): [slurp $d/$cell.v]"
+    lassign [sh_status tclsh $spec $cell $d/$cell.v [charT::lib tt $cell]] code out
+    check {$code == 1} "the faulty writer's model passes specify_check: $out"
+    set p [lsearch -inline -regexp [dict get [spec::expected [charT::lib tt $cell] $cell] paths] {kind ifnone}]
+    check {[regexp "ifnone \\(B1 => Y\\)\[^\n\]*rise $r ns in the model, the Liberty gives [format %.4f [dict get $p rise]] ns" $out]} \
+        "specify_check does not name ifnone (B1 => Y) with $r against [format %.4f [dict get $p rise]] ns: $out"
+    # the case's figures (tests/fixtures/c-verilog-ifnone: read by hand from lib/exg_tt/exg_a21oi_2.lib
+    # by plain bilinear interpolation), to the model's 0.5 ps
+    set want {"ifnone" {0.1716 0.0882} "(A1 * !A2)" {0.1716 0.0858} "(!A1 * A2)" {0.1598 0.0855} "(!A1 * !A2)" {0.1339 0.0882}}
+    foreach p [dict get [spec::expected [charT::lib tt $cell] $cell] paths] {
+        if {[dict get $p in] ne "B1"} continue
+        set k [expr {[dict get $p kind] eq "ifnone" ? "ifnone" : [dict get $p when]}]
+        lassign [dict get $want $k] wr wf
+        check {abs([dict get $p rise] - $wr) <= 0.0005 && abs([dict get $p fall] - $wf) <= 0.0005} \
+            "B1 $k: specify_check reads ([dict get $p rise], [dict get $p fall]), the case ($wr, $wf)"
+    }
+}
+
 # Icarus (-gspecify) runs the Verilog model VFILE of CELL against its Liberty LIBFILE: in every
 # sensitizing side state of every arc, each input edge changes the output by the function after
 # the delay of that state's path (its `if` path where the arc has several states, else the plain
 # one), to the picosecond; where a side input at x leaves the output determined, the ifnone path's
-# delay (the worst-case group). Returns the number of edges checked.
+# delay (the worst-case group). The delays are the Liberty's as scripts/specify_check.tcl reads them,
+# rounded to 1 ps. Returns the number of edges checked.
 proc charT::icarus {cell libfile vfile d} {
-    set lib [liberty::read $libfile]
-    set dl [verilog::delays $lib $cell]
-    set inputs [dict get $dl inputs]
-    set outputs [dict get $dl outputs]
+    # the delays each edge should take: the Liberty as scripts/specify_check.tcl reads it (not the
+    # writer's reading, verilog::delays)
+    set dl [spec::expected $libfile $cell]
+    set inputs [dict get $dl ports in]
+    set outputs [dict get $dl functions]
     set tb {}
     lappend tb "`timescale 1ns/1ps" "module tb;" "  real te;"
     foreach p $inputs { lappend tb "  reg $p;" }
@@ -489,7 +622,7 @@ proc charT::icarus {cell libfile vfile d} {
         set in [dict get $arc in]
         set o [dict get $arc out]
         set fn [dict get $outputs $o]
-        set paths [lsearch -all -inline -regexp [dict get $dl arcs] "^in $in out $o "]
+        set paths [lsearch -all -inline -regexp [dict get $dl paths] "^in $in out $o "]
         set cases {}
         foreach st [dict get $arc states] {
             set side [dict get $st side]
@@ -826,7 +959,7 @@ charT::test char_kit_tolerance_gates {
 
 charT::test char_kit_verilog_icarus {
     # the Verilog model written from the Liberty of kit cells by our char (not committed): -check
-    # passes; a state's delay +2 ps, a negated condition and a missing ifnone path fail; Icarus
+    # and specify_check pass; a state's delay +2 ps, a negated condition and a missing ifnone path fail; Icarus
     # gives each state's delay and, with a side input at x, the worst-case (ifnone) delay
     foreach cell {sg13g2_a21oi_1 sg13g2_xor2_1} {
         set lib [charT::kitchar $cell]
@@ -834,6 +967,7 @@ charT::test char_kit_verilog_icarus {
         set v $d/$cell.v
         sh tclsh [file join $::top scripts verilog.tcl] $cell -lib $lib -out $v
         check {[llength [verilog::check $cell $v $lib]] == 0} "$cell: [verilog::check $cell $v $lib]"
+        check {[llength [spec::differences $cell [slurp $v] $lib]] == 0} "$cell (specify_check): [spec::differences $cell [slurp $v] $lib]"
         set text [slurp $v]
         check {[regexp -line {^\s*if \(.*\) \(\w+ => \w+\) = \(([0-9.]+), ([0-9.]+)\);} $text line r f]} "$cell: no if path"
         check {[regexp -line {^\s*ifnone \(\w+ => \w+\)} $text]} "$cell: no ifnone path"
@@ -846,6 +980,7 @@ charT::test char_kit_verilog_icarus {
             check {$t ne $text} "$cell: damage '$what' made no change"
             spit $d/bad.v $t
             check {[llength [verilog::check $cell $d/bad.v $lib]] > 0} "$cell: damaged Verilog ($what) not caught"
+            check {[llength [spec::differences $cell $t $lib]] > 0} "$cell: damaged Verilog ($what) not caught by specify_check"
         }
         set n [charT::icarus $cell $lib $v $d]
         puts "  $cell: Icarus matched $n edges"

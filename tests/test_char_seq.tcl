@@ -376,13 +376,16 @@ seqT::test char_seq_groups_as_kit {
 
 seqT::test char_seq_verilog_model {
     # scripts/verilog.tcl writes the flip-flop model from our Liberty of the kit cell (tt) and its
-    # check holds the model to it: every path and timing-check limit at the stated point
+    # check and the independent one (scripts/specify_check.tcl) hold the model to it: every path and
+    # timing-check limit at the stated point
     source [file join $::top scripts verilog.tcl]
     set f [seqT::lib tt]
     set d [rundir char_seq_verilog]
     sh tclsh [file join $::top scripts verilog.tcl] $seqT::cell -lib $f -out $d/$seqT::cell.v
     set diffs [verilog::check $seqT::cell $d/$seqT::cell.v $f]
     check {![llength $diffs]} "the model written from our Liberty does not match it: $diffs"
+    lassign [sh_status tclsh [file join $::top scripts specify_check.tcl] $seqT::cell $d/$seqT::cell.v $f] code out
+    check {$code == 0} "specify_check on the model written from our Liberty: $out"
     set text [slurp $d/$seqT::cell.v]
     foreach want {{$setuphold(posedge CLK, posedge D} {$setuphold(posedge CLK, negedge D} {$recrem(posedge RESET_B, posedge CLK}
                   {$width(posedge CLK} {$width(negedge CLK} {$width(negedge RESET_B} {(posedge CLK => (Q +: D))}} {

@@ -14,6 +14,8 @@
 # Run folders: build/tests/vseq_*.
 source [file join $::top scripts kit.tcl]
 source [file join $::top scripts verilog.tcl]
+# the independent check of a model's specify block (no code of verilog.tcl or liberty.tcl)
+source [file join $::top scripts specify_check.tcl]
 
 namespace eval vseqT {
     variable cell sg13g2_dfrbp_1
@@ -451,7 +453,8 @@ vseqT::test vseq_icarus_pulse_width {
 }
 
 # ------------------------------------------------------------------------------------------------
-# e) verilog::check holds a flip-flop model to its Liberty: the model as written passes (the command
+# e) verilog::check holds a flip-flop model to its Liberty, and so does scripts/specify_check.tcl
+# (written apart, for the specify paths and limits): the model as written passes (the command
 # line too), its figures agree with a bilinear interpolation done here on the Liberty's tables, and
 # every damage below fails: setup and hold swapped (each D edge; in the Icarus checks), a limit
 # halved (specify, Icarus, both), posedge CLK made negedge (everywhere; paths; the UDP's clock
@@ -534,6 +537,28 @@ vseqT::test vseq_damaged_models_fail_check {
         set diffs [verilog::check_text $lib $cell $bad]
         check {[llength $diffs] > 0} "damaged model ($what) not caught"
         puts "  $what: [lindex $diffs 0]"
+    }
+    # the independent check (scripts/specify_check.tcl, its own Liberty reader and reading of the
+    # model): the model passes; every damage to a specify path or timing-check value fails it, and
+    # so do a path's rise and fall swapped, Q_N's data sense flipped and CLK's two widths swapped
+    check {[llength [spec::differences $cell $text [vseqT::libfile]]] == 0} "specify_check on the model: [spec::differences $cell $text [vseqT::libfile]]"
+    lappend damages \
+        "clock path rise/fall swapped" [string map [list "(Q +: D)) = ($q_rise, $q_fall)" "(Q +: D)) = ($q_fall, $q_rise)"] $text] \
+        "Q_N's data sense flipped" [string map {"(Q_N -: D))" "(Q_N +: D))"} $text] \
+        "CLK high and low widths swapped" [string map [list "\$width(posedge CLK, $width_hi," "\$width(posedge CLK, $width_lo," \
+                                                             "\$width(negedge CLK, $width_lo," "\$width(negedge CLK, $width_hi,"] $text]
+    set specify_damages {
+        "setup/hold swapped, posedge D" "setup/hold swapped, negedge D" "recovery halved, specify" "setup halved, everywhere"
+        "posedge CLK -> negedge, everywhere" "posedge CLK -> negedge, paths" "posedge CLK -> negedge, checks"
+        "RESET_B active level flipped, its edges" "clock path rise +2 ps" "clear path +2 ps" "removal made 0"
+        "RESET_B active level flipped, whole model" "clock path rise/fall swapped" "Q_N's data sense flipped"
+        "CLK high and low widths swapped"}
+    foreach what $specify_damages {
+        set bad [dict get $damages $what]
+        check {$bad ne $text} "damage '$what' made no change"
+        set diffs [spec::differences $cell $bad [vseqT::libfile]]
+        check {[llength $diffs] > 0} "damaged model ($what) not caught by specify_check"
+        puts "  specify_check, $what: [lindex $diffs 0]"
     }
     # the command line on one of them
     spit $d/bad.v [string map {"(posedge CLK =>" "(negedge CLK =>"} $text]
