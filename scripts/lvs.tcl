@@ -5,12 +5,14 @@
 # -mode is the kit LVS run mode (default flat, the cell-level gate; deep keeps hierarchy as the
 # block's LVS does).
 # 1. the kit's run_lvs.py (KLayout) on the GDS against the CDL; verdict from the deck log AND the
-#    cross-reference (scripts/lvsdb_check.py): every device and net paired as Match, pins paired,
-#    no logged mismatch. Never --ignore_top_ports_mismatch.
+#    cross-reference (scripts/lvsdb_check.py): every device and net paired as Match (MatchWithWarning,
+#    an ambiguous pairing, fails), pins paired, no logged mismatch. Never --ignore_top_ports_mismatch.
 # 2. netgen with the kit's setup on Magic's LVS netlist against the same CDL with each ntap1 joined
 #    (scripts/cdl_join_ntap1.tcl writes it into the run folder: Magic extracts no ntap1 without
 #    nBuLay, so the ring ties the NWell straight to VDD there); verdict from "Final result" AND the
-#    -json file (no bad nets, bad elements, pin or property differences).
+#    -json file (no bad nets, bad elements, pin or property differences) AND no symmetry left
+#    unresolved ("Netlists match with N symmetries": an ambiguous pairing fails, as on the kit path).
+# Each path's verdict is a line of the report ("kit path: PASS", "netgen path: FAIL (n finding(s))").
 # Both tools exit 0 on a mismatch; only these readings count. Exit 0 when both pass.
 # A filler (exg::is_filler) is compared on its LVS bench instead (scripts/cell.tcl, lvs_bench: the
 # cell flattened and a probe ptap1 on a pin PROBE whose WELL terminal is the substrate, VSS only
@@ -64,6 +66,7 @@ set failed 0
 proc note {msg} { global report; lappend report $msg; puts "lvs.tcl: $msg" }
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 
+set kitf 0
 # --- 1. kit LVS ------------------------------------------------------------------------------
 set kit_cdl [dict get $opts -cdl]
 if {$filler} {
@@ -74,7 +77,7 @@ if {$filler} {
 note "kit run_lvs.py --run_mode=[dict get $opts -mode] on [dict get $opts -gds] (run folder $out/kit)"
 set code [catch {exec $python $lvs_py --layout=[dict get $opts -gds] --netlist=$kit_cdl \
     --topcell=$compared --run_dir=$out/kit --run_mode=[dict get $opts -mode] > $out/kit_run_lvs.log 2>@1} msg]
-if {$code} { note "run_lvs.py stopped: [string range $msg 0 300]"; incr failed }
+if {$code} { note "run_lvs.py stopped: [string range $msg 0 300]"; incr kitf }
 set decklog [lindex [glob -nocomplain -directory $out/kit *.log] 0]
 set verdict "no deck log"
 foreach f [glob -nocomplain -directory $out/kit *.log] {
@@ -83,23 +86,26 @@ foreach f [glob -nocomplain -directory $out/kit *.log] {
     if {[string match "*ERROR : Netlists don't match*" $t]} { set verdict mismatch ; break }
 }
 note "kit deck verdict: $verdict"
-if {$verdict ne "match"} { incr failed }
+if {$verdict ne "match"} { incr kitf }
 set lvsdb [lindex [glob -nocomplain -directory $out/kit *.lvsdb] 0]
 if {$lvsdb eq ""} {
-    note "kit LVS wrote no .lvsdb" ; incr failed
+    note "kit LVS wrote no .lvsdb" ; incr kitf
 } else {
     set code [catch {exec klayout -b -r [file join $here lvsdb_check.py] -rd lvsdb=$lvsdb -rd cell=$compared \
         -rd report=$out/kit_xref.txt 2>@1} msg]
     foreach line [split [string trim $msg] \n] { if {$line ne "child process exited abnormally"} { note "  $line" } }
-    if {$code} { incr failed }
+    if {$code} { incr kitf }
 }
 
+note "kit path: [expr {$kitf ? "FAIL ($kitf finding(s))" : "PASS"}]"
+
+set ngf 0
 # --- 2. netgen -------------------------------------------------------------------------------
 note "netgen on [dict get $opts -spice] (run folder $out/netgen)"
 file mkdir $out/netgen
 set netgen_cdl $out/netgen/$cell.cdl
 if {[catch {exec tclsh [file join $here cdl_join_ntap1.tcl] [dict get $opts -cdl] $netgen_cdl} msg]} {
-    note "netgen CDL: [string trim $msg]" ; incr failed
+    note "netgen CDL: [string trim $msg]" ; incr ngf
 }
 if {[file exists $netgen_cdl]} { note "netgen CDL $netgen_cdl: [string trimleft [lindex [split [slurp $netgen_cdl] \n] 1] {* }]" }
 if {$filler && [file exists $netgen_cdl]} {
@@ -112,23 +118,32 @@ set code [catch {exec netgen -batch lvs "[dict get $opts -spice] $compared" "$ne
 set rpt [expr {[file exists $out/netgen/netgen.rpt] ? [slurp $out/netgen/netgen.rpt] : ""}]
 set final [regexp -all -inline {Final result: [^\n]*} $rpt]
 note "netgen: [expr {$final eq {} ? {no final result} : [lindex $final end]}]"
-if {[llength $final] == 0 || ![string match "*Circuits match uniquely.*" [lindex $final end]]} { incr failed }
-if {[regexp {Property errors were found} $rpt]} { note "netgen: property errors" ; incr failed }
+if {[llength $final] == 0 || ![string match "*Circuits match uniquely.*" [lindex $final end]]} { incr ngf }
+# An ambiguous pairing: netgen breaks a symmetry it could not resolve by property or pin name
+# ("Netlists match with N symmetries", a floating device's interchangeable terminals, say) and its
+# final result still reads "Circuits match uniquely". Every net must pair uniquely: a fail.
+foreach sym [regexp -all -inline {Netlists match with \d+ symmetr\w*} $rpt] {
+    note "netgen: ambiguous pairing: $sym (a net or device paired only by breaking a symmetry)" ; incr ngf
+}
+if {[regexp {Property errors were found} $rpt]} { note "netgen: property errors" ; incr ngf }
 set jf $out/netgen/netgen.json
 if {![file exists $jf]} {
-    note "netgen wrote no JSON" ; incr failed
+    note "netgen wrote no JSON" ; incr ngf
 } else {
     foreach c [json::json2dict [slurp $jf]] {
         if {![dict exists $c name] || [lindex [dict get $c name] 0] ne $compared} continue
         foreach k {badnets badelements properties} {
-            if {[dict exists $c $k] && [llength [dict get $c $k]] > 0} { note "netgen: $k not empty" ; incr failed }
+            if {[dict exists $c $k] && [llength [dict get $c $k]] > 0} { note "netgen: $k not empty" ; incr ngf }
         }
         lassign [dict get $c pins] p1 p2
-        if {[lsort $p1] ne [lsort $p2] || "" in $p1} { note "netgen: pins differ: {$p1} vs {$p2}" ; incr failed }
+        if {[lsort $p1] ne [lsort $p2] || "" in $p1} { note "netgen: pins differ: {$p1} vs {$p2}" ; incr ngf }
         lassign [dict get $c devices] d1 d2
         note "netgen: devices [join [lmap d $d1 {join $d :}] { }] / [join [lmap d $d2 {join $d :}] { }]"
     }
 }
+
+note "netgen path: [expr {$ngf ? "FAIL ($ngf finding(s))" : "PASS"}]"
+set failed [expr {$failed + $kitf + $ngf}]
 
 note [expr {$failed ? "LVS $cell: FAIL ($failed finding(s))" : "LVS $cell: PASS (kit LVS and netgen)"}]
 set h [open $out/lvs_report.txt w] ; puts $h [join $report \n] ; close $h

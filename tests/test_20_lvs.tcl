@@ -3,7 +3,9 @@
 # Each damaged copy in tests/cases/lvs_cases.tsv (a row names its cell; test lvs_<cell>_<case>) fails
 # on the kit path (run_lvs.py read through its cross-reference), and on netgen too where the row says
 # "both"; a "kit" row must pass netgen, which shows what netgen cannot see (tests/unmet.tsv); a "none"
-# row (a case just inside a limit, or an edit that is no fault) must pass both. Every row also states
+# row (a case just inside a limit, or an edit that is no fault) must pass both; an "ambiguous" row
+# must fail both for an ambiguous pairing alone (kit: MatchWithWarning pairs, deck and everything
+# else matching; netgen: a broken symmetry, the final result unique). Every row also states
 # how the damaged layout's extracted netlists differ from the clean cell's (column change), so that a
 # mutation that damages nothing, or something else than it claims, fails the test.
 
@@ -62,6 +64,14 @@ proc lvs_case_inputs {d edits cell} {
             mag - cdl {
                 set f [expr {[lindex $w 0] eq "mag" ? $mag : $cdl}]
                 set rest [string trim [string range $w [string length [lindex $w 0]] end]]
+                if {[lindex $w 0] eq "cdl" && [lindex $w 1] eq "add"} {
+                    # a device line for the cell: before the .ENDS of its subcircuit
+                    set line [string trim [string range $rest 3 end]]
+                    set t [slurp $f]
+                    if {![regexp -indices -nocase -line "^\\.ENDS\\s*$" $t m]} { error "edit '$e': no .ENDS in [file tail $f]" }
+                    spit $f [string replace $t [lindex $m 0] [lindex $m 0] "$line\n."]
+                    continue
+                }
                 if {![regexp {^s/(.*)/(.*)/$} $rest -> old new]} { error "bad edit $e" }
                 set lines {}
                 set hits 0
@@ -179,7 +189,7 @@ foreach line [split [slurp [file join $::top tests cases lvs_cases.tsv]] \n] {
     if {[string trim $line] eq "" || [string match #* $line]} continue
     lassign [split $line \t] cell name fails edits change
     if {$cell ni [exg::cells]} { error "lvs_cases.tsv: row $name: cell '$cell' is not in netlist/cells.tsv" }
-    if {$fails ni {both kit none}} { error "lvs_cases.tsv: row $cell $name: fails is '$fails', not both, kit or none" }
+    if {$fails ni {both kit none ambiguous}} { error "lvs_cases.tsv: row $cell $name: fails is '$fails', not both, kit, none or ambiguous" }
     if {![regexp {^kit (\S+), magic (\S+)$} $change -> kit_change magic_change]} {
         error "lvs_cases.tsv: row $cell $name: change is '$change', not 'kit <D/N|=>, magic <D/N|=>'"
     }
@@ -192,16 +202,29 @@ foreach line [split [slurp [file join $::top tests cases lvs_cases.tsv]] \n] {
         set wrong [lmap f [list [lvs_change_fault "kit extraction" $kit_change $kit $kit_clean] \
             [lvs_change_fault "Magic extraction" $magic_change $magic $magic_clean]] { if {$f eq ""} continue; set f }]
         check {[llength $wrong] == 0} [join $wrong "; "]
-        set kit_failed [expr {![string match "*kit LVS cross-reference: PASS*" $r]}]
+        set kit_failed [expr {![string match "*kit LVS cross-reference: PASS*" $r] || ![regexp -line {^kit path: PASS$} $r]}]
         set netgen_failed [expr {![string match "*netgen: Final result: Circuits match uniquely.*" $r]
                || [string match "*netgen: property errors*" $r] || [string match "*netgen: pins differ*" $r]
-               || [string match "*netgen CDL: *" $r] || [string match "*netgen: * not empty*" $r]}]
+               || [string match "*netgen CDL: *" $r] || [string match "*netgen: * not empty*" $r]
+               || [string match "*netgen: ambiguous pairing*" $r] || ![regexp -line {^netgen path: PASS$} $r]}]
         if {$fails eq "none"} {
             check {$code == 0 && !$kit_failed && !$netgen_failed} "a copy that must pass failed LVS:\n$r"
             return
         }
         check {$code != 0} "damaged copy passed LVS:\n$r"
         check {[string match "*kit LVS cross-reference: FAIL*" $r]} "kit LVS did not fail:\n$r"
+        if {$fails eq "ambiguous"} {
+            # both paths fail, and for the ambiguity alone: the kit's deck says match and every
+            # failed pair is MatchWithWarning; netgen's final result is a unique match and its only
+            # finding the symmetry it broke
+            check {[string match "*kit deck verdict: match*" $r]} "the kit deck did not match (the case is not only ambiguous):\n$r"
+            set kit_fails [regexp -all -inline -line {^\s*FAIL .*$} $r]
+            check {[llength $kit_fails] > 0 && [llength [lsearch -all -not -glob $kit_fails "*MatchWithWarning (ambiguous)"]] == 0} \
+                "the kit path did not fail for ambiguous pairs alone:\n$r"
+            check {[regexp -line {^netgen path: FAIL \(1 finding\(s\)\)$} $r] && [string match "*netgen: ambiguous pairing*" $r]
+                   && [string match "*netgen: Final result: Circuits match uniquely.*" $r]} "netgen did not fail for the ambiguity alone:\n$r"
+            return
+        }
         if {$fails eq "both"} {
             check {$netgen_failed} "netgen did not fail:\n$r"
         } else {

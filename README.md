@@ -63,7 +63,7 @@ sets it to the kit for the kit's own scripts.
 | `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C, each capacitance counted once: Magic's extresist copies every coupling to ground, `scripts/cell.tcl` undoes that). `scripts/lvs_marks.py` adds the `sub!` and `well` texts the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it), must agree with the GDS and the CDL, with each signal pin on both users' routing grids (`scripts/lef_check.py`), and its width must be the template minimum (`scripts/library.tcl width`). Each net's capacitance in the parasitic netlist must equal a C-only extraction's within 2 %, and its transistors the LVS netlist's (`scripts/pex_check.tcl`) | `build/<cell>/` (`pex_check.txt`) |
 | `make drc` | every cell of `layout/` in one GDS: each cell alone and its abutment array (itself in all orientations, kit cells on both sides in both row parities). One kit `run_drc.py --no_density` run on all of it, one own-deck run (`rules/exg_rules.drc`) on the cells alone, and a KLayout XOR of every cell against every kit cell. Each violation is put on its cell; the report has a verdict line per cell | `build/drc/library/drc_report.txt` |
 | `make drc C=...` | the same for one cell | `build/drc/<cell>/drc_report.txt` |
-| `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, pins paired, no port mismatch) and netgen (`Final result` and its JSON), both against `netlist/<cell>.cdl` (netgen: with each ntap1 joined, `scripts/cdl_join_ntap1.tcl`). A filler is compared on a bench (the cell and a probe ptap1 whose WELL, the substrate, is VSS only through its tie strips): neither tool sees a cell with no device | `build/lvs/<cell>/lvs_report.txt` |
+| `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, an ambiguous pair (MatchWithWarning) a fail, pins paired, no port mismatch) and netgen (`Final result`, its JSON, and no symmetry left unresolved: "Netlists match with N symmetries", an ambiguous pairing, is a fail even where the final result reads "Circuits match uniquely"), both against `netlist/<cell>.cdl` (netgen: with each ntap1 joined, `scripts/cdl_join_ntap1.tcl`). A filler is compared on a bench (the cell and a probe ptap1 whose WELL, the substrate, is VSS only through its tie strips): neither tool sees a cell with no device | `build/lvs/<cell>/lvs_report.txt` |
 | `make dc C=... CORNER=tt\|ss` | a filler's DC test, in place of a function test: on the extracted netlist, VDD at the corner supply, no more than 1 pA from VDD to VSS, and both supply ports present | `build/dc/<cell>_<corner>/dc.txt` |
 | `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power (the kit's convention), leakage per state, limits. Table indices are the kit twin's. An input with side inputs gets a `when` group per sensitizing state and an unconditioned group that is the worst of them (`non_unate` where the states' senses differ), as the kit writes them; `tclsh scripts/char.tcl sg13g2_<cell> tt -points "1,1 3,3 5,5"` runs the same on a kit cell in place. A flip-flop (an `ff` group: the kit Liberty's, or `ff(IQ,IQN):clocked_on=CLK,next_state=D,clear=!RESET_B` in cells.tsv) goes to `scripts/char_seq.tcl`: clock->output and clear/preset->output tables (the latter the larger of the two clock states), setup and hold of both data edges and recovery/removal as 4x4 constraint tables (pass: the output's 50 % and 90 % points no more than 20 % later than with the data long before; removal: the output within 10 % of VDD of the cleared level; a search from the kit twin's value, regula falsi on the log of the push-out, to 1 ps), min_pulse_width (no less than 1.65 x slew), the output arcs' and each input's own internal power (a `when` group per state of the other inputs and the stored value, scalar 0 where the edge moves an output), leakage per state (held 100 us), the `ff` group; every transient starts with the clear active (a unique operating point) and loads the state it needs with ideal edges, the measured edges come from two calibrated drivers. `make char C=sg13g2_dfrbp_1 CORNER=tt\|ss` runs it on the kit cell's own netlist and sets every table beside the kit's (`scripts/kit_proof.tcl` -> `doc/kitproof/`). A filler gets what the kit writes for its fill cells: area, leakage (DC operating point), `dont_use`, `is_filler_cell`, pg_pins. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps); `UPDATE=1` installs it only from committed inputs, and the header names that commit | `build/char/` |
 | `make corners C=...` | the same at `mos_ff` (1.32 V, -40 C), `mos_sf` and `mos_fs` (1.20 V, 25 C); not in CI | `lib/exg_{ff,sf,fs}/` |
@@ -117,7 +117,10 @@ Every gate has a damaged case just past its limit that must fail:
   them), a pin label missing, a wrong W in the CDL; on the kit path alone: the `well` text missing, the
   ntap1 line missing, its A or P off. The kit compares W, L, A and P to a relative 1e-6, netgen W and L
   to 1 %: a CDL value 8.6e-7 off passes, 1.1e-6 off fails the kit, 1.01 % off fails netgen too, on
-  each side. Each row states how the damaged layout's two extractions differ from the clean cell's
+  each side. An ambiguous pairing fails each path for that reason alone (exg_inv_2 with an extra NMOS
+  connected to nothing, whose source and drain nets are interchangeable: the kit's MatchWithWarning,
+  netgen's "match with 1 symmetry"), and the same kind of device with its diffusions labelled as ports
+  passes both. Each row states how the damaged layout's two extractions differ from the clean cell's
   (devices, nets), so that an edit that damages nothing fails the test.
 - parasitics: the R+C netlist against a C-only extraction, per net, 2 %: a coupling capacitor doubled, one
   moved so that a net's total moves 2.5 % (fails) and 1.5 % (passes), a grounded capacitor dropped or
