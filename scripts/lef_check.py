@@ -9,6 +9,8 @@
 #   - MACRO <cell>, CLASS CORE (CORE SPACER for a filler: a CDL with supply pins only), SITE exg_site, SYMMETRY X Y, ORIGIN 0 0, SIZE = prBoundary (189/4);
 #   - the LEF pins are exactly the CDL's subcircuit pins, DIRECTION/USE as the CDL's *.PININFO says;
 #   - every pin RECT lies inside the GDS Metal1 (8/0) shape that carries that pin's label (8/25);
+#   - on every routing layer (Metal1 .. TopMetal2) the union of the LEF's pin and OBS shapes equals
+#     the GDS's shapes: none of the cell's metal left out of the abstract, none added;
 #   - every signal pin holds a Via1 landing (Via1 0.19 um, Metal1 enclosure 0.01/0.05, so a 0.21 x
 #     0.29 box either way) centred on a track crossing of EACH grid: the kit's LibreLane tracks.info
 #     and the ORFS platform's make_tracks.tcl, both read here at run time. A crossing is a Metal2
@@ -176,6 +178,49 @@ for name, (pbody, rects) in sorted(lef_pins.items()):
             else:
                 notes.append("pin %s: %s grid (%s): %d crossing(s) with a Via1 landing, e.g. %s"
                              % (name, label, where, len(ok), sorted(ok)[0]))
+
+# The abstract against the layout, layer by layer: on every routing layer the union of the LEF's
+# pin and OBS shapes must equal the GDS's shapes (flattened). Metal1 in neither a pin nor an OBS
+# is free space to a router, which may then route or drop a pin-access patch over the cell's inner
+# wiring; LEF metal where the GDS has none blocks tracks for nothing.
+ROUTING = (("Metal1", 8, 0), ("Metal2", 10, 0), ("Metal3", 30, 0), ("Metal4", 50, 0), ("Metal5", 67, 0),
+           ("TopMetal1", 126, 0), ("TopMetal2", 134, 0))
+lef_shapes = {}
+layer = None
+for g in re.finditer(r"\b(LAYER|RECT|POLYGON)\s+([^;]*);", body):
+    kind, arg = g.group(1), g.group(2).split()
+    if kind == "LAYER":
+        layer = arg[0]
+        continue
+    if arg and arg[0] == "MASK":
+        arg = arg[2:]
+    v = [float(x) for x in arg]
+    if kind == "RECT":
+        shape = pya.DBox(*v).to_itype(ly.dbu)
+    else:
+        shape = pya.DPolygon([pya.DPoint(v[i], v[i + 1]) for i in range(0, len(v) - 1, 2)]).to_itype(ly.dbu)
+    lef_shapes.setdefault(layer, pya.Region()).insert(shape)
+
+
+def where(region):
+    boxes = sorted((p.bbox() for p in region.each_merged()), key=lambda b: (b.bottom, b.left))
+    shown = ", ".join("(%.3f %.3f %.3f %.3f)" % (b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu)
+                      for b in boxes[:3])
+    return "%.4f um2 in %d piece(s), e.g. at %s" % (region.area() * ly.dbu ** 2, len(boxes), shown)
+
+
+for name, gl, gd in ROUTING:
+    gds_m = pya.Region(c.begin_shapes_rec(ly.layer(gl, gd))).merged()
+    lef_m = lef_shapes.get(name, pya.Region()).merged()
+    if gds_m.is_empty() and lef_m.is_empty():
+        continue
+    missing, extra = gds_m - lef_m, lef_m - gds_m
+    if not missing.is_empty():
+        fails.append("%s of the GDS (%d/%d) in no LEF pin or OBS: %s" % (name, gl, gd, where(missing)))
+    if not extra.is_empty():
+        fails.append("%s of the LEF's pins and OBS where the GDS has none: %s" % (name, where(extra)))
+    if missing.is_empty() and extra.is_empty():
+        notes.append("%s: the LEF's pins and OBS cover the GDS's %.4f um2 exactly" % (name, gds_m.area() * ly.dbu ** 2))
 
 out = notes + ["FAIL " + f for f in fails]
 out.append("LEF check %s: %s" % (cell, "PASS" if not fails else "FAIL (%d)" % len(fails)))

@@ -1,14 +1,15 @@
 # LEF gates: the committed LEF equals the regenerated one; the LEF agrees with the GDS and the CDL
 # (pins inside their labelled Metal1, each holding a Via1 landing on a crossing of the LibreLane
-# tracks.info grid and one of the ORFS make_tracks.tcl grid). Damaged copies must fail.
+# tracks.info grid and one of the ORFS make_tracks.tcl grid; on every routing layer the pins and
+# OBS together cover exactly the GDS's metal). Damaged copies must fail.
 
-proc lef_check {lef {gds ""}} {
-    if {$gds eq ""} { set gds $::top/build/exg_inv_2/exg_inv_2.gds }
+proc lef_check {lef {gds ""} {cell exg_inv_2}} {
+    if {$gds eq ""} { set gds $::top/build/$cell/$cell.gds }
     set d [file dirname $lef]
     set kit [list tclsh $::top/scripts/kit.tcl path]
     set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
     return [sh_status klayout -b -r $::top/scripts/lef_check.py -rd lef=$lef -rd gds=$gds \
-        -rd cdl=$::top/netlist/exg_inv_2.cdl -rd cell=exg_inv_2 -rd report=$d/lef_check.txt \
+        -rd cdl=$::top/netlist/$cell.cdl -rd cell=$cell -rd report=$d/lef_check.txt \
         -rd techlef=[sh {*}$kit techlef] -rd librelane_tracks=[sh {*}$kit tracks] \
         -rd orfs_tracks=$flow/platforms/ihp-sg13g2/make_tracks.tcl]
 }
@@ -131,4 +132,54 @@ foreach {name step} {lef_width_one_site_wider 0.48 lef_width_one_site_narrower -
         lassign [sh_status tclsh $::top/scripts/library.tcl width exg_inv_2 $d/exg_inv_2.lef] code out
         check {$code != 0 && [string match "*FAIL*" $out]} "a LEF $step um off the template minimum passed: $out"
     }} $name $step]
+}
+
+# The abstract covers the layout's metal exactly: on every cell the committed LEF passes, and fails
+# with its OBS block removed, with its first Metal1 RECT (an OBS one where the cell has any, else a
+# pin's) 5 nm shorter on the right, with a Metal1 OBS RECT outside the cell's metal, and with a
+# Metal2 OBS RECT (the cells have no Metal2), each naming the layer and what is uncovered or added.
+foreach c [exg::cells] {
+    test lef_obs_${c}_covers_gds_metal [list apply {{c} {
+        make_ok [file join $::top build $c cell.done]
+        set d [rundir lef_obs_$c]
+        set t [slurp $::top/lef/$c.lef]
+        spit $d/$c.lef $t
+        lassign [lef_check $d/$c.lef "" $c] code out
+        check {$code == 0 && [regexp {Metal1: the LEF's pins and OBS cover the GDS's [0-9.]+ um2 exactly} $out]} "the committed LEF:\n$out"
+        set cases {}
+        set obs [regexp -inline {\n  OBS\n.*?\n  END\n} $t]
+        if {[regexp {LAYER Metal1 ;} [lindex $obs 0]]} {
+            lappend cases "OBS removed" [string map [list [lindex $obs 0] "\n"] $t] "Metal1 of the GDS (8/0) in no LEF pin or OBS"
+        }
+        set from [expr {[llength $obs] ? [string first "\n  OBS\n" $t] : 0}]
+        regexp -start $from -indices {LAYER Metal1 ;\s*RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $t - x0 y0 x1 y1
+        set shorter [string replace $t {*}$x1 [format %.3f [expr {[string range $t {*}$x1] - 0.005}]]]
+        lappend cases "first Metal1 RECT 5 nm shorter" $shorter "Metal1 of the GDS (8/0) in no LEF pin or OBS: 0.00"
+        set end "END $c\n"
+        lappend cases "Metal1 OBS outside the cell's metal" [string map [list $end "  OBS\n      LAYER Metal1 ;\n        RECT -0.500 1.000 -0.300 1.200 ;\n  END\n$end"] $t] \
+            "Metal1 of the LEF's pins and OBS where the GDS has none: 0.0400 um2"
+        lappend cases "Metal2 OBS" [string map [list $end "  OBS\n      LAYER Metal2 ;\n        RECT 0.100 1.000 0.300 1.200 ;\n  END\n$end"] $t] \
+            "Metal2 of the LEF's pins and OBS where the GDS has none"
+        foreach {what bad want} $cases {
+            check {$bad ne $t} "$c: '$what' changed nothing"
+            spit $d/$c.lef $bad
+            lassign [lef_check $d/$c.lef "" $c] code out
+            check {$code != 0 && [string first "FAIL $want" $out] >= 0} "$c, $what: not failed as '$want':\n$out"
+        }
+    }} $c]
+}
+
+# The case of issue 17 (tests/fixtures/c-lef-obs): exg_a21oi_2's LEF without its OBS block, and
+# with its first OBS RECT 5 nm shorter (0.008 um2 of Metal1 left out), both fail.
+foreach {name file want} {
+    no_obs        exg_a21oi_2_no_obs.lef        {Metal1 of the GDS (8/0) in no LEF pin or OBS: 11.7760 um2}
+    obs_short_5nm exg_a21oi_2_obs_short_5nm.lef {Metal1 of the GDS (8/0) in no LEF pin or OBS: 0.0083 um2 in 1 piece(s), e.g. at (2.945 5.690 2.950 7.340)}
+} {
+    test lef_obs_fixture_$name [list apply {{name file want} {
+        make_ok [file join $::top build exg_a21oi_2 cell.done]
+        set d [rundir lef_obs_fixture_$name]
+        file copy -force $::top/tests/fixtures/c-lef-obs/$file $d/exg_a21oi_2.lef
+        lassign [lef_check $d/exg_a21oi_2.lef "" exg_a21oi_2] code out
+        check {$code != 0 && [string first "FAIL $want" $out] >= 0} "$file: not failed as '$want':\n$out"
+    }} $name $file $want]
 }

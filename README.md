@@ -60,7 +60,7 @@ sets it to the kit for the kit's own scripts.
 
 | command | what it does | report |
 |---|---|---|
-| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C, each capacitance counted once: Magic's extresist copies every coupling to ground, `scripts/cell.tcl` undoes that). `scripts/lvs_marks.py` adds the `sub!` and `well` texts the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it), must agree with the GDS and the CDL, with each signal pin on both users' routing grids (`scripts/lef_check.py`), and its width must be the template minimum (`scripts/library.tcl width`). Each net's capacitance in the parasitic netlist must equal a C-only extraction's within 2 %, and its transistors the LVS netlist's (`scripts/pex_check.tcl`) | `build/<cell>/` (`pex_check.txt`) |
+| `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C, each capacitance counted once: Magic's extresist copies every coupling to ground, `scripts/cell.tcl` undoes that). `scripts/lvs_marks.py` adds the `sub!` and `well` texts the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it), must agree with the GDS and the CDL, with each signal pin on both users' routing grids and, on every routing layer, its pin and OBS shapes together covering exactly the GDS's metal (none left out, none added) (`scripts/lef_check.py`), and its width must be the template minimum (`scripts/library.tcl width`). Each net's capacitance in the parasitic netlist must equal a C-only extraction's within 2 %, and its transistors the LVS netlist's (`scripts/pex_check.tcl`) | `build/<cell>/` (`pex_check.txt`) |
 | `make drc` | every cell of `layout/` in one GDS: each cell alone and its abutment array (itself in all orientations, kit cells on both sides in both row parities). One kit `run_drc.py --no_density` run on all of it, one own-deck run (`rules/exg_rules.drc`) on the cells alone, and a KLayout XOR of every cell against every kit cell. Each violation is put on its cell; the report has a verdict line per cell | `build/drc/library/drc_report.txt` |
 | `make drc C=...` | the same for one cell | `build/drc/<cell>/drc_report.txt` |
 | `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, an ambiguous pair (MatchWithWarning) a fail, pins paired, no port mismatch) and netgen (`Final result`, its JSON, and no symmetry left unresolved: "Netlists match with N symmetries", an ambiguous pairing, is a fail even where the final result reads "Circuits match uniquely"), both against `netlist/<cell>.cdl` (netgen: with each ntap1 joined, `scripts/cdl_join_ntap1.tcl`). A filler is compared on a bench (the cell and a probe ptap1 whose WELL, the substrate, is VSS only through its tie strips): neither tool sees a cell with no device | `build/lvs/<cell>/lvs_report.txt` |
@@ -128,7 +128,9 @@ Every gate has a damaged case just past its limit that must fail:
   (`tests/test_pex.tcl`).
 - LEF: a pin moved off its shape, one grid step out, 5 nm off the LibreLane or the ORFS grid in x and
   in y, a wrong direction, a width one site off the template minimum, and a committed LEF that
-  differs from the regenerated one.
+  differs from the regenerated one; on every cell, its OBS block removed, its first Metal1 RECT 5 nm
+  shorter, a Metal1 OBS outside the cell's metal and a Metal2 OBS (the GDS has none), and the two
+  damaged LEFs of `tests/fixtures/c-lef-obs` (no OBS; one OBS RECT 5 nm short).
 - Verilog against the Liberty by the independent check (`tests/test_char.tcl` `char_verilog_independent`,
   `test_verilog_seq.tcl`): every committed model passes; the `ifnone` path given the smallest state's
   delays fails, the fastest state's `if` path given the unconditioned group's fails, each naming its path;
