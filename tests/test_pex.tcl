@@ -94,14 +94,20 @@ test pex_magic_netlist_fails {
 }
 
 # Capacitor damage on the real netlist: {kind how fraction must}. "scale" moves the capacitor by
-# fraction x the smaller of its two nets' C-only totals, so that net moves by that fraction.
+# fraction x the smaller of its two nets' C-only totals, so that net moves by that fraction. Each
+# kind (coupling, grounded) is moved up and down, to 0.05 % past the 2 % limit (fails) and 0.05 %
+# inside it (passes): a gate at 2.4 % or at 1.6 % fails a case.
 foreach {case kind how frac must} {
-    coupling_doubled    coupling double  0      fail
-    coupling_plus_2.5   coupling scale   0.025  fail
-    coupling_plus_1.5   coupling scale   0.015  pass
-    grounded_dropped    grounded drop    0      fail
-    grounded_minus_2.5  grounded scale  -0.025  fail
-    grounded_minus_1.5  grounded scale  -0.015  pass
+    coupling_doubled     coupling double  0       fail
+    coupling_plus_2.05   coupling scale   0.0205  fail
+    coupling_plus_1.95   coupling scale   0.0195  pass
+    coupling_minus_2.05  coupling scale  -0.0205  fail
+    coupling_minus_1.95  coupling scale  -0.0195  pass
+    grounded_dropped     grounded drop    0       fail
+    grounded_plus_2.05   grounded scale   0.0205  fail
+    grounded_plus_1.95   grounded scale   0.0195  pass
+    grounded_minus_2.05  grounded scale  -0.0205  fail
+    grounded_minus_1.95  grounded scale  -0.0195  pass
 } {
     test pex_case_$case [list apply {{case kind how frac must} {
         foreach cell [exg::logic_cells] {
@@ -128,7 +134,8 @@ foreach {case kind how frac must} {
             set to [expr {$new eq "" ? "dropped" : "[format %.5g [expr {$new * 1e15}]] fF"}]
             puts "  $cell: $name ([join $nets -]) [format %.5g [expr {$value * 1e15}]] fF -> $to: $net $moved %, exit $code"
             if {$how eq "scale"} {
-                check {abs(abs($moved) - 100 * abs($frac)) < 0.1} "$cell: $net moved $moved %, not [expr {100 * $frac}] %"
+                # to the report's 0.01 %, on the case's side
+                check {abs($moved - 100 * $frac) <= 0.011} "$cell: $net moved $moved %, not [expr {100 * $frac}] %"
             }
             if {$must eq "fail"} {
                 check {$code != 0 && $verdict eq "FAIL"} "$cell: $case passed the gate:\n$out"

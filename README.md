@@ -122,9 +122,10 @@ Every gate has a damaged case just past its limit that must fail:
   netgen's "match with 1 symmetry"), and the same kind of device with its diffusions labelled as ports
   passes both. Each row states how the damaged layout's two extractions differ from the clean cell's
   (devices, nets), so that an edit that damages nothing fails the test.
-- parasitics: the R+C netlist against a C-only extraction, per net, 2 %: a coupling capacitor doubled, one
-  moved so that a net's total moves 2.5 % (fails) and 1.5 % (passes), a grounded capacitor dropped or
-  moved by -2.5 % and -1.5 %, Magic's own double-counting netlist, a transistor dropped or its W changed
+- parasitics: the R+C netlist against a C-only extraction, per net, 2 %: a coupling capacitor doubled, a
+  grounded one dropped; a coupling and a grounded capacitor each moved so that a net's total sits at
+  +2.05 % and -2.05 % (fail) and at +1.95 % and -1.95 % (pass), so that a gate at 2.4 % or 1.6 %
+  fails a case; Magic's own double-counting netlist, a transistor dropped or its W changed
   (`tests/test_pex.tcl`).
 - LEF: a pin moved off its shape, one grid step out, 5 nm off the LibreLane or the ORFS grid in x and
   in y, a wrong direction, a width one site off the template minimum, and a committed LEF that
