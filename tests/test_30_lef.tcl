@@ -8,17 +8,34 @@ proc lef_check {lef {gds ""} {cell exg_inv_2}} {
     set d [file dirname $lef]
     set kit [list tclsh $::top/scripts/kit.tcl path]
     set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-    return [sh_status klayout -b -r $::top/scripts/lef_check.py -rd lef=$lef -rd gds=$gds \
+    return [sh_status {*}[kit::kpy] $::top/scripts/lef_check.py -rd lef=$lef -rd gds=$gds \
         -rd cdl=$::top/netlist/$cell.cdl -rd cell=$cell -rd report=$d/lef_check.txt \
         -rd techlef=[sh {*}$kit techlef] -rd librelane_tracks=[sh {*}$kit tracks] \
         -rd orfs_tracks=$flow/platforms/ihp-sg13g2/make_tracks.tcl]
 }
 
-# A copy of the committed LEF with one pin RECT of PIN replaced by NEW (x0 y0 x1 y1).
+# A copy of the committed LEF with one pin RECT of PIN replaced by NEW (x0 y0 x1 y1). Where NEW
+# lies inside the old RECT, the rest of the pin's metal goes into the OBS, so that the abstract still
+# covers the GDS's Metal1 (a pin shape smaller than its metal, the rest an obstruction).
 proc lef_with_rect {d pin new} {
     set t [slurp $::top/lef/exg_inv_2.lef]
     regexp "PIN $pin\n.*?RECT (\[^;\]*);" $t -> old
     set t [string map [list "RECT $old;" "RECT $new ;"] $t]
+    lassign $old x0 y0 x1 y1
+    lassign $new a0 b0 a1 b1
+    if {$a0 >= $x0 && $b0 >= $y0 && $a1 <= $x1 && $b1 <= $y1} {
+        set rest {}
+        if {$a0 > $x0} { lappend rest [list $x0 $y0 $a0 $y1] }
+        if {$a1 < $x1} { lappend rest [list $a1 $y0 $x1 $y1] }
+        if {$b0 > $y0} { lappend rest [list $a0 $y0 $a1 $b0] }
+        if {$b1 < $y1} { lappend rest [list $a0 $b1 $a1 $y1] }
+        if {[llength $rest]} {
+            set obs "  OBS\n      LAYER Metal1 ;\n"
+            foreach r $rest { append obs "        RECT [join $r { }] ;\n" }
+            check {[string first "  OBS\n" $t] >= 0} "no OBS block in lef/exg_inv_2.lef"
+            set t [string map [list "  OBS\n" $obs] $t]
+        }
+    }
     spit $d/exg_inv_2.lef $t
     return $d/exg_inv_2.lef
 }
@@ -93,7 +110,7 @@ test lef_case_orfs_grid_read_from_file {
     spit $d/make_tracks.tcl $t
     set kit [list tclsh $::top/scripts/kit.tcl path]
     file copy -force $::top/lef/exg_inv_2.lef $d/exg_inv_2.lef
-    lassign [sh_status klayout -b -r $::top/scripts/lef_check.py -rd lef=$d/exg_inv_2.lef -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
+    lassign [sh_status {*}[kit::kpy] $::top/scripts/lef_check.py -rd lef=$d/exg_inv_2.lef -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
         -rd cdl=$::top/netlist/exg_inv_2.cdl -rd cell=exg_inv_2 -rd report=$d/lef_check.txt \
         -rd techlef=[sh {*}$kit techlef] -rd librelane_tracks=[sh {*}$kit tracks] -rd orfs_tracks=$d/make_tracks.tcl] code out
     check {[string match "*pin A: ORFS make_tracks.tcl grid (x = 0 + 0.48 i, y = 0 + 0.48 k): 2 crossing(s)*" $out]} "the edited grid was not read:\n$out"
