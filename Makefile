@@ -35,6 +35,9 @@ export KIT PDK PDK_ROOT PYTHON_EXE
 
 # Every recipe starts here: an unknown or missing kit stops with "nokit" before anything is written.
 KITCHECK = tclsh $(TOP)/scripts/kit.tcl check
+# The project's KLayout Python scripts run in $(PYTHON_EXE) with the klayout module (no 2 s
+# application start a call): scripts/klayout_py.py SCRIPT -rd NAME=VALUE ...
+KPY      = $(PYTHON_EXE) $(TOP)/scripts/klayout_py.py
 KITPATH  = $(shell tclsh $(TOP)/scripts/kit.tcl path $(1) 2>/dev/null)
 
 .PHONY: cell signoff test bench
@@ -44,7 +47,7 @@ cell:
 	@$(KITCHECK)
 	@$(MAKE) --no-print-directory $(BUILD)/$(C)/cell.done
 	@tclsh scripts/views.tcl lef $(C) $(BUILD)/$(C)/$(C).lef $(if $(UPDATE),update)
-	@klayout -b -r scripts/lef_check.py -rd lef=lef/$(C).lef -rd gds=$(BUILD)/$(C)/$(C).gds \
+	@$(KPY) scripts/lef_check.py -rd lef=lef/$(C).lef -rd gds=$(BUILD)/$(C)/$(C).gds \
 	  -rd cdl=netlist/$(C).cdl -rd cell=$(C) -rd report=$(BUILD)/$(C)/lef_check.txt \
 	  -rd techlef=$(call KITPATH,techlef) -rd librelane_tracks=$(call KITPATH,tracks) \
 	  -rd orfs_tracks=$(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
@@ -62,8 +65,8 @@ $(BUILD)/%/cell.done: $(LAYOUT)/%.mag scripts/cell.tcl scripts/lvs_marks.py scri
 	  magic -dnull -noconsole -rcfile $(call KITPATH,magicrc) $(TOP)/scripts/cell.tcl \
 	  > $(BUILD)/$*/magic.log 2>&1 || { tail -20 $(BUILD)/$*/magic.log; exit 1; }
 	@grep '^cell.tcl:' $(BUILD)/$*/magic.log
-	@klayout -b -r scripts/lvs_marks.py -rd src=$(BUILD)/$*/$*.magic.gds -rd dst=$(BUILD)/$*/$*.gds
-	@if [ -f $(BUILD)/$*/$*_lvs_bench.magic.gds ]; then klayout -b -r scripts/lvs_marks.py \
+	@$(KPY) scripts/lvs_marks.py -rd src=$(BUILD)/$*/$*.magic.gds -rd dst=$(BUILD)/$*/$*.gds
+	@if [ -f $(BUILD)/$*/$*_lvs_bench.magic.gds ]; then $(KPY) scripts/lvs_marks.py \
 	  -rd src=$(BUILD)/$*/$*_lvs_bench.magic.gds -rd dst=$(BUILD)/$*/$*_lvs_bench.gds; fi
 	@touch $@
 	@echo "== cell $*: done; GDS $(BUILD)/$*/$*.gds, netlists $(BUILD)/$*/$*_{lvs,pex}.spice"

@@ -1,6 +1,6 @@
 # abut_array.py -- KLayout: one GDS for `make drc`: every cell alone plus its abutment array.
 #
-#   klayout -b -r scripts/abut_array.py -rd cells="<name> ..." -rd cellgds="<gds> ..." -rd top=<name>
+#   $PYTHON_EXE scripts/klayout_py.py scripts/abut_array.py -rd cells="<name> ..." -rd cellgds="<gds> ..." -rd top=<name>
 #            -rd kitgds=<kit stdcell gds> -rd kitcells="sg13g2_inv_2 ..." -rd dst=<gds>
 #
 # cells and cellgds are lists of the same length: cell i is read from cellgds i. The GDS holds:

@@ -343,12 +343,30 @@ proc char::inputs_cmds {inputs vdd drive levels} {
 }
 
 # Driver input ramp for a pin edge: the driver inverts, so a rising pin needs a falling driver input.
-proc char::ramp_cmd {vdd edge} {
+# The driver's input ramp for an EDGE of the pin (the driver inverts); with STEP and UNTIL, a
+# point every STEP from the ramp's start until UNTIL on the same waveform (breakpoints that hold
+# the time step to STEP there).
+proc char::ramp_cmd {vdd edge {step ""} {until ""}} {
     variable t0
     variable tdrv
     set t1 [expr {$t0 + $tdrv}]
     if {$edge eq "rise"} { lassign [list $vdd 0] a b } else { lassign [list 0 $vdd] a b }
-    return "alter @vdrv\[pwl\] = \[ 0 $a $t0 $a $t1 $b \]"
+    set pts [list 0 $a $t0 $a]
+    if {$step ne ""} {
+        for {set k 1} {$t0 + $k * $step < $until} {incr k} {
+            set t [expr {$t0 + $k * $step}]
+            if {abs($t - $t1) < 0.01 * $step} continue
+            if {$t < $t1} {
+                lappend pts [char::num $t] [char::num [expr {$a + ($b - $a) * ($t - $t0) / $tdrv}]]
+            } elseif {[lindex $pts end-1] < $t1} {
+                lappend pts $t1 $b [char::num $t] $b
+            } else {
+                lappend pts [char::num $t] $b
+            }
+        }
+    }
+    if {[lindex $pts end-1] < $t1} { lappend pts $t1 $b }
+    return "alter @vdrv\[pwl\] = \[ [join $pts { }] \]"
 }
 
 # 20-80 % time of v(NODE) for an edge, from one transient.
@@ -376,7 +394,7 @@ proc char::calibrate {vdd edge target} {
         set tstop [expr {$t0 + $tdrv + 8.0 * $target + 100e-12}]
         set tstep [expr {max(0.1e-12, $target / 50.0)}]
         set r [char::results [char::cmd "alter cd=$c" [char::ramp_cmd $vdd $edge] "tran $tstep $tstop" \
-                                  {*}[char::slew_meas drv $edge $vdd s]]]
+                                  {*}[char::slew_meas drv $edge $vdd s] "destroy all"]]
         set s [expr {[dict get $r sb] - [dict get $r sa]}]
         set err [expr {$s - $target}]
         if {abs($err) <= 5e-4 * $target} { return [list $c $s $n] }
@@ -413,8 +431,18 @@ proc char::point {in out oedge side vdd edge slew cd load est final} {
     set half [expr {$vdd / 2.0}]
     set vfinal [expr {$oedge eq "rise" ? $vdd : 0.0}]
     set ifinal [expr {$edge eq "rise" ? $vdd : 0.0}]
-    # time step: 1/20 of the faster of the two edges (1/40 and 1/80 moved times by < 0.2 %, energies < 0.7 %)
+    # time step: 1/20 of each edge while it moves (1/40 and 1/80 moved times by < 0.2 %, energies
+    # < 0.7 %). The output edge is the later one: the step is capped at 1/20 of the faster of the two
+    # edges. Where the output is the slower (a fast input into a large load), the cap is 1/20 of the
+    # output's edge and the input's edge gets its 1/20 from breakpoints: the driver's ramp carries a
+    # point every slew/20 until the pin has surely settled (ngspice lands on each), so that the
+    # window (10 output edges long) is not walked at the input's step (up to 27,000 steps a point).
     set tstep [expr {max(0.1e-12, min($slew, $est) / 20.0)}]
+    set bp {}
+    if {$est > $slew} {
+        set tstep [expr {max(0.1e-12, $est / 20.0)}]
+        set bp [list [expr {max(0.1e-12, $slew / 20.0)}] [expr {$t0 + $tdrv + 4.0 * $slew}]]
+    }
     set tstop [expr {$t0 + $tdrv + 3.0 * $slew + 10.0 * $est + 50e-12}]
     set tq [expr {$t0 / 2.0}]
     # every current whose charge the energy needs: the rails and each input pin
@@ -426,7 +454,7 @@ proc char::point {in out oedge side vdd edge slew cd load est final} {
         set te [expr {$tstop * (1.0 - 1e-6)}]
         set m {}
         foreach {k v} $cur { lappend m "meas tran q_$k integ $v from=0 to=$te" "meas tran i0_$k find $v at=$tq" }
-        set r [char::results [char::cmd "alter cd=$cd" "alter cl_$out=$load" [char::ramp_cmd $vdd $edge] \
+        set r [char::results [char::cmd "alter cd=$cd" "alter cl_$out=$load" [char::ramp_cmd $vdd $edge {*}$bp] \
             "tran $tstep $tstop" \
             "meas tran tin when v(n_$in)=$half $edge=1" \
             "meas tran tout when v(n_$out)=$half $oedge=1" \
@@ -443,6 +471,9 @@ proc char::point {in out oedge side vdd edge slew cd load est final} {
     # charge into the pin up to its 50 % point and up to the pin's 80 % (rise) / 20 % (fall) point
     set r2 [char::results [char::cmd "meas tran q50 integ i(vm_$in) from=0 to=$tin" \
                                "meas tran q80 integ i(vm_$in) from=0 to=$ib"]]
+    # every transient leaves a plot in the session; kept, they slow each later command (a bench of
+    # ~500 transients ran 3-4 times slower in its second half)
+    char::cmd "destroy all"
     # each charge with the static currents taken out: the state before the edge until the output's
     # 50 % point, the state after it (its DC operating point) from there to the window's end
     set q {}

@@ -267,7 +267,7 @@ proc char::seq::calibrate {vdd slews} {
             set tstop [expr {$char::t0 + $char::tdrv + 12.0 * $tr + 200e-12}]
             set tin [expr {$char::t0 + $char::tdrv / 2.0}]
             set far [expr {$edge eq "rise" ? "when v(drv)=[expr {0.999 * $vdd}] rise=1" : "when v(drv)=[expr {0.001 * $vdd}] fall=1"}]
-            set r [char::results [char::seq::cmd "alter cd=$c" [char::ramp_cmd $vdd $edge] \
+            set r [char::results [char::seq::cmd "destroy all" "alter cd=$c" [char::ramp_cmd $vdd $edge] \
                 "tran [expr {max(0.1e-12, $tr / 50.0)}] $tstop" \
                 "meas tran t50 when v(drv)=[expr {$vdd / 2.0}] $edge=1" "meas tran tfar $far" \
                 {*}[char::slew_meas drv $edge $vdd s]]]
@@ -438,7 +438,9 @@ proc char::seq::prepare {value targets keys {outsettle 0.0}} {
 proc char::seq::tran {scen tstep tstop meas {tmax ""}} {
     variable ntran
     variable vdd
-    char::seq::cmd {*}[char::seq::apply $scen]
+    # the plots of the transients before go (the last one stays readable until the next run): kept,
+    # they slowed every later command of the session
+    char::seq::cmd "destroy all" {*}[char::seq::apply $scen]
     set outs [dict keys [dict get $scen loads]]
     for {set n 0} {$n < 4} {incr n} {
         set te [expr {$tstop * (1.0 - 1e-6)}]

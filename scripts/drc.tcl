@@ -67,7 +67,7 @@ proc finding {cell msg} {
 set gds $out/$topcell.gds
 set regfile $out/$topcell.regions.tsv
 note "one GDS for $what: each cell alone and its abutment array with [join $neighbours {, }] -> $gds"
-exec klayout -b -r [file join $here abut_array.py] -rd cells=$cells -rd cellgds=$gdsfiles -rd top=$topcell \
+exec {*}[kit::kpy] [file join $here abut_array.py] -rd cells=$cells -rd cellgds=$gdsfiles -rd top=$topcell \
     -rd kitgds=$kitgds -rd kitcells=$neighbours -rd dst=$gds 2>@1
 
 # regions.tsv: areas of each cell in top coordinates, and the layout cells each cell owns
@@ -147,7 +147,7 @@ if {$deck in {own both}} {
     judge "own deck" own $out/own.lyrdb
 }
 if {$deck eq "both"} {
-    set code [catch {exec klayout -b -r [file join $here kit_xor.py] -rd gds=$gds -rd cells=$cells \
+    set code [catch {exec {*}[kit::kpy] [file join $here kit_xor.py] -rd gds=$gds -rd cells=$cells \
         -rd kitgds=$kitgds -rd report=$out/kit_xor.txt 2>@1} msg]
     set nfail 0
     foreach line [split [string trim $msg] \n] {

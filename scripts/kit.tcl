@@ -6,8 +6,10 @@
 #
 #   tclsh scripts/kit.tcl check          exit 0, or print nokit and exit 3
 #   tclsh scripts/kit.tcl path NAME      print one path (magicrc, drc, lvs, netgen, ...)
+#   kit::kpy (sourced)                   the command that runs a KLayout Python script in $PYTHON_EXE
 
 namespace eval kit {
+    variable here [file dirname [file normalize [info script]]]
     variable known {ihp-sg13g2}
     # The kit files every step relies on, relative to the kit root.
     variable files {
@@ -61,6 +63,15 @@ proc kit::path {what} {
     set p [file join $root [dict get $files $what]]
     if {![file exists $p]} { kit::fail "kit file missing: $p" }
     return $p
+}
+
+# The command that runs one of the project's KLayout Python scripts (written for klayout -b -r
+# SCRIPT -rd ...) in $PYTHON_EXE with the klayout module (scripts/klayout_py.py): the same -rd
+# arguments follow it. The KLayout application's own start costs ~2 s a call; this ~0.25 s.
+proc kit::kpy {} {
+    variable here
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    return [list $py [file join $here klayout_py.py]]
 }
 
 proc kit::check {} {

@@ -1,6 +1,6 @@
 # kit_xor.py -- KLayout: no extraguard cell may equal a kit cell.
 #
-#   klayout -b -r scripts/kit_xor.py -rd gds="<a.gds> <b.gds> ..." -rd cells="<cell> ..."
+#   $PYTHON_EXE scripts/klayout_py.py scripts/kit_xor.py -rd gds="<a.gds> <b.gds> ..." -rd cells="<cell> ..."
 #            -rd kitgds=<kit stdcell gds> -rd report=<txt>
 #
 # For every cell named in cells (make drc passes every cell of layout/, whatever its name) and

@@ -1,9 +1,9 @@
 # lef_check.py -- KLayout: the cell's LEF against its GDS and its CDL, and its pins against the
 # routing grids of the flows that will route it.
 #
-#   klayout -b -r scripts/lef_check.py -rd lef=<cell.lef> -rd gds=<cell.gds> -rd cdl=<cell.cdl>
-#            -rd cell=<name> -rd report=<txt> -rd techlef=<sg13g2_tech.lef>
-#            -rd librelane_tracks=<kit librelane tracks.info> -rd orfs_tracks=<ORFS make_tracks.tcl>
+#   $PYTHON_EXE scripts/klayout_py.py scripts/lef_check.py -rd lef=<cell.lef> -rd gds=<cell.gds> -rd cdl=<cell.cdl>
+#                 -rd cell=<name> -rd report=<txt> -rd techlef=<sg13g2_tech.lef>
+#                 -rd librelane_tracks=<kit librelane tracks.info> -rd orfs_tracks=<ORFS make_tracks.tcl>
 #
 # Checks, each a fail when broken:
 #   - MACRO <cell>, CLASS CORE (CORE SPACER for a filler: a CDL with supply pins only), SITE exg_site, SYMMETRY X Y, ORIGIN 0 0, SIZE = prBoundary (189/4);

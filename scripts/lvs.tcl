@@ -91,7 +91,7 @@ set lvsdb [lindex [glob -nocomplain -directory $out/kit *.lvsdb] 0]
 if {$lvsdb eq ""} {
     note "kit LVS wrote no .lvsdb" ; incr kitf
 } else {
-    set code [catch {exec klayout -b -r [file join $here lvsdb_check.py] -rd lvsdb=$lvsdb -rd cell=$compared \
+    set code [catch {exec {*}[kit::kpy] [file join $here lvsdb_check.py] -rd lvsdb=$lvsdb -rd cell=$compared \
         -rd report=$out/kit_xref.txt 2>@1} msg]
     foreach line [split [string trim $msg] \n] { if {$line ne "child process exited abnormally"} { note "  $line" } }
     if {$code} { incr kitf }

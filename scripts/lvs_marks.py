@@ -1,6 +1,6 @@
 # lvs_marks.py -- KLayout: make Magic's GDS readable by the kit's LVS.
 #
-#   klayout -b -r scripts/lvs_marks.py -rd src=<gds from Magic> -rd dst=<gds>
+#   $PYTHON_EXE scripts/klayout_py.py scripts/lvs_marks.py -rd src=<gds from Magic> -rd dst=<gds>
 #
 # Magic never writes TEXT (63/0), and the kit's LVS needs two such texts to extract tap devices:
 #   - "sub!" touching a Substrate (40/0) marker: a ptap1 device. Magic writes the marker over a

@@ -1,6 +1,6 @@
 # lvsdb_check.py -- KLayout: read the kit LVS cross-reference and judge it strictly.
 #
-#   klayout -b -r scripts/lvsdb_check.py -rd lvsdb=<file.lvsdb> -rd cell=<top> -rd report=<txt>
+#   $PYTHON_EXE scripts/klayout_py.py scripts/lvsdb_check.py -rd lvsdb=<file.lvsdb> -rd cell=<top> -rd report=<txt>
 #
 # run_lvs.py exits 0 even when the netlists differ, and its verdict ignores a net paired only
 # ambiguously. Here the cell passes only when its circuit pair matches, every device and every

@@ -589,7 +589,9 @@ proc resim::measure {cell corner args} {
                     append d "let ${w}q80 = 9e99\nlet t80abs = ${w}tin80p + [format %.9e $ws]\nmeas tran ${w}q80 integ qin from=$ws to=\$&t80abs\n"
                     append res " ${w}q80=\$&${w}q80"
                     append res " ${w}len=[format %.6e [expr {$we - $ws}]]"
-                    append d "echo $res\n"
+                    # each transient's plot goes once read: kept, they slowed every later command
+                    # (a21oi's ~500 transients: the second half 3-4 times slower than the first)
+                    append d "echo $res\ndestroy all\n"
                 }
             } else {
                 # the kit's Liberty (it states no convention): a rising then a falling input edge in
@@ -648,7 +650,7 @@ proc resim::measure {cell corner args} {
                     append res " ${w}q80=\$&${w}q80"
                     append res " ${w}len=[format %.6e [expr {$we - $ws}]]"
                 }
-                append d "echo $res\n"
+                append d "echo $res\ndestroy all\n"
             }
         }
         dict for {si x} [dict get $a side] {

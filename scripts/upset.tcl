@@ -64,7 +64,8 @@ namespace eval upset {
     variable tau_f 50e-12       ;# s, fall time constant
     variable t_strike 20e-12    ;# s, strike time after t=0 (DC operating point before)
     variable qmax 500e-15       ;# C, top of the bisection range
-    variable steps 20           ;# bisection steps (fixed count)
+    variable steps 14           ;# bisection steps (fixed count): the bracket is qmax / 2^14 = 0.031 fC
+                                ;# wide, 0.2 % of the least combinational Qcrit seen (14 fC), as upset_seq.tcl
     variable tstep 2e-12        ;# s, transient step (1 ps moves Qcrit by < 0.05 %, at twice the time)
     variable tstop 400e-12      ;# s, end of each transient (strike + 7.6 tau_f: the current is < 0.1 %)
     variable load_cell sg13g2_inv_1
@@ -396,7 +397,7 @@ proc upset::spacing {name gds outputs outdir} {
     set nets [join $outputs ,]
     set out [file join $outdir spacing_$name.tsv]
     say "drain spacing of $name (outputs $nets and the inner nodes) from $gds"
-    if {[catch {exec klayout -b -r [file join $::upset_top scripts upset_spacing.py] \
+    if {[catch {exec {*}[kit::kpy] [file join $::upset_top scripts upset_spacing.py] \
             -rd gds=$gds -rd cell=$name -rd nets=$nets -rd out=$out 2>@1} err]} {
         fail "klayout spacing of $name failed: $err"
     }
@@ -734,7 +735,8 @@ proc upset::bench {sides fn outdir} {
 
 proc upset::tool_versions {} {
     set ng [lindex [regexp -inline {ngspice-\S+} [exec ngspice -v 2>@1]] 0]
-    set kl [string trim [exec klayout -v 2>@1]]
+    # the spacing script runs in the klayout module of $PYTHON_EXE (kit::kpy)
+    set kl "KLayout [string trim [exec [lindex [kit::kpy] 0] -c {import klayout; print(klayout.__version__)} 2>@1]]"
     set mg "Magic [string trim [exec magic --version 2>@1]]"
     return [list $ng $kl $mg]
 }

@@ -1,6 +1,6 @@
 # upset_spacing.py -- KLayout: drain-to-tap and drain-to-drain spacing of a cell's struck nets.
 #
-#   klayout -b -r scripts/upset_spacing.py -rd gds=<file> -rd cell=<top cell> -rd nets=Y[,Q..] -rd out=<tsv>
+#   $PYTHON_EXE scripts/klayout_py.py scripts/upset_spacing.py -rd gds=<file> -rd cell=<top cell> -rd nets=Y[,Q..] -rd out=<tsv>
 #           [-rd supplies=VDD,VSS]
 #
 # Geometry from the SG13G2 GDS layers (Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0 + pin 8/2,

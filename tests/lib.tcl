@@ -17,6 +17,8 @@
 set ::top [file dirname [file dirname [file normalize [info script]]]]
 # the library's cells and corners (exg::cells, exg::cell, exg::corner, exg::states)
 source [file join $::top scripts library.tcl]
+# kit::path, kit::kpy (the project's KLayout Python scripts run in $PYTHON_EXE's klayout module)
+source [file join $::top scripts kit.tcl]
 set ::tests {}
 
 proc test {name body} { lappend ::tests $name $body }

@@ -16,7 +16,7 @@ foreach line [split [slurp [file join $::top tests cases drc_cases.tsv]] \n] {
     test drc_case_$name [list apply {{name deck expect ops} {
         make_ok cell C=exg_inv_2
         set d [rundir drc_$name]
-        sh klayout -b -r $::top/tests/cases/mutate_gds.py -rd src=$::top/build/exg_inv_2/exg_inv_2.gds \
+        sh {*}[kit::kpy] $::top/tests/cases/mutate_gds.py -rd src=$::top/build/exg_inv_2/exg_inv_2.gds \
             -rd dst=$d/exg_inv_2.gds -rd cell=exg_inv_2 -rd ops=$ops
         lassign [sh_status tclsh $::top/scripts/drc.tcl exg_inv_2 $d/run -gds $d/exg_inv_2.gds -deck $deck] code out
         set r [slurp $d/run/drc_report.txt]
@@ -42,7 +42,7 @@ test drc_library_one_damaged_cell {
     set lib [list LAYOUT=$d/layout BUILD=$d/build]
     foreach c {exg_inv_2 exg_drc_copy exg_drc_damaged} { make_ok $d/build/$c/cell.done {*}$lib }
     set g $d/build/exg_drc_damaged/exg_drc_damaged.gds
-    sh klayout -b -r $::top/tests/cases/mutate_gds.py -rd src=$g -rd dst=$g -rd cell=exg_drc_damaged \
+    sh {*}[kit::kpy] $::top/tests/cases/mutate_gds.py -rd src=$g -rd dst=$g -rd cell=exg_drc_damaged \
         -rd "ops=add 8/0 1.785 2.95 1.81 3.15; add 31/0 0.855 2.50 1.16 3.00"
     lassign [sh_status make -C $::top --no-print-directory drc {*}$lib] code out
     set r [slurp $d/build/drc/library/drc_report.txt]

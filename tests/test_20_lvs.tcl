@@ -143,7 +143,7 @@ proc lvs_case_run {d cell edits} {
     set top [expr {$filler ? "${cell}_lvs_bench" : $cell}]
     set gds $d/build/$cell/$top.gds
     if {$gds_ops ne ""} {
-        sh klayout -b -r $::top/tests/cases/mutate_gds.py -rd src=$gds -rd dst=$d/damaged.gds \
+        sh {*}[kit::kpy] $::top/tests/cases/mutate_gds.py -rd src=$gds -rd dst=$d/damaged.gds \
             -rd cell=$top -rd ops=$gds_ops
         set gds $d/damaged.gds
     }

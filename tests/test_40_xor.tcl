@@ -5,7 +5,7 @@
 test xor_exg_cells_differ_from_kit {
     make_ok cell C=exg_inv_2
     set d [rundir xor_real]
-    set out [sh klayout -b -r $::top/scripts/kit_xor.py -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
+    set out [sh {*}[kit::kpy] $::top/scripts/kit_xor.py -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
         -rd cells=exg_inv_2 -rd kitgds=[sh tclsh $::top/scripts/kit.tcl path stdgds] -rd report=$d/xor.txt]
     check {[regexp {kit XOR: PASS, no cell equals a kit cell \(1 cell\(s\), [1-9][0-9]* comparisons\)} $out]} $out
 }
@@ -16,9 +16,9 @@ foreach {kitcell orient name} {sg13g2_inv_2 R0 exg_fake sg13g2_inv_2 MY exg_fake
     test xor_renamed_${kitcell}_${orient}_$name [list apply {{kitcell orient name} {
         set d [rundir xor_${kitcell}_${orient}_$name]
         set kitgds [sh tclsh $::top/scripts/kit.tcl path stdgds]
-        sh klayout -b -r $::top/tests/cases/kit_cell_renamed.py -rd kitgds=$kitgds -rd kitcell=$kitcell \
+        sh {*}[kit::kpy] $::top/tests/cases/kit_cell_renamed.py -rd kitgds=$kitgds -rd kitcell=$kitcell \
             -rd name=$name -rd orient=$orient -rd dst=$d/fake.gds
-        lassign [sh_status klayout -b -r $::top/scripts/kit_xor.py -rd gds=$d/fake.gds -rd cells=$name \
+        lassign [sh_status {*}[kit::kpy] $::top/scripts/kit_xor.py -rd gds=$d/fake.gds -rd cells=$name \
             -rd kitgds=$kitgds -rd report=$d/xor.txt] code out
         check {$code != 0 && [string match "*$name * equals kit cell $kitcell*" $out]} "a renamed $kitcell ($orient) as $name passed:\n$out"
     }} $kitcell $orient $name]
@@ -28,7 +28,7 @@ foreach {kitcell orient name} {sg13g2_inv_2 R0 exg_fake sg13g2_inv_2 MY exg_fake
 test xor_cell_missing_from_gds {
     make_ok cell C=exg_inv_2
     set d [rundir xor_missing]
-    lassign [sh_status klayout -b -r $::top/scripts/kit_xor.py -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
+    lassign [sh_status {*}[kit::kpy] $::top/scripts/kit_xor.py -rd gds=$::top/build/exg_inv_2/exg_inv_2.gds \
         -rd "cells=exg_inv_2 exg_absent" -rd kitgds=[sh tclsh $::top/scripts/kit.tcl path stdgds] \
         -rd report=$d/xor.txt] code out
     check {$code != 0 && [string match "*FAIL exg_absent is not in *" $out] && [string match "*kit XOR: FAIL*" $out]} \
@@ -40,12 +40,12 @@ test xor_zero_comparisons {
     make_ok cell C=exg_inv_2
     set d [rundir xor_zero]
     set gds $::top/build/exg_inv_2/exg_inv_2.gds
-    lassign [sh_status klayout -b -r $::top/scripts/kit_xor.py -rd gds=$gds -rd cells= \
+    lassign [sh_status {*}[kit::kpy] $::top/scripts/kit_xor.py -rd gds=$gds -rd cells= \
         -rd kitgds=[sh tclsh $::top/scripts/kit.tcl path stdgds] -rd report=$d/none.txt] code out
     check {$code != 0 && [string match "*no comparison made*" $out] && [string match "*(0 cell(s), 0 comparisons)*" $out]} \
         "no cell named, yet the XOR passed:\n$out"
-    sh klayout -b -r $::top/tests/cases/empty_gds.py -rd dst=$d/empty.gds
-    lassign [sh_status klayout -b -r $::top/scripts/kit_xor.py -rd gds=$gds -rd cells=exg_inv_2 \
+    sh {*}[kit::kpy] $::top/tests/cases/empty_gds.py -rd dst=$d/empty.gds
+    lassign [sh_status {*}[kit::kpy] $::top/scripts/kit_xor.py -rd gds=$gds -rd cells=exg_inv_2 \
         -rd kitgds=$d/empty.gds -rd report=$d/nokit.txt] code out
     check {$code != 0 && [string match "*no comparison made*" $out] && [string match "*(1 cell(s), 0 comparisons)*" $out]} \
         "no kit cell read, yet the XOR passed:\n$out"

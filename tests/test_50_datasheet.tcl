@@ -52,7 +52,7 @@ proc ds::boundary {gds cell} {
     if {[info exists boundary($gds,$cell)]} { return $boundary($gds,$cell) }
     set d [rundir ds_boundary_$cell]
     spit $d/b.py "import pya\nly = pya.Layout()\nly.read('$gds')\nb = ly.cell('$cell').dbbox_per_layer(ly.layer(189, 4))\nprint('%.4f %.4f' % (b.width(), b.height()))\n"
-    return [set boundary($gds,$cell) [lrange [sh klayout -b -r $d/b.py] end-1 end]]
+    return [set boundary($gds,$cell) [lrange [sh {*}[kit::kpy] $d/b.py] end-1 end]]
 }
 
 # A measured grid of meas.dict as a liberty.tcl TABLE, scaled to the page's unit.

@@ -106,7 +106,7 @@ for li in ly.layer_indexes():
             if s.is_text():
                 print("TEXT", info.layer, s.text.string)
 }
-    set out [sh klayout -b -r [file join $d texts.py] -rd gds=[file join $::blk gds exg_block.gds]]
+    set out [sh {*}[kit::kpy] [file join $d texts.py] -rd gds=[file join $::blk gds exg_block.gds]]
     check {![string match "*DT *" $out]} "the merged GDS has shapes on datatype 16 or 20: $out"
     regsub -all {//[^\n]*} $v {} vc
     set names {VDD VSS}
@@ -137,7 +137,7 @@ top.shapes(m1).insert(pya.Box(1000, 1000, 1150, 3000))
 top.shapes(m1).insert(pya.Box(3000, 1000, 3160, 3000))
 ly.write(dst)
 }
-    sh klayout -b -r [file join $d damage.py] -rd src=[file join $::blk gds exg_block.gds] -rd dst=[file join $d exg_block.gds]
+    sh {*}[kit::kpy] [file join $d damage.py] -rd src=[file join $::blk gds exg_block.gds] -rd dst=[file join $d exg_block.gds]
     lassign [sh_status $::env(PYTHON_EXE) [kit::path drc] --path=[file join $d exg_block.gds] --topcell=exg_block \
         --run_dir=$d --no_density] rc -
     check {$rc == 1} "run_drc.py on the damaged block exited $rc, not 1"

@@ -71,7 +71,7 @@ test tapfill_drc_strip_removed {
     make_ok cell C=$c
     set d [rundir tapfill_drc_strip]
     set w [dict get [exg::min_width $c] width]
-    sh klayout -b -r $::top/tests/cases/mutate_gds.py -rd src=$::top/build/$c/$c.gds -rd dst=$d/$c.gds -rd cell=$c \
+    sh {*}[kit::kpy] $::top/tests/cases/mutate_gds.py -rd src=$::top/build/$c/$c.gds -rd dst=$d/$c.gds -rd cell=$c \
         -rd "ops=cut 1/0 0 -0.15 $w 0.15; cut 6/0 0 -0.08 $w 0.08; cut 14/0 -0.1 -0.2 [expr {$w + 0.1}] 0.2"
     lassign [sh_status tclsh $::top/scripts/drc.tcl $c $d/run -gds $d/$c.gds -deck own] code out
     set r [slurp $d/run/drc_report.txt]
@@ -84,7 +84,7 @@ test tapfill_drc_strip_removed {
 proc tapfill::lef_check {cell lef report} {
     set kit [list tclsh $::top/scripts/kit.tcl path]
     set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-    return [sh_status klayout -b -r $::top/scripts/lef_check.py -rd lef=$lef -rd gds=$::top/build/$cell/$cell.gds \
+    return [sh_status {*}[kit::kpy] $::top/scripts/lef_check.py -rd lef=$lef -rd gds=$::top/build/$cell/$cell.gds \
         -rd cdl=$::top/netlist/$cell.cdl -rd cell=$cell -rd report=$report \
         -rd techlef=[sh {*}$kit techlef] -rd librelane_tracks=[sh {*}$kit tracks] \
         -rd orfs_tracks=$flow/platforms/ihp-sg13g2/make_tracks.tcl]

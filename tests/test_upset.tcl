@@ -992,8 +992,8 @@ proc upset_t::t_synthetic {} {
     }}
     foreach shift {0 0.005} {
         file mkdir $d/s$shift
-        sh klayout -b -r [file join $::top tests cases upset_spacing_case.py] -rd out=$d/s$shift -rd shift=$shift
-        sh klayout -b -r [file join $::top scripts upset_spacing.py] -rd gds=$d/s$shift/case.gds -rd cell=case \
+        sh {*}[kit::kpy] [file join $::top tests cases upset_spacing_case.py] -rd out=$d/s$shift -rd shift=$shift
+        sh {*}[kit::kpy] [file join $::top scripts upset_spacing.py] -rd gds=$d/s$shift/case.gds -rd cell=case \
             -rd nets=Y -rd out=$d/s$shift/got.tsv
         dict set got $shift [apply $read $d/s$shift/got.tsv]
         dict set exp $shift [apply $read $d/s$shift/expected.tsv]
@@ -1005,8 +1005,8 @@ proc upset_t::t_synthetic {} {
     # the stack below: an inner node named n(/A,B), its tap gap and its gaps to Y's drains; moved 5 nm
     foreach st {0 0.005} {
         file mkdir $d/stack$st
-        sh klayout -b -r [file join $::top tests cases upset_spacing_case.py] -rd out=$d/stack$st -rd shift=0 -rd stack=$st
-        sh klayout -b -r [file join $::top scripts upset_spacing.py] -rd gds=$d/stack$st/case.gds -rd cell=case \
+        sh {*}[kit::kpy] [file join $::top tests cases upset_spacing_case.py] -rd out=$d/stack$st -rd shift=0 -rd stack=$st
+        sh {*}[kit::kpy] [file join $::top scripts upset_spacing.py] -rd gds=$d/stack$st/case.gds -rd cell=case \
             -rd nets=Y -rd out=$d/stack$st/got.tsv
         dict set got stack$st [apply $read $d/stack$st/got.tsv]
         dict set exp stack$st [apply $read $d/stack$st/expected.tsv]

@@ -1,7 +1,7 @@
 # empty_gds.py -- KLayout: a GDS with no cell in it (1 nm dbu), a kit library that holds nothing,
 # for the kit XOR's zero-comparison case.
 #
-#   klayout -b -r tests/cases/empty_gds.py -rd dst=<gds>
+#   $PYTHON_EXE scripts/klayout_py.py tests/cases/empty_gds.py -rd dst=<gds>
 import pya
 
 ly = pya.Layout()

@@ -1,7 +1,7 @@
 # kit_cell_renamed.py -- KLayout: a GDS holding a kit cell copied under an exg_ name (a forbidden
 # "own" cell), optionally mirrored, for the kit XOR gate test.
 #
-#   klayout -b -r tests/cases/kit_cell_renamed.py -rd kitgds=<kit gds> -rd kitcell=<name> -rd name=<exg_...>
+#   $PYTHON_EXE scripts/klayout_py.py tests/cases/kit_cell_renamed.py -rd kitgds=<kit gds> -rd kitcell=<name> -rd name=<exg_...>
 #            -rd orient=R0|MX|MY|R180 -rd dst=<gds>
 import pya
 

@@ -1,6 +1,6 @@
 # mutate_gds.py -- KLayout: a damaged copy of a cell's GDS for the gate tests.
 #
-#   klayout -b -r tests/cases/mutate_gds.py -rd src=<gds> -rd dst=<gds> -rd cell=<name> -rd ops="<ops>"
+#   $PYTHON_EXE scripts/klayout_py.py tests/cases/mutate_gds.py -rd src=<gds> -rd dst=<gds> -rd cell=<name> -rd ops="<ops>"
 #
 # ops: ';'-separated edits in um, applied in order to the cell's own shapes (flat cell):
 #   add L/D x0 y0 x1 y1     paint a box on layer L/D

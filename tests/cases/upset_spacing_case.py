@@ -1,6 +1,6 @@
 # upset_spacing_case.py -- KLayout: a synthetic GDS with known drain spacings, for tests/test_upset.tcl.
 #
-#   klayout -b -r tests/cases/upset_spacing_case.py -rd out=<dir> -rd shift=<um> [-rd stack=<um>]
+#   $PYTHON_EXE scripts/klayout_py.py tests/cases/upset_spacing_case.py -rd out=<dir> -rd shift=<um> [-rd stack=<um>]
 #
 # Writes <dir>/case.gds (cell "case") and <dir>/expected.tsv, the rows scripts/upset_spacing.py must
 # give for net Y, known by construction. `shift` moves the diagonal p tap right (and so lengthens the
