@@ -1,32 +1,77 @@
 # DRC gates: the real cell is clean in both decks; each damaged copy in tests/cases/drc_cases.tsv
-# fails with the named rule, and the copy at the rule's limit passes; `make drc` with no C takes
-# every cell of the layout folder in one run and names the cell a violation belongs to.
+# fails with the named rule, and the copy at the rule's limit passes (the copies of one deck go
+# through scripts/drc.tcl in one run, a verdict per copy); `make drc` with no C takes every cell of
+# the layout folder in one run and names the cell a violation belongs to.
 
-test drc_exg_inv_2_clean {
-    make_ok drc C=exg_inv_2
-    set r [slurp $::top/build/drc/exg_inv_2/drc_report.txt]
-    check {[string match "*kit DRC: 0 violation(s)*" $r]} "kit DRC not zero:\n$r"
-    check {[string match "*own deck: 0 violation(s)*" $r]} "own deck not zero:\n$r"
+# The main job's library DRC of this session (make drc: every cell, one run of each deck, a verdict
+# line per cell), when it passed; "" otherwise.
+proc drc_main_report {} {
+    set f [file join $::top build drc library drc_report.txt]
+    if {[session_signoff_ok drc drc] && [file exists $f]} { return [slurp $f] }
+    return ""
 }
 
-# One test per case row; each builds its damaged GDS in its own run folder.
+test drc_exg_inv_2_clean {
+    set r [drc_main_report]
+    if {$r eq ""} {
+        make_ok drc C=exg_inv_2
+        set r [slurp $::top/build/drc/exg_inv_2/drc_report.txt]
+        check {[string match "*kit DRC: 0 violation(s)*" $r]} "kit DRC not zero:\n$r"
+        check {[string match "*own deck: 0 violation(s)*" $r]} "own deck not zero:\n$r"
+    } else {
+        # the same two decks on the cell and its abutment array, in the main job's run
+        check {[regexp -line {^DRC exg_inv_2: PASS$} $r] && [string match "*kit DRC: 0 violation(s)*" $r]
+               && [string match "*own deck: 0 violation(s)*" $r]} "exg_inv_2 in the main job's library DRC:\n$r"
+    }
+}
+
+# The rows of tests/cases/drc_cases.tsv: {name deck expect ops}.
+set drc_rows {}
 foreach line [split [slurp [file join $::top tests cases drc_cases.tsv]] \n] {
     if {[string trim $line] eq "" || [string match #* $line]} continue
-    lassign [split $line \t] name deck expect ops
-    test drc_case_$name [list apply {{name deck expect ops} {
-        make_ok cell C=exg_inv_2
-        set d [rundir drc_$name]
+    lappend drc_rows [split $line \t]
+}
+
+# Every case of one deck in one run: each row's damaged copy of exg_inv_2 (mutate_gds.py on the
+# built GDS) renamed drc_<name>, all through scripts/drc.tcl at once (one GDS with each copy alone
+# and its abutment array, one run of the deck, a verdict line per cell, each violation put on the
+# copy it lies in). Done once per deck and test run; returns the report.
+proc drc_cases_run {deck} {
+    if {[info exists ::drc_cases_report($deck)]} { return $::drc_cases_report($deck) }
+    make_ok cell C=exg_inv_2
+    set d [rundir drc_cases_$deck]
+    set cells {}
+    set files {}
+    foreach row $::drc_rows {
+        lassign $row name dk expect ops
+        if {$dk ne $deck} continue
+        set c [drc_case_cell $name]
         sh {*}[kit::kpy] $::top/tests/cases/mutate_gds.py -rd src=$::top/build/exg_inv_2/exg_inv_2.gds \
-            -rd dst=$d/exg_inv_2.gds -rd cell=exg_inv_2 -rd ops=$ops
-        lassign [sh_status tclsh $::top/scripts/drc.tcl exg_inv_2 $d/run -gds $d/exg_inv_2.gds -deck $deck] code out
-        set r [slurp $d/run/drc_report.txt]
+            -rd dst=$d/$c.gds -rd cell=exg_inv_2 -rd ops=$ops -rd rename=$c
+        lappend cells $c
+        lappend files $d/$c.gds
+    }
+    lassign [sh_status tclsh $::top/scripts/drc.tcl $cells $d/run -gds $files -deck $deck] code out
+    set r [slurp $d/run/drc_report.txt]
+    # every violation lies in one of the copies
+    check {![regexp {not put on a cell} $r]} "a violation of the $deck cases was put on no copy:\n$r"
+    return [set ::drc_cases_report($deck) $r]
+}
+proc drc_case_cell {name} { return drc_[string map {. _} $name] }
+
+# One test per case row: its copy's verdict line in its deck's run.
+foreach row $drc_rows {
+    lassign $row name deck expect ops
+    test drc_case_$name [list apply {{name deck expect} {
+        set r [drc_cases_run $deck]
+        set c [drc_case_cell $name]
+        check {[regexp -line "^DRC $c: (PASS|FAIL.*)$" $r -> verdict]} "no verdict for $c in the run:\n$r"
         if {$expect eq "clean"} {
-            check {$code == 0} "expected clean, got:\n$r"
+            check {$verdict eq "PASS"} "expected clean, got: $verdict"
         } else {
-            check {$code != 0} "damaged copy passed DRC:\n$r"
-            check {[regexp "(kit DRC|own deck) '?[string map {. \\.} $expect]'?: \[1-9\]" $r]} "failed, but not with $expect:\n$r"
+            check {[regexp "^FAIL \\(.*\\m$deck [string map {. \\.} $expect] \[1-9\]" $verdict]} "expected $deck $expect, got: $verdict"
         }
-    }} $name $deck $expect $ops]
+    }} $name $deck $expect]
 }
 
 # `make drc` with no C on a library of three cells (exg_inv_2 and two copies under other names,

@@ -3,8 +3,8 @@
 #   area            the prBoundary of the GDS (ours: build/<cell>/<cell>.gds; kit: its GDS), by KLayout
 #   width in sites  the same prBoundary widths over 0.48 um; the template minimum from exg::min_width
 #   pin capacitance (table "pin P", tt and ss): ours as below; the kit's, its Liberty; the
-#                   independent ranges, a fresh scripts/resim.tcl pincap run (tests/test_pincap.tcl's,
-#                   ours and the kit twin's); the gate area, from the hand-written CDL (ours:
+#                   independent ranges, a scripts/resim.tcl pincap run of this session (tests/test_pincap.tcl's,
+#                   ours and the kit twin's: the main job's when it passed the datasheet step, else a fresh one); the gate area, from the hand-written CDL (ours:
 #                   netlist/<cell>.cdl; the kit's: its CDL) instead of the extracted netlists; the
 #                   wiring, from the R+C netlist (within the parasitic gate's 2 %) instead of the C-only
 #                   one; the share, from the page's own figures; the peer sentence, from the page's

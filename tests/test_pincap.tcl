@@ -26,6 +26,10 @@ proc pc::tsv {cell corner {kit 0}} {
     variable runs
     set key $cell,$corner,$kit
     if {![info exists runs($key)]} {
+        # the main job of this session ran the same bench for the datasheet (mk/doc.mk: the same
+        # command, netlist and corner) and passed that step: its table is this session's
+        set main [file join $::top build resim pincap_${cell}_$corner[expr {$kit ? "_kit" : ""}] pincap.tsv]
+        if {[session_signoff_ok $cell datasheet] && [file exists $main]} { return [set runs($key) $main] }
         if {!$kit} { make_ok [file join $::top build $cell cell.done] }
         set d [rundir pincap_${cell}_$corner[expr {$kit ? "_kit" : ""}]]
         sh tclsh $::top/scripts/resim.tcl pincap $cell $corner -dir $d {*}[expr {$kit ? "-kit" : ""}]

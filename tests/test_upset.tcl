@@ -194,7 +194,8 @@ proc upset_t::direct {dir corner jobs report} {
     set decks {}
     for {set k 0} {$k < [llength $parts]} {incr k 6} {
         set deck [file join $dir direct_${corner}_[expr {$k / 6}].cir]
-        spit $deck "$head[join [lrange $parts $k [expr {$k + 5}]] {}].tran 1p [expr {$ts + 400e-12}]\n.control\npre_osdi [kit osdi]\nset num_threads=1\nrun\n.endc\n.end\n"
+        # 2 ps steps, as the bench (its 1 ps moved Qcrit by < 0.05 %; the window here is +-5 %)
+        spit $deck "$head[join [lrange $parts $k [expr {$k + 5}]] {}].tran 2p [expr {$ts + 400e-12}]\n.control\npre_osdi [kit osdi]\nset num_threads=1\nrun\n.endc\n.end\n"
         lappend decks $deck
     }
     set vals {}

@@ -1,6 +1,6 @@
 /* extraguard Liberty: exg_inv_2 at corner ff
    generator      scripts/char.tcl, ngspice-45, one session, one thread
-   inputs         as at git 5bec964274dd (their last commit):
+   inputs         as at git 30b11d00f821 (their last commit):
                   layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
                   scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
                   scripts/library.tcl scripts/kit.tcl
@@ -102,11 +102,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0142539, 0.0515013, 0.0744215, 0.112193, 0.17537, 0.28062, 0.45601", \
-            "0.0238118, 0.0851682, 0.112585, 0.153285, 0.217777, 0.323391, 0.498873", \
-            "0.0276997, 0.10752, 0.141078, 0.18781, 0.257049, 0.365147, 0.541331", \
-            "0.0312004, 0.138149, 0.182473, 0.241613, 0.323588, 0.442222, 0.624518", \
-            "0.0319382, 0.176386, 0.236846, 0.316633, 0.42327, 0.56806, 0.773571", \
+            "0.0142539, 0.0514987, 0.0744427, 0.112228, 0.175435, 0.280722, 0.456169", \
+            "0.0238118, 0.0851682, 0.112576, 0.153277, 0.217774, 0.323395, 0.499058", \
+            "0.0276997, 0.10752, 0.141078, 0.187787, 0.257031, 0.365137, 0.541336", \
+            "0.0312004, 0.138149, 0.182473, 0.241613, 0.323533, 0.442168, 0.624485", \
+            "0.0319382, 0.176386, 0.236846, 0.316633, 0.42327, 0.56806, 0.773452", \
             "0.0249062, 0.219669, 0.30226, 0.41176, 0.557465, 0.74991, 1.00786", \
             "0.000113, 0.260659, 0.373088, 0.522997, 0.723275, 0.988031, 1.33658" \
           );
@@ -115,11 +115,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00918221, 0.0558524, 0.08926, 0.144898, 0.238225, 0.393794, 0.653075", \
-            "0.0220448, 0.0720397, 0.101957, 0.153042, 0.242141, 0.395035, 0.653264", \
-            "0.0311179, 0.0905543, 0.120913, 0.170175, 0.25483, 0.402171, 0.655934", \
-            "0.0460955, 0.122625, 0.15708, 0.208354, 0.290831, 0.430284, 0.672904", \
-            "0.0712544, 0.174009, 0.217835, 0.278174, 0.36666, 0.504855, 0.735191", \
+            "0.00918221, 0.055873, 0.0893221, 0.145014, 0.238405, 0.39407, 0.653272", \
+            "0.0220448, 0.0720397, 0.101937, 0.153022, 0.242264, 0.395267, 0.653743", \
+            "0.0311179, 0.0905543, 0.120913, 0.170051, 0.254781, 0.402285, 0.656139", \
+            "0.0460955, 0.122625, 0.15708, 0.208354, 0.290499, 0.430121, 0.672854", \
+            "0.0712544, 0.174009, 0.217835, 0.278174, 0.36666, 0.504855, 0.73468", \
             "0.114933, 0.254731, 0.313334, 0.391916, 0.500171, 0.653892, 0.887399", \
             "0.194923, 0.38357, 0.463683, 0.569926, 0.712925, 0.90639, 1.17645" \
           );
@@ -128,11 +128,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0158731, 0.0555948, 0.0798719, 0.119853, 0.186712, 0.298092, 0.483694", \
-            "0.0295941, 0.0928474, 0.121973, 0.165329, 0.233828, 0.345654, 0.531328", \
-            "0.0377737, 0.118748, 0.153893, 0.203422, 0.277164, 0.392014, 0.578604", \
-            "0.0499072, 0.157149, 0.202626, 0.264212, 0.350772, 0.476993, 0.670841", \
-            "0.0679562, 0.211896, 0.272859, 0.354286, 0.464707, 0.616913, 0.835186", \
+            "0.0158731, 0.0555952, 0.0798795, 0.119863, 0.186742, 0.29815, 0.483784", \
+            "0.0295941, 0.0928474, 0.121973, 0.165333, 0.233836, 0.345698, 0.531432", \
+            "0.0377737, 0.118748, 0.153893, 0.203422, 0.277151, 0.392017, 0.578609", \
+            "0.0499072, 0.157149, 0.202626, 0.264212, 0.350772, 0.476984, 0.670844", \
+            "0.0679562, 0.211896, 0.272859, 0.354286, 0.464707, 0.616913, 0.835183", \
             "0.0954824, 0.289093, 0.371607, 0.48167, 0.629596, 0.827789, 1.09759", \
             "0.139671, 0.398769, 0.51074, 0.66012, 0.860909, 1.1286, 1.48552" \
           );
@@ -141,11 +141,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00893169, 0.0563309, 0.0899445, 0.146022, 0.240141, 0.397051, 0.658568", \
-            "0.0213617, 0.0732188, 0.103922, 0.155571, 0.245124, 0.398801, 0.658887", \
-            "0.0303172, 0.0913563, 0.122922, 0.173649, 0.259466, 0.407569, 0.66254", \
-            "0.0452229, 0.122616, 0.158412, 0.211812, 0.296803, 0.438744, 0.682879", \
-            "0.0703201, 0.172968, 0.217626, 0.280161, 0.372342, 0.515413, 0.750558", \
+            "0.00893169, 0.0563501, 0.0899718, 0.146067, 0.240233, 0.397236, 0.658818", \
+            "0.0213617, 0.0732188, 0.103876, 0.155557, 0.245213, 0.398927, 0.659211", \
+            "0.0303172, 0.0913563, 0.122922, 0.173649, 0.259395, 0.407636, 0.662783", \
+            "0.0452229, 0.122616, 0.158412, 0.211812, 0.296803, 0.438626, 0.682839", \
+            "0.0703201, 0.172968, 0.217626, 0.280161, 0.372342, 0.515413, 0.750303", \
             "0.113975, 0.252866, 0.311502, 0.391154, 0.502508, 0.662419, 0.904885", \
             "0.193827, 0.381846, 0.460957, 0.566663, 0.71095, 0.909047, 1.18857" \
           );
@@ -157,11 +157,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00539091, 0.00674503, 0.00687533, 0.00695586, 0.00700636, 0.00703617, 0.00705393", \
-            "0.00637185, 0.00628524, 0.00646243, 0.00664043, 0.00678969, 0.00689994, 0.00697405", \
-            "0.00799461, 0.00670724, 0.00667701, 0.00673073, 0.00682051, 0.00691012, 0.00698123", \
-            "0.0116372, 0.00849926, 0.00797622, 0.00760222, 0.00738005, 0.0072613, 0.00720595", \
-            "0.0194352, 0.0136016, 0.0121772, 0.0108621, 0.00975493, 0.00892219, 0.00833226", \
+            "0.00539091, 0.00673675, 0.00686649, 0.00694688, 0.00699347, 0.00701674, 0.00702332", \
+            "0.00637185, 0.00628524, 0.00645878, 0.00662793, 0.00675235, 0.00685422, 0.00692634", \
+            "0.00799461, 0.00670724, 0.00667701, 0.00672664, 0.00680636, 0.0068514, 0.00689969", \
+            "0.0116372, 0.00849926, 0.00797622, 0.00760222, 0.00736847, 0.0072409, 0.00711584", \
+            "0.0194352, 0.0136016, 0.0121772, 0.0108621, 0.00975493, 0.00892219, 0.00830536", \
             "0.0356178, 0.0261326, 0.0232188, 0.0201944, 0.0172518, 0.0146322, 0.012491", \
             "0.0686424, 0.0546264, 0.0495147, 0.0436958, 0.0374549, 0.0312512, 0.0255142" \
           );
@@ -170,11 +170,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00387686, 0.00554066, 0.0056923, 0.00578914, 0.00584829, 0.00588375, 0.00590536", \
-            "0.00457254, 0.00484708, 0.00511573, 0.00536366, 0.00556202, 0.00570375, 0.00579926", \
-            "0.00610804, 0.00508935, 0.00517229, 0.00533289, 0.00550877, 0.00565897, 0.00577056", \
-            "0.00969649, 0.00660642, 0.00620305, 0.00596919, 0.005883, 0.00588169, 0.00590998", \
-            "0.0175149, 0.0113071, 0.00995973, 0.0087898, 0.0078718, 0.00723169, 0.00681624", \
+            "0.00387686, 0.0055363, 0.00568843, 0.0057832, 0.00584043, 0.00587265, 0.00588972", \
+            "0.00457254, 0.00484708, 0.00511037, 0.00535011, 0.00553549, 0.00567986, 0.00577134", \
+            "0.00610804, 0.00508935, 0.00517229, 0.00533289, 0.00549642, 0.0056159, 0.00573026", \
+            "0.00969649, 0.00660642, 0.00620305, 0.00596919, 0.005883, 0.005865, 0.00583402", \
+            "0.0175149, 0.0113071, 0.00995973, 0.0087898, 0.0078718, 0.00723169, 0.0067937", \
             "0.033843, 0.0233692, 0.020337, 0.0173509, 0.0145894, 0.0122421, 0.010401", \
             "0.0672427, 0.0515832, 0.0459482, 0.0397369, 0.0333906, 0.0273931, 0.0220727" \
           );
@@ -186,11 +186,11 @@ library (extraguard_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0101077;
-      rise_capacitance : 0.0102185;
-      rise_capacitance_range (0.00879668, 0.012005);
-      fall_capacitance : 0.00999696;
-      fall_capacitance_range (0.00847928, 0.0118325);
+      capacitance : 0.0101098;
+      rise_capacitance : 0.0102206;
+      rise_capacitance_range (0.00879666, 0.012005);
+      fall_capacitance : 0.00999909;
+      fall_capacitance_range (0.00847952, 0.0118325);
     }
   }
 }

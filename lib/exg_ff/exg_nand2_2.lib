@@ -1,6 +1,6 @@
 /* extraguard Liberty: exg_nand2_2 at corner ff
    generator      scripts/char.tcl, ngspice-45, one session, one thread
-   inputs         as at git 5bec964274dd (their last commit):
+   inputs         as at git 30b11d00f821 (their last commit):
                   layout/exg_nand2_2.mag netlist/exg_nand2_2.cdl lef/exg_nand2_2.lef
                   netlist/cells.tsv scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
                   scripts/library.tcl scripts/kit.tcl
@@ -110,11 +110,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0199653, 0.0567816, 0.0803405, 0.119158, 0.184056, 0.292143, 0.472235", \
-            "0.0352492, 0.0916415, 0.119045, 0.160358, 0.226353, 0.334728, 0.514889", \
-            "0.0423559, 0.115338, 0.148485, 0.195433, 0.265802, 0.376393, 0.55716", \
-            "0.0499138, 0.147961, 0.191527, 0.250475, 0.333116, 0.453756, 0.640188", \
-            "0.0551379, 0.188427, 0.247908, 0.327305, 0.434348, 0.580714, 0.789738", \
+            "0.0199653, 0.0567794, 0.0803593, 0.119199, 0.18411, 0.29222, 0.472432", \
+            "0.0352492, 0.0916415, 0.119036, 0.160351, 0.22635, 0.334743, 0.514944", \
+            "0.0423559, 0.115338, 0.148485, 0.195414, 0.265786, 0.376391, 0.557162", \
+            "0.0499138, 0.147961, 0.191527, 0.250475, 0.333076, 0.453705, 0.640156", \
+            "0.0551379, 0.188427, 0.247908, 0.327305, 0.434348, 0.580714, 0.789635", \
             "0.0518289, 0.233079, 0.314748, 0.424001, 0.570272, 0.764369, 1.02567", \
             "0.026879, 0.272468, 0.384135, 0.534232, 0.736034, 1.00336, 1.35621" \
           );
@@ -123,11 +123,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0135466, 0.0620504, 0.096272, 0.153147, 0.248475, 0.407352, 0.672123", \
-            "0.0288236, 0.0773059, 0.108072, 0.160616, 0.25201, 0.408446, 0.672287", \
-            "0.0401946, 0.0958522, 0.126753, 0.177263, 0.264156, 0.415127, 0.67471", \
-            "0.0585798, 0.129275, 0.163495, 0.215387, 0.299603, 0.442348, 0.690909", \
-            "0.0882309, 0.183513, 0.226415, 0.286527, 0.375972, 0.516296, 0.751955", \
+            "0.0135466, 0.0620835, 0.0962895, 0.153257, 0.248616, 0.407471, 0.672583", \
+            "0.0288236, 0.0773059, 0.108033, 0.160605, 0.252122, 0.408496, 0.672532", \
+            "0.0401946, 0.0958522, 0.126753, 0.177129, 0.264107, 0.41532, 0.675069", \
+            "0.0585798, 0.129275, 0.163495, 0.215387, 0.299278, 0.442285, 0.690857", \
+            "0.0882309, 0.183513, 0.226415, 0.286527, 0.375972, 0.516296, 0.751592", \
             "0.136889, 0.269467, 0.326605, 0.404288, 0.511967, 0.667034, 0.903867", \
             "0.219928, 0.406187, 0.485278, 0.590162, 0.731992, 0.925239, 1.19685" \
           );
@@ -136,12 +136,12 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0311145, 0.101485, 0.147858, 0.224324, 0.352205, 0.565243, 0.920244", \
-            "0.0508797, 0.13499, 0.183329, 0.260794, 0.389079, 0.602325, 0.957461", \
-            "0.0628487, 0.161775, 0.214264, 0.295014, 0.425024, 0.638755, 0.993998", \
-            "0.080102, 0.20377, 0.264995, 0.354856, 0.492567, 0.710696, 1.06728", \
-            "0.106585, 0.26615, 0.342115, 0.44973, 0.606781, 0.842253, 1.21011", \
-            "0.150022, 0.358197, 0.455406, 0.590803, 0.782596, 1.05733, 1.46278", \
+            "0.0311145, 0.101494, 0.147865, 0.224354, 0.35226, 0.565324, 0.920322", \
+            "0.0508797, 0.134983, 0.183327, 0.260796, 0.389125, 0.602417, 0.957584", \
+            "0.0628487, 0.161775, 0.214237, 0.294996, 0.425014, 0.6388, 0.994123", \
+            "0.080102, 0.20377, 0.264995, 0.354856, 0.492541, 0.710691, 1.06728", \
+            "0.106585, 0.26615, 0.342115, 0.44973, 0.606781, 0.842231, 1.21009", \
+            "0.150022, 0.358197, 0.455406, 0.590803, 0.782596, 1.05733, 1.46271", \
             "0.220736, 0.49596, 0.62295, 0.797684, 1.04141, 1.3822, 1.86496" \
           );
         }
@@ -149,12 +149,12 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0187901, 0.110684, 0.173912, 0.278521, 0.453684, 0.74562, 1.23218", \
-            "0.0301452, 0.119035, 0.17923, 0.28106, 0.454459, 0.745733, 1.23217", \
-            "0.0399438, 0.132962, 0.191661, 0.290281, 0.459552, 0.747559, 1.23251", \
-            "0.05767, 0.160767, 0.220598, 0.317215, 0.480645, 0.760133, 1.23758", \
-            "0.0884186, 0.209182, 0.274751, 0.375326, 0.537787, 0.807819, 1.26872", \
-            "0.137318, 0.288788, 0.365189, 0.478601, 0.651542, 0.924641, 1.37319", \
+            "0.0187901, 0.110745, 0.173989, 0.278596, 0.453893, 0.745752, 1.23269", \
+            "0.0301452, 0.118994, 0.179208, 0.281185, 0.454709, 0.745971, 1.23293", \
+            "0.0399438, 0.132962, 0.191634, 0.290226, 0.459609, 0.747703, 1.23276", \
+            "0.05767, 0.160767, 0.220598, 0.317215, 0.480564, 0.76019, 1.23807", \
+            "0.0884186, 0.209182, 0.274751, 0.375326, 0.537787, 0.807581, 1.26864", \
+            "0.137318, 0.288788, 0.365189, 0.478601, 0.651542, 0.924641, 1.37242", \
             "0.220088, 0.417874, 0.512699, 0.64796, 0.847597, 1.14579, 1.60791" \
           );
         }
@@ -167,11 +167,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.019989, 0.0568068, 0.0803766, 0.119214, 0.184146, 0.292291, 0.47248", \
-            "0.0352718, 0.0916646, 0.119079, 0.16041, 0.226438, 0.334871, 0.51513", \
-            "0.0423794, 0.115354, 0.148524, 0.195486, 0.265886, 0.376531, 0.557395", \
-            "0.0499287, 0.147979, 0.19156, 0.250539, 0.333202, 0.453894, 0.640416", \
-            "0.0551684, 0.188469, 0.247949, 0.327374, 0.434446, 0.580854, 0.789966", \
+            "0.019989, 0.0568045, 0.0803975, 0.119255, 0.184191, 0.292355, 0.47268", \
+            "0.0352718, 0.0916646, 0.11907, 0.160403, 0.226435, 0.334886, 0.515179", \
+            "0.0423794, 0.115354, 0.148524, 0.195467, 0.26587, 0.37653, 0.557397", \
+            "0.0499287, 0.147979, 0.19156, 0.250539, 0.333162, 0.453843, 0.640384", \
+            "0.0551684, 0.188469, 0.247949, 0.327374, 0.434446, 0.580854, 0.789865", \
             "0.0518602, 0.233121, 0.314796, 0.424047, 0.570341, 0.764499, 1.0259", \
             "0.026934, 0.272473, 0.384189, 0.534456, 0.736186, 1.00355, 1.35651" \
           );
@@ -180,11 +180,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0135467, 0.0620993, 0.0963425, 0.153252, 0.248633, 0.4076, 0.672517", \
-            "0.0288169, 0.077335, 0.108138, 0.160716, 0.252167, 0.408692, 0.672681", \
-            "0.0402035, 0.0959489, 0.126851, 0.177353, 0.2643, 0.415363, 0.675104", \
-            "0.0585861, 0.129308, 0.163563, 0.215416, 0.299744, 0.442569, 0.691291", \
-            "0.088215, 0.183678, 0.22643, 0.286676, 0.375903, 0.516729, 0.752312", \
+            "0.0135467, 0.0621311, 0.0964081, 0.153361, 0.248699, 0.407677, 0.672963", \
+            "0.0288169, 0.077335, 0.108096, 0.160703, 0.252276, 0.408787, 0.672982", \
+            "0.0402035, 0.0959489, 0.126851, 0.177223, 0.264255, 0.415566, 0.675501", \
+            "0.0585861, 0.129308, 0.163563, 0.215416, 0.299417, 0.442514, 0.691232", \
+            "0.088215, 0.183678, 0.22643, 0.286676, 0.375903, 0.516729, 0.751946", \
             "0.136898, 0.26954, 0.326667, 0.404239, 0.512158, 0.667044, 0.904499", \
             "0.21988, 0.406114, 0.485385, 0.590332, 0.732109, 0.925448, 1.19721" \
           );
@@ -193,12 +193,12 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0310982, 0.10147, 0.147842, 0.224307, 0.352188, 0.565226, 0.920227", \
-            "0.0508477, 0.13498, 0.183322, 0.260788, 0.389073, 0.602319, 0.957455", \
-            "0.0628177, 0.161769, 0.214259, 0.295013, 0.425024, 0.638756, 0.993999", \
-            "0.0800826, 0.203775, 0.264989, 0.35488, 0.492572, 0.710704, 1.06729", \
-            "0.106584, 0.26615, 0.34212, 0.449729, 0.606784, 0.842267, 1.21013", \
-            "0.150026, 0.358182, 0.455428, 0.590823, 0.782653, 1.05728, 1.46281", \
+            "0.0310982, 0.101479, 0.147849, 0.224338, 0.352244, 0.565307, 0.920305", \
+            "0.0508477, 0.134974, 0.183319, 0.26079, 0.389119, 0.602411, 0.957578", \
+            "0.0628177, 0.161769, 0.214232, 0.294995, 0.425014, 0.638801, 0.994124", \
+            "0.0800826, 0.203775, 0.264989, 0.35488, 0.492546, 0.710699, 1.06729", \
+            "0.106584, 0.26615, 0.34212, 0.449729, 0.606784, 0.842244, 1.21011", \
+            "0.150026, 0.358182, 0.455428, 0.590823, 0.782653, 1.05728, 1.46273", \
             "0.220731, 0.495963, 0.623009, 0.79772, 1.04152, 1.38224, 1.86507" \
           );
         }
@@ -206,12 +206,12 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0187872, 0.110684, 0.173912, 0.278521, 0.453684, 0.745619, 1.23218", \
-            "0.0301474, 0.119039, 0.179233, 0.281062, 0.45446, 0.745733, 1.23217", \
-            "0.0399584, 0.132954, 0.191661, 0.290282, 0.459554, 0.74756, 1.23251", \
-            "0.0576893, 0.16075, 0.220498, 0.317351, 0.480641, 0.760133, 1.23758", \
-            "0.0884428, 0.209191, 0.274549, 0.375232, 0.537696, 0.807799, 1.26872", \
-            "0.137386, 0.288605, 0.365142, 0.478488, 0.651507, 0.924132, 1.37313", \
+            "0.0187872, 0.110746, 0.17399, 0.278595, 0.453893, 0.745751, 1.23269", \
+            "0.0301474, 0.118999, 0.179211, 0.281186, 0.454707, 0.745971, 1.23293", \
+            "0.0399584, 0.132954, 0.191634, 0.290228, 0.459602, 0.747678, 1.23276", \
+            "0.0576893, 0.16075, 0.220498, 0.317351, 0.48056, 0.76019, 1.23807", \
+            "0.0884428, 0.209191, 0.274549, 0.375232, 0.537696, 0.80756, 1.26864", \
+            "0.137386, 0.288605, 0.365142, 0.478488, 0.651507, 0.924132, 1.37236", \
             "0.220106, 0.417844, 0.5125, 0.64771, 0.847003, 1.14554, 1.60708" \
           );
         }
@@ -222,11 +222,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0071767, 0.00814476, 0.00824656, 0.00832072, 0.00837581, 0.00841881, 0.00845418", \
-            "0.00729197, 0.00772429, 0.0079115, 0.0080784, 0.00821404, 0.00831541, 0.00839061", \
-            "0.0084787, 0.00797688, 0.00804055, 0.00813981, 0.0082404, 0.00832829, 0.00839874", \
-            "0.0114594, 0.00937965, 0.00904316, 0.00882073, 0.00869379, 0.00862274, 0.00858818", \
-            "0.0181627, 0.013783, 0.0126068, 0.0115438, 0.0106716, 0.0100154, 0.00953934", \
+            "0.0071767, 0.00813848, 0.00823907, 0.00831233, 0.00836448, 0.00840154, 0.00842639", \
+            "0.00729197, 0.00772429, 0.0079092, 0.00806589, 0.0081787, 0.0082749, 0.00834689", \
+            "0.0084787, 0.00797688, 0.00804055, 0.0081362, 0.00822608, 0.00827085, 0.00832448", \
+            "0.0114594, 0.00937965, 0.00904316, 0.00882073, 0.00868422, 0.00860238, 0.00849816", \
+            "0.0181627, 0.013783, 0.0126068, 0.0115438, 0.0106716, 0.0100154, 0.00951374", \
             "0.0323752, 0.0250336, 0.0224691, 0.0197696, 0.0171738, 0.0149128, 0.0130903", \
             "0.0616837, 0.0508833, 0.0464089, 0.0411262, 0.0353459, 0.0296309, 0.0244587" \
           );
@@ -235,12 +235,12 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0119179, 0.0132362, 0.0133701, 0.0134567, 0.0135115, 0.0135447, 0.013565", \
-            "0.0116808, 0.0123905, 0.0126865, 0.0129564, 0.0131719, 0.0133274, 0.0134297", \
-            "0.0124333, 0.012332, 0.0125248, 0.012767, 0.0130045, 0.013199, 0.0133429", \
-            "0.0147249, 0.0131811, 0.013032, 0.0130134, 0.0130877, 0.0132101, 0.0133295", \
-            "0.020855, 0.0165917, 0.0156973, 0.0149444, 0.0143823, 0.0140297, 0.0138327", \
-            "0.034909, 0.0263871, 0.0240117, 0.0217058, 0.0195927, 0.0178191, 0.016486", \
+            "0.0119179, 0.0132308, 0.013364, 0.0134504, 0.0135047, 0.0135369, 0.013554", \
+            "0.0116808, 0.0123851, 0.0126737, 0.0129395, 0.0131576, 0.013311, 0.0134101", \
+            "0.0124333, 0.012332, 0.0125235, 0.0127565, 0.0129775, 0.0131796, 0.0133221", \
+            "0.0147249, 0.0131811, 0.013032, 0.0130134, 0.013071, 0.0131556, 0.0132866", \
+            "0.020855, 0.0165917, 0.0156973, 0.0149444, 0.0143823, 0.0140141, 0.0137568", \
+            "0.034909, 0.0263871, 0.0240117, 0.0217058, 0.0195927, 0.0178191, 0.0164436", \
             "0.0644363, 0.0506409, 0.0457325, 0.0404745, 0.0352062, 0.0302503, 0.0258773" \
           );
         }
@@ -251,11 +251,11 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00719178, 0.00814756, 0.00824859, 0.0083212, 0.00837613, 0.00841904, 0.00845435", \
-            "0.00729702, 0.00772723, 0.00791381, 0.00807994, 0.0082148, 0.00831606, 0.0083912", \
-            "0.00848164, 0.00797911, 0.00804294, 0.00814141, 0.0082419, 0.00832971, 0.00839947", \
-            "0.0114612, 0.00938117, 0.0090447, 0.00882227, 0.00869524, 0.00862416, 0.00858997", \
-            "0.0181631, 0.0137832, 0.0126079, 0.0115443, 0.0106722, 0.0100161, 0.00953999", \
+            "0.00719178, 0.00814088, 0.00824041, 0.0083128, 0.00836415, 0.00840111, 0.0084259", \
+            "0.00729702, 0.00772723, 0.00791088, 0.00806746, 0.00817947, 0.00827557, 0.0083475", \
+            "0.00848164, 0.00797911, 0.00804294, 0.00813779, 0.00822692, 0.00827163, 0.00832456", \
+            "0.0114612, 0.00938117, 0.0090447, 0.00882227, 0.00868501, 0.0086038, 0.00849866", \
+            "0.0181631, 0.0137832, 0.0126079, 0.0115443, 0.0106722, 0.0100161, 0.00951439", \
             "0.0323738, 0.0250325, 0.0224683, 0.0197688, 0.017173, 0.0149129, 0.0130899", \
             "0.06168, 0.0508824, 0.0464062, 0.0411232, 0.0353428, 0.0296276, 0.0244556" \
           );
@@ -264,12 +264,12 @@ library (extraguard_ff) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0119174, 0.0132365, 0.0133701, 0.0134566, 0.0135106, 0.0135445, 0.013564", \
-            "0.0116756, 0.0123921, 0.0126889, 0.0129589, 0.0131745, 0.0133301, 0.0134324", \
-            "0.0124286, 0.012331, 0.0125287, 0.0127715, 0.0130098, 0.0132044, 0.0133485", \
-            "0.0147228, 0.0131816, 0.0130318, 0.0130146, 0.0130931, 0.0132157, 0.0133353", \
-            "0.0208554, 0.0165925, 0.0156993, 0.0149452, 0.0143846, 0.0140374, 0.0138415", \
-            "0.0349091, 0.0263864, 0.0240116, 0.0217059, 0.0195939, 0.0178299, 0.016493", \
+            "0.0119174, 0.0132312, 0.0133641, 0.0134503, 0.0135045, 0.013536, 0.0135531", \
+            "0.0116756, 0.0123868, 0.0126763, 0.0129422, 0.0131605, 0.0133139, 0.0134136", \
+            "0.0124286, 0.012331, 0.0125265, 0.0127606, 0.0129825, 0.0131841, 0.0133272", \
+            "0.0147228, 0.0131816, 0.0130318, 0.0130146, 0.0130772, 0.0131621, 0.0132933", \
+            "0.0208554, 0.0165925, 0.0156993, 0.0149452, 0.0143846, 0.014021, 0.0137653", \
+            "0.0349091, 0.0263864, 0.0240116, 0.0217059, 0.0195939, 0.0178299, 0.0164515", \
             "0.0644342, 0.0506379, 0.0457289, 0.0404712, 0.0352016, 0.0302444, 0.025888" \
           );
         }
@@ -280,22 +280,22 @@ library (extraguard_ff) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00992478;
-      rise_capacitance : 0.0100408;
+      capacitance : 0.00992706;
+      rise_capacitance : 0.0100433;
       rise_capacitance_range (0.00859598, 0.0119721);
-      fall_capacitance : 0.00980878;
-      fall_capacitance_range (0.00831778, 0.0116694);
+      fall_capacitance : 0.00981081;
+      fall_capacitance_range (0.00831776, 0.0116694);
     }
     pin (B) {
       direction : "input";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00995257;
-      rise_capacitance : 0.0100692;
+      capacitance : 0.00995486;
+      rise_capacitance : 0.0100718;
       rise_capacitance_range (0.00862925, 0.0120012);
-      fall_capacitance : 0.00983592;
-      fall_capacitance_range (0.00834396, 0.0116985);
+      fall_capacitance : 0.00983796;
+      fall_capacitance_range (0.00834393, 0.0116985);
     }
   }
 }

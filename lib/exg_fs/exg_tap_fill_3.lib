@@ -1,6 +1,6 @@
 /* extraguard Liberty: exg_tap_fill_3 at corner fs (a filler: no logic pins)
    generator      scripts/char.tcl, ngspice-45, one session, one thread
-   inputs         as at git 5bec964274dd (their last commit):
+   inputs         as at git 30b11d00f821 (their last commit):
                   layout/exg_tap_fill_3.mag netlist/exg_tap_fill_3.cdl lef/exg_tap_fill_3.lef
                   netlist/cells.tsv scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
                   scripts/library.tcl scripts/kit.tcl

@@ -1,6 +1,6 @@
 /* extraguard Liberty: exg_inv_2 at corner sf
    generator      scripts/char.tcl, ngspice-45, one session, one thread
-   inputs         as at git 5bec964274dd (their last commit):
+   inputs         as at git 30b11d00f821 (their last commit):
                   layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
                   scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
                   scripts/library.tcl scripts/kit.tcl
@@ -102,12 +102,12 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0180722, 0.0671855, 0.0988779, 0.151217, 0.238811, 0.384782, 0.628055", \
-            "0.0310316, 0.104828, 0.139124, 0.192611, 0.280541, 0.426618, 0.669948", \
-            "0.0353323, 0.133262, 0.173374, 0.231242, 0.321407, 0.468089, 0.711533", \
-            "0.0370261, 0.174018, 0.226659, 0.296999, 0.397247, 0.549559, 0.794766", \
-            "0.0305138, 0.224633, 0.299229, 0.394707, 0.521209, 0.696245, 0.955769", \
-            "0.0040032, 0.276418, 0.384297, 0.521586, 0.697846, 0.926326, 1.23526", \
+            "0.0180722, 0.067202, 0.0989164, 0.151291, 0.238936, 0.384887, 0.628286", \
+            "0.0310316, 0.104809, 0.139106, 0.192599, 0.280535, 0.426672, 0.670271", \
+            "0.0353323, 0.133262, 0.173343, 0.231219, 0.321385, 0.468079, 0.711781", \
+            "0.0370261, 0.174018, 0.226659, 0.296999, 0.397185, 0.549522, 0.794743", \
+            "0.0305138, 0.224633, 0.299229, 0.394707, 0.521209, 0.696119, 0.955654", \
+            "0.0040032, 0.276418, 0.384297, 0.521586, 0.697846, 0.926326, 1.23505", \
             "-0.06677, 0.309767, 0.46364, 0.662288, 0.917946, 1.24218, 1.6577" \
           );
         }
@@ -115,12 +115,12 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.010558, 0.0763243, 0.122609, 0.199261, 0.327629, 0.541577, 0.898153", \
-            "0.0260845, 0.0880849, 0.129963, 0.202736, 0.3287, 0.541742, 0.898157", \
-            "0.0374406, 0.106912, 0.146624, 0.214817, 0.335288, 0.54411, 0.898599", \
-            "0.0554072, 0.144247, 0.185198, 0.25028, 0.362557, 0.560087, 0.905028", \
-            "0.0840567, 0.208597, 0.257803, 0.327711, 0.437222, 0.621209, 0.944174", \
-            "0.131149, 0.310128, 0.37818, 0.466855, 0.589527, 0.774644, 1.07739", \
+            "0.010558, 0.0763909, 0.122725, 0.19936, 0.327715, 0.54206, 0.898912", \
+            "0.0260845, 0.0880177, 0.12992, 0.202718, 0.328953, 0.542253, 0.898684", \
+            "0.0374406, 0.106912, 0.146453, 0.214706, 0.335255, 0.544162, 0.899148", \
+            "0.0554072, 0.144247, 0.185198, 0.25028, 0.362262, 0.560018, 0.90503", \
+            "0.0840567, 0.208597, 0.257803, 0.327711, 0.437222, 0.620578, 0.94395", \
+            "0.131149, 0.310128, 0.37818, 0.466855, 0.589527, 0.774644, 1.07693", \
             "0.212236, 0.466522, 0.565549, 0.691909, 0.854294, 1.07281, 1.3891" \
           );
         }
@@ -128,11 +128,11 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0233914, 0.0879218, 0.129333, 0.19766, 0.311971, 0.502433, 0.819838", \
-            "0.0470253, 0.135556, 0.179981, 0.249733, 0.364467, 0.55505, 0.872526", \
-            "0.062673, 0.173887, 0.224189, 0.298732, 0.416077, 0.607363, 0.924897", \
-            "0.0872935, 0.23549, 0.297764, 0.384654, 0.51271, 0.710455, 1.03002", \
-            "0.126751, 0.330013, 0.412904, 0.523697, 0.677444, 0.89867, 1.23422", \
+            "0.0233914, 0.0879304, 0.129347, 0.197676, 0.31199, 0.502472, 0.819894", \
+            "0.0470253, 0.135556, 0.179978, 0.249735, 0.364499, 0.555094, 0.87262", \
+            "0.062673, 0.173887, 0.224189, 0.298732, 0.416089, 0.607388, 0.924975", \
+            "0.0872935, 0.23549, 0.297764, 0.384654, 0.512734, 0.710493, 1.03007", \
+            "0.126751, 0.330013, 0.412904, 0.523697, 0.677444, 0.89867, 1.23425", \
             "0.192, 0.471933, 0.586598, 0.736998, 0.937791, 1.21062, 1.59613", \
             "0.304451, 0.687666, 0.847188, 1.05652, 1.33263, 1.6962, 2.18375" \
           );
@@ -141,11 +141,11 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0119225, 0.0917087, 0.147496, 0.239893, 0.394626, 0.652516, 1.08233", \
-            "0.0266026, 0.104406, 0.155884, 0.244106, 0.396024, 0.652745, 1.08234", \
-            "0.0376635, 0.123251, 0.173271, 0.2575, 0.403854, 0.655824, 1.08295", \
-            "0.0554138, 0.1596, 0.211547, 0.294249, 0.433641, 0.674539, 1.0911", \
-            "0.0839915, 0.221872, 0.282062, 0.370382, 0.509791, 0.740241, 1.13596", \
+            "0.0119225, 0.0917302, 0.147536, 0.239922, 0.394738, 0.652644, 1.08262", \
+            "0.0266026, 0.104406, 0.155864, 0.244132, 0.396169, 0.652971, 1.08272", \
+            "0.0376635, 0.123251, 0.173271, 0.257448, 0.40394, 0.655911, 1.08332", \
+            "0.0554138, 0.1596, 0.211547, 0.294249, 0.433525, 0.674461, 1.09144", \
+            "0.0839915, 0.221872, 0.282062, 0.370382, 0.509791, 0.740241, 1.13584", \
             "0.131136, 0.321489, 0.399146, 0.505384, 0.659324, 0.894768, 1.27749", \
             "0.212394, 0.476782, 0.58389, 0.724713, 0.915979, 1.18463, 1.58672" \
           );
@@ -157,12 +157,12 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00467145, 0.00569214, 0.00573996, 0.00576389, 0.00577546, 0.00578096, 0.00578377", \
-            "0.00457271, 0.00518614, 0.00536353, 0.00550505, 0.00560722, 0.00567564, 0.00571964", \
-            "0.00495034, 0.00506237, 0.00522183, 0.00537963, 0.00551359, 0.00561205, 0.00567908", \
-            "0.00594213, 0.00523868, 0.00525942, 0.0053428, 0.00545289, 0.00555711, 0.00563948", \
-            "0.00825027, 0.00627694, 0.00597812, 0.00578114, 0.00569086, 0.00567745, 0.00569917", \
-            "0.0132849, 0.00936787, 0.00849038, 0.00769324, 0.00703697, 0.00656731, 0.00626822", \
+            "0.00467145, 0.0056863, 0.00573449, 0.00575599, 0.00576341, 0.00576356, 0.00575499", \
+            "0.00457271, 0.00518499, 0.00535889, 0.00548427, 0.0055763, 0.00564469, 0.00567959", \
+            "0.00495034, 0.00506237, 0.00522033, 0.00537587, 0.00548402, 0.0055561, 0.00562314", \
+            "0.00594213, 0.00523868, 0.00525942, 0.0053428, 0.00544684, 0.0055189, 0.00553906", \
+            "0.00825027, 0.00627694, 0.00597812, 0.00578114, 0.00569086, 0.00567131, 0.00565886", \
+            "0.0132849, 0.00936787, 0.00849038, 0.00769324, 0.00703697, 0.00656731, 0.0062615", \
             "0.0238701, 0.0171368, 0.0152587, 0.0133553, 0.011532, 0.00992945, 0.00864559" \
           );
         }
@@ -170,11 +170,11 @@ library (extraguard_sf) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00317669, 0.00457938, 0.00466338, 0.00471212, 0.00474035, 0.00475706, 0.00476651", \
-            "0.0029042, 0.00385747, 0.00412681, 0.00434356, 0.00450151, 0.00460781, 0.004676", \
-            "0.00324693, 0.00361507, 0.00387261, 0.00412775, 0.00434108, 0.00449863, 0.00460581", \
-            "0.00421937, 0.00367513, 0.00378165, 0.00396609, 0.00417926, 0.00436873, 0.004515", \
-            "0.00655567, 0.00462461, 0.00438458, 0.0042706, 0.00428326, 0.0043787, 0.00449271", \
+            "0.00317669, 0.00457806, 0.0046612, 0.00470941, 0.00473714, 0.00475148, 0.00475856", \
+            "0.0029042, 0.00385747, 0.00411844, 0.00433293, 0.00449205, 0.00459692, 0.00466215", \
+            "0.00324693, 0.00361507, 0.00387261, 0.0041219, 0.00432505, 0.00448494, 0.00459061", \
+            "0.00421937, 0.00367513, 0.00378165, 0.00396609, 0.00417165, 0.00433481, 0.00448845", \
+            "0.00655567, 0.00462461, 0.00438458, 0.0042706, 0.00428326, 0.0043787, 0.00443698", \
             "0.0117252, 0.0076569, 0.00680677, 0.00606561, 0.0054937, 0.00512936, 0.0049423", \
             "0.0226582, 0.0154592, 0.0135339, 0.0116338, 0.00986001, 0.00834598, 0.00717696" \
           );
@@ -186,11 +186,11 @@ library (extraguard_sf) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.00938999;
-      rise_capacitance : 0.00943417;
+      capacitance : 0.00939256;
+      rise_capacitance : 0.00943679;
       rise_capacitance_range (0.00828844, 0.0115397);
-      fall_capacitance : 0.00934581;
-      fall_capacitance_range (0.00808073, 0.0113558);
+      fall_capacitance : 0.00934832;
+      fall_capacitance_range (0.00807953, 0.0113558);
     }
   }
 }

@@ -1,6 +1,6 @@
 /* extraguard Liberty: exg_inv_2 at corner tt
    generator      scripts/char.tcl, ngspice-45, one session, one thread
-   inputs         as at git 5bec964274dd (their last commit):
+   inputs         as at git 30b11d00f821 (their last commit):
                   layout/exg_inv_2.mag netlist/exg_inv_2.cdl lef/exg_inv_2.lef netlist/cells.tsv
                   scripts/cell.tcl mk/char.mk scripts/char.tcl scripts/liberty.tcl
                   scripts/library.tcl scripts/kit.tcl
@@ -102,12 +102,12 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.019738, 0.0751357, 0.111012, 0.170242, 0.269359, 0.434521, 0.709773", \
-            "0.0360902, 0.115278, 0.153565, 0.213841, 0.31327, 0.478549, 0.753871", \
-            "0.0438716, 0.146804, 0.190669, 0.255044, 0.356451, 0.522241, 0.797654", \
-            "0.0525779, 0.194302, 0.250373, 0.326715, 0.437633, 0.608502, 0.885384", \
-            "0.0600959, 0.258908, 0.336684, 0.437677, 0.573994, 0.766363, 1.05636", \
-            "0.0616061, 0.338805, 0.449734, 0.592246, 0.777511, 1.02187, 1.35902", \
+            "0.019738, 0.0751415, 0.111029, 0.170281, 0.269433, 0.434668, 0.710076", \
+            "0.0360902, 0.115263, 0.153558, 0.213832, 0.313268, 0.478713, 0.753972", \
+            "0.0438716, 0.146804, 0.190639, 0.255014, 0.356436, 0.522234, 0.79789", \
+            "0.0525779, 0.194302, 0.250373, 0.326715, 0.437581, 0.608471, 0.885381", \
+            "0.0600959, 0.258908, 0.336684, 0.437677, 0.573994, 0.766258, 1.05628", \
+            "0.0616061, 0.338805, 0.449734, 0.592246, 0.777511, 1.02187, 1.35888", \
             "0.04679, 0.428372, 0.585413, 0.789208, 1.05333, 1.39241, 1.83385" \
           );
         }
@@ -115,12 +115,12 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0114638, 0.0859177, 0.138078, 0.224428, 0.36903, 0.610034, 1.01171", \
-            "0.0269127, 0.0970006, 0.144856, 0.227521, 0.369927, 0.610157, 1.0117", \
-            "0.0383092, 0.115364, 0.160806, 0.238828, 0.375935, 0.612216, 1.01205", \
-            "0.0564098, 0.152199, 0.198279, 0.272997, 0.401524, 0.62692, 1.01772", \
-            "0.0853465, 0.216161, 0.270244, 0.348767, 0.473827, 0.684901, 1.054", \
-            "0.132976, 0.318019, 0.390513, 0.486937, 0.624101, 0.834232, 1.18177", \
+            "0.0114638, 0.0859368, 0.138149, 0.2246, 0.369295, 0.610321, 1.01197", \
+            "0.0269127, 0.0969314, 0.144812, 0.227635, 0.370112, 0.610292, 1.01253", \
+            "0.0383092, 0.115364, 0.160666, 0.238748, 0.375898, 0.612638, 1.0127", \
+            "0.0564098, 0.152199, 0.198279, 0.272997, 0.401404, 0.626814, 1.01839", \
+            "0.0853465, 0.216161, 0.270244, 0.348767, 0.473827, 0.684375, 1.05378", \
+            "0.132976, 0.318019, 0.390513, 0.486937, 0.624101, 0.834232, 1.181", \
             "0.215096, 0.475467, 0.578886, 0.711855, 0.8874, 1.12756, 1.48507" \
           );
         }
@@ -128,11 +128,11 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0216102, 0.0789684, 0.115608, 0.176092, 0.277302, 0.445949, 0.727008", \
-            "0.0419064, 0.124182, 0.164224, 0.226439, 0.32818, 0.496936, 0.778041", \
-            "0.0541144, 0.159275, 0.205412, 0.272856, 0.37778, 0.54756, 0.828774", \
-            "0.0717513, 0.214038, 0.272266, 0.352411, 0.468844, 0.646262, 0.930352", \
-            "0.0971686, 0.294645, 0.37357, 0.477758, 0.620338, 0.822564, 1.1249", \
+            "0.0216102, 0.0789784, 0.115624, 0.176115, 0.277316, 0.446003, 0.727066", \
+            "0.0419064, 0.124182, 0.164228, 0.226449, 0.328194, 0.49698, 0.778163", \
+            "0.0541144, 0.159275, 0.205412, 0.272861, 0.377793, 0.547582, 0.828844", \
+            "0.0717513, 0.214038, 0.272266, 0.352411, 0.468864, 0.646295, 0.930403", \
+            "0.0971686, 0.294645, 0.37357, 0.477758, 0.620338, 0.822564, 1.12493", \
             "0.13437, 0.40861, 0.519385, 0.663257, 0.853047, 1.10752, 1.46177", \
             "0.190769, 0.568128, 0.723897, 0.926805, 1.19209, 1.53749, 1.99446" \
           );
@@ -141,11 +141,11 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0110947, 0.082405, 0.132419, 0.215324, 0.354187, 0.585626, 0.971359", \
-            "0.0256958, 0.096168, 0.141994, 0.220487, 0.356113, 0.586004, 0.971377", \
-            "0.0367277, 0.115241, 0.160111, 0.235136, 0.365258, 0.590015, 0.972326", \
-            "0.0544124, 0.151513, 0.198688, 0.272954, 0.397374, 0.611466, 0.982629", \
-            "0.0828639, 0.213627, 0.269057, 0.349564, 0.474918, 0.681076, 1.03289", \
+            "0.0110947, 0.0824461, 0.132482, 0.21542, 0.354259, 0.585888, 0.971529", \
+            "0.0256958, 0.096168, 0.141957, 0.220544, 0.356232, 0.586141, 0.971777", \
+            "0.0367277, 0.115241, 0.160111, 0.235053, 0.365231, 0.59026, 0.972578", \
+            "0.0544124, 0.151513, 0.198688, 0.272954, 0.397195, 0.611368, 0.982753", \
+            "0.0828639, 0.213627, 0.269057, 0.349564, 0.474918, 0.681076, 1.03273", \
             "0.129781, 0.312849, 0.385882, 0.484223, 0.624685, 0.837391, 1.1807", \
             "0.21051, 0.467526, 0.570006, 0.702956, 0.880857, 1.12797, 1.4922" \
           );
@@ -157,12 +157,12 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00447103, 0.00556539, 0.00562591, 0.00565836, 0.00567589, 0.00568512, 0.00569038", \
-            "0.00436806, 0.00501406, 0.00521019, 0.00536986, 0.0054873, 0.00556659, 0.00561721", \
-            "0.00474571, 0.00487272, 0.00504687, 0.00522442, 0.00537685, 0.00549086, 0.00556903", \
-            "0.00574115, 0.00503825, 0.00506629, 0.00516363, 0.0052923, 0.00541595, 0.00551503", \
-            "0.00806239, 0.00607172, 0.0057752, 0.00558352, 0.00550538, 0.0055108, 0.00555287", \
-            "0.0131283, 0.00916501, 0.00828303, 0.00748523, 0.0068343, 0.00637555, 0.00609442", \
+            "0.00447103, 0.00556127, 0.00562153, 0.00565218, 0.00566677, 0.00567123, 0.00566811", \
+            "0.00436806, 0.00501265, 0.00520431, 0.00535149, 0.00546542, 0.00554402, 0.00558799", \
+            "0.00474571, 0.00487272, 0.00504548, 0.00521894, 0.00534796, 0.00545062, 0.00552871", \
+            "0.00574115, 0.00503825, 0.00506629, 0.00516363, 0.00528454, 0.00537419, 0.00544169", \
+            "0.00806239, 0.00607172, 0.0057752, 0.00558352, 0.00550538, 0.00550352, 0.00550181", \
+            "0.0131283, 0.00916501, 0.00828303, 0.00748523, 0.0068343, 0.00637555, 0.00607574", \
             "0.023785, 0.0169646, 0.015066, 0.0131482, 0.0113184, 0.00971833, 0.00844496" \
           );
         }
@@ -170,11 +170,11 @@ library (extraguard_tt) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00341654, 0.00469658, 0.00476175, 0.00479772, 0.0048185, 0.00482941, 0.00483599", \
-            "0.00311124, 0.00405556, 0.00429578, 0.00448218, 0.00461539, 0.00470415, 0.0047609", \
-            "0.00343368, 0.00382926, 0.00406966, 0.00429735, 0.00448117, 0.00461407, 0.00470306", \
-            "0.00436722, 0.00387302, 0.00398398, 0.00415873, 0.00434846, 0.00451055, 0.00463181", \
-            "0.00662539, 0.00476208, 0.00454179, 0.00444414, 0.00445845, 0.00453896, 0.00463088", \
+            "0.00341654, 0.00469499, 0.00475899, 0.0047944, 0.00481347, 0.00482262, 0.00482564", \
+            "0.00311124, 0.00405556, 0.00428854, 0.00446784, 0.0046035, 0.0046908, 0.00474333", \
+            "0.00343368, 0.00382926, 0.00406966, 0.00429312, 0.00445954, 0.00459542, 0.00468292", \
+            "0.00436722, 0.00387302, 0.00398398, 0.00415873, 0.00434248, 0.00447228, 0.00459433", \
+            "0.00662539, 0.00476208, 0.00454179, 0.00444414, 0.00445845, 0.00453896, 0.00458599", \
             "0.0116405, 0.00766199, 0.00684417, 0.00613735, 0.00559919, 0.00525607, 0.00507328", \
             "0.0222634, 0.0151745, 0.0133007, 0.0114593, 0.00975169, 0.00830318, 0.00719041" \
           );
@@ -186,11 +186,11 @@ library (extraguard_tt) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       max_transition : 2.5074;
-      capacitance : 0.0093479;
-      rise_capacitance : 0.00946436;
+      capacitance : 0.00935095;
+      rise_capacitance : 0.00946747;
       rise_capacitance_range (0.00830211, 0.0114836);
-      fall_capacitance : 0.00923143;
-      fall_capacitance_range (0.00805354, 0.0113135);
+      fall_capacitance : 0.00923443;
+      fall_capacitance_range (0.00805474, 0.0113135);
     }
   }
 }

@@ -1,6 +1,7 @@
 # mutate_gds.py -- KLayout: a damaged copy of a cell's GDS for the gate tests.
 #
 #   $PYTHON_EXE scripts/klayout_py.py tests/cases/mutate_gds.py -rd src=<gds> -rd dst=<gds> -rd cell=<name> -rd ops="<ops>"
+#            [-rd rename=<new name>]   the cell renamed after the edits (several damaged copies in one run)
 #
 # ops: ';'-separated edits in um, applied in order to the cell's own shapes (flat cell):
 #   add L/D x0 y0 x1 y1     paint a box on layer L/D
@@ -36,4 +37,6 @@ for op in [o.strip() for o in ops.split(";") if o.strip()]:
         c.shapes(li).insert(r)
     else:
         raise SystemExit("mutate_gds: unknown op " + op)
+if globals().get("rename"):
+    c.name = rename
 ly.write(dst)
