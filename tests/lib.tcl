@@ -13,6 +13,7 @@
 #                       Liberty text surgery: {start end} of the groups whose head matches RE inside
 #                       SPAN (brace matching), of a cell's group, of a pin's group
 #   tsv_rows FILE       a tab-separated file with a header line as a list of dicts (# lines skipped)
+#   session_signoff_ok CELL STEP, drc_main_report   what this session's main job made and passed
 #   exg::cells, exg::cell NAME, exg::corner NAME   from scripts/library.tcl
 set ::top [file dirname [file dirname [file normalize [info script]]]]
 # the library's cells and corners (exg::cells, exg::cell, exg::corner, exg::states)
@@ -80,6 +81,14 @@ proc session_signoff_ok {cell step} {
     set log [file join $::top build signoff $cell.log]
     if {![file exists $log] || [file mtime $log] < $::env(EXG_TEST_T0)} { return 0 }
     return [regexp -line "^==== step [string map {+ {\+}} $step]: ok " [slurp $log]]
+}
+
+# The main job's library DRC of this session (make drc: every cell, one run of each deck, a verdict
+# line "DRC <cell>: PASS" per cell), when it passed; "" otherwise.
+proc drc_main_report {} {
+    set f [file join $::top build drc library drc_report.txt]
+    if {[session_signoff_ok drc drc] && [file exists $f]} { return [slurp $f] }
+    return ""
 }
 
 proc lib_spans {text span re} {

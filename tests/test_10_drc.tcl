@@ -3,14 +3,6 @@
 # through scripts/drc.tcl in one run, a verdict per copy); `make drc` with no C takes every cell of
 # the layout folder in one run and names the cell a violation belongs to.
 
-# The main job's library DRC of this session (make drc: every cell, one run of each deck, a verdict
-# line per cell), when it passed; "" otherwise.
-proc drc_main_report {} {
-    set f [file join $::top build drc library drc_report.txt]
-    if {[session_signoff_ok drc drc] && [file exists $f]} { return [slurp $f] }
-    return ""
-}
-
 test drc_exg_inv_2_clean {
     set r [drc_main_report]
     if {$r eq ""} {

@@ -16,7 +16,8 @@ proc lvs_ntap1_count {cdl} {
 
 foreach cell [exg::cells] {
     test lvs_${cell}_clean [list apply {{cell} {
-        make_ok lvs C=$cell
+        # this session's main job ran the same make lvs and passed it: its report stands
+        if {![session_signoff_ok $cell lvs]} { make_ok lvs C=$cell }
         set r [slurp $::top/build/lvs/$cell/lvs_report.txt]
         check {[string match "*kit LVS cross-reference: PASS*" $r]} "kit LVS not clean:\n$r"
         set n [lvs_ntap1_count $::top/netlist/$cell.cdl]
@@ -159,12 +160,21 @@ proc lvs_case_run {d cell edits} {
 
 # The clean cell through the same steps, once per cell and test run: what each row's change is
 # measured against. It must pass both paths, or no case of that cell means anything.
+# The main job's run of this session stands for it when it passed the cell's lvs step: the same
+# layout, Magic script and kit LVS (its build/<cell> and build/lvs/<cell>).
 proc lvs_baseline {cell} {
     if {![info exists ::lvs_baseline($cell)]} {
-        set d [rundir lvs_${cell}_baseline]
-        lassign [lvs_case_run $d $cell ""] code r kit magic
-        if {$code != 0} { error "the clean $cell fails LVS in the case set-up ($d):\n$r" }
-        set ::lvs_baseline($cell) [list $kit $magic]
+        set top [expr {[exg::is_filler $cell] ? "${cell}_lvs_bench" : $cell}]
+        set cir [glob -nocomplain -directory [file join $::top build lvs $cell kit] *_extracted.cir]
+        set net [file join $::top build $cell [expr {[exg::is_filler $cell] ? "$top.spice" : "${cell}_lvs.spice"}]]
+        if {[session_signoff_ok $cell lvs] && [llength $cir] == 1 && [file exists $net]} {
+            set ::lvs_baseline($cell) [list [lvs_netlist_summary [lindex $cir 0] $top] [lvs_netlist_summary $net $top]]
+        } else {
+            set d [rundir lvs_${cell}_baseline]
+            lassign [lvs_case_run $d $cell ""] code r kit magic
+            if {$code != 0} { error "the clean $cell fails LVS in the case set-up ($d):\n$r" }
+            set ::lvs_baseline($cell) [list $kit $magic]
+        }
     }
     return $::lvs_baseline($cell)
 }

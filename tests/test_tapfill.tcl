@@ -60,8 +60,13 @@ test tapfill_dc_vdd_vss_short {
 # tie strip is removed fails the own deck's EXG.tie (no LVS sees it: the top strip still ties VSS) ----
 foreach c $tapfill::cells {
     test tapfill_drc_$c [list apply {{c} {
-        make_ok drc C=$c
-        set r [slurp $::top/build/drc/$c/drc_report.txt]
+        # the main job's library DRC of this session (the cell and its abutment array, both decks,
+        # the XOR) when it passed; else a run of its own
+        set r [drc_main_report]
+        if {$r eq ""} {
+            make_ok drc C=$c
+            set r [slurp $::top/build/drc/$c/drc_report.txt]
+        }
         check {[regexp -line "^drc.tcl: DRC $c: PASS|^DRC $c: PASS" $r]} "DRC of $c fails:\n$r"
     }} $c]
 }

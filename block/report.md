@@ -52,7 +52,7 @@ CLK -> Q, the kit's own arc): hold data 0.75..1.00, hold launch 0.75..1.15, setu
 | corner | check | segment | from -> to (end edge) | STA (ns) | ngspice (ns) | STA/ngspice |
 |---|---|---|---|---|---|---|
 | tt (mos_tt, 1.20 V, 25 C) | setup | data | en -> u3_ff/D (rise) | 0.3620 | 0.3282 | 1.103 |
-| tt (mos_tt, 1.20 V, 25 C) | setup | data | en -> u3_ff/D (fall) | 0.3660 | 0.3283 | 1.115 |
+| tt (mos_tt, 1.20 V, 25 C) | setup | data | en -> u3_ff/D (fall) | 0.3659 | 0.3283 | 1.115 |
 | tt (mos_tt, 1.20 V, 25 C) | hold | launch | u1_ff/CLK -> u1_ff/Q (rise) | 0.1942 | 0.2045 | 0.949 |
 | tt (mos_tt, 1.20 V, 25 C) | hold | data | u1_ff/Q -> u2_ff/D (rise) | 0.2574 | 0.3076 | 0.837 |
 | tt (mos_tt, 1.20 V, 25 C) | hold | launch | u1_ff/CLK -> u1_ff/Q (fall) | 0.1745 | 0.1791 | 0.974 |
@@ -60,7 +60,7 @@ CLK -> Q, the kit's own arc): hold data 0.75..1.00, hold launch 0.75..1.15, setu
 | ss (mos_ss, 1.08 V, 125 C) | setup | data | en -> u3_ff/D (rise) | 0.6217 | 0.5766 | 1.078 |
 | ss (mos_ss, 1.08 V, 125 C) | setup | data | en -> u3_ff/D (fall) | 0.6181 | 0.5690 | 1.086 |
 | ss (mos_ss, 1.08 V, 125 C) | hold | data | preset -> u0_ff/D (rise) | 0.2587 | 0.2849 | 0.908 |
-| ss (mos_ss, 1.08 V, 125 C) | hold | data | preset -> u0_ff/D (fall) | 0.3099 | 0.3839 | 0.807 |
+| ss (mos_ss, 1.08 V, 125 C) | hold | data | preset -> u0_ff/D (fall) | 0.3100 | 0.3839 | 0.807 |
 
 Hold delays sit below the simulation: the early derate, and OpenSTA's min analysis takes the low end of each pin's
 capacitance range. Not simulated here: the flip-flop's setup, hold and removal times (kit Liberty constraints that

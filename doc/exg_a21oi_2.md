@@ -28,60 +28,60 @@ gate in it.
 
 | pin | ours tt | kit tt | ours / kit | ours ss | kit ss | ours / kit | independent tt: ours (kit) | independent ss: ours (kit) | gate area (um2): ours / kit | wiring (fF) | wiring / ours tt |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| pin A1 | 9.15 | 5.81 | 1.57 | 8.46 | 5.43 | 1.56 | 7.97..11.21 (5.13..6.59) | 7.66..10.74 (4.81..6.18) | 0.588 / 0.484 | 1.84 | 20 % |
-| pin A2 | 9.59 | 6.08 | 1.58 | 8.92 | 5.64 | 1.58 | 8.82..11.19 (5.59..6.50) | 8.45..10.70 (5.23..6.09) | 0.588 / 0.484 | 2.01 | 21 % |
-| pin B1 | 9.15 | 5.64 | 1.62 | 8.43 | 5.32 | 1.58 | 8.43..10.43 (4.69..6.72) | 8.02..9.93 (4.41..6.34) | 0.588 / 0.484 | 1.35 | 15 % |
+| pin A1 | 9.15 | 5.81 | 1.57 | 8.47 | 5.43 | 1.56 | 7.97..11.21 (5.13..6.59) | 7.66..10.74 (4.81..6.18) | 0.588 / 0.484 | 1.84 | 20 % |
+| pin A2 | 9.60 | 6.08 | 1.58 | 8.92 | 5.64 | 1.58 | 8.82..11.19 (5.59..6.50) | 8.45..10.70 (5.23..6.09) | 0.588 / 0.484 | 2.01 | 21 % |
+| pin B1 | 9.15 | 5.64 | 1.62 | 8.43 | 5.32 | 1.59 | 8.43..10.43 (4.69..6.72) | 8.02..9.93 (4.41..6.34) | 0.588 / 0.484 | 1.35 | 15 % |
 
 Wiring by the net on the capacitor's other side (fF; VSS holds the substrate): A1: VSS 0.81, VDD 0.74, Y 0.22, a_338_200 0.05, A2 0.03, a_490_620 0.01, B1 0.00; A2: VSS 1.12, VDD 0.65, Y 0.11, a_338_200 0.07, A1 0.03, B1 0.02, a_490_620 0.01; B1: VSS 0.67, VDD 0.56, Y 0.08, A2 0.02, a_490_620 0.02, A1 0.00, a_338_200 0.00.
 
 Capacitance per gate area at tt (fF/um2; the kit's holds its own wiring, which is not extracted here): A1 ours 15.6 with its wiring, 12.4 without; the kit's 12.0; A2 ours 16.3 with its wiring, 12.9 without; the kit's 12.6; B1 ours 15.6 with its wiring, 13.3 without; the kit's 11.7.
 
-Peers (tt; A1 9.15, A2 9.59, B1 9.15 fF): every input lies within 5 % of the mean of the others (largest 4.9 %):
+Peers (tt; A1 9.15, A2 9.60, B1 9.15 fF): every input lies within 5 % of the mean of the others (largest 4.9 %):
 neither a ring nor the route pulls one away. Each input's difference from the others' mean, and where it comes from:
 
-- A1 -2.4 %: -0.22 fF; wiring +0.16 fF (1.84 against 1.68), gate area +0.00 fF (0.588 against 0.588 um2 at 13.1 fF/um2), left over -0.39 fF.
+- A1 -2.4 %: -0.22 fF; wiring +0.16 fF (1.84 against 1.68), gate area +0.00 fF (0.588 against 0.588 um2 at 13.1 fF/um2), left over -0.38 fF.
 - A2 +4.9 %: +0.44 fF; wiring +0.42 fF (2.01 against 1.60), gate area +0.00 fF (0.588 against 0.588 um2 at 12.9 fF/um2), left over +0.03 fF.
 - B1 -2.4 %: -0.22 fF; wiring -0.58 fF (1.35 against 1.93), gate area +0.00 fF (0.588 against 0.588 um2 at 12.7 fF/um2), left over +0.36 fF.
 
-Timing and energy at input slew 50.0 ps and load 37.18 fF (the point
+Timing and energy at input slew 50.0 ps and load 37.20 fF (the point
 verilog/exg_a21oi_2.v states), interpolated in both Liberty files as STA does:
 
 | arc | figure | corner | exg_a21oi_2 | sg13g2_a21oi_2 | ours / kit |
 |---|---|---|---|---|---|
 | A1 -> Y | cell_rise (ps) | tt | 151.5 | 162.4 | 0.93 |
-| A1 -> Y | cell_fall (ps) | tt | 121.5 | 128.8 | 0.94 |
-| A1 -> Y | rise_transition (ps) | tt | 167.1 | 170.4 | 0.98 |
+| A1 -> Y | cell_fall (ps) | tt | 121.5 | 128.9 | 0.94 |
+| A1 -> Y | rise_transition (ps) | tt | 167.2 | 170.5 | 0.98 |
 | A1 -> Y | fall_transition (ps) | tt | 117.2 | 125.9 | 0.93 |
-| A1 -> Y | internal rise_power (fJ) | tt | 9.99 | 9.21 | 1.08 |
+| A1 -> Y | internal rise_power (fJ) | tt | 9.98 | 9.21 | 1.08 |
 | A1 -> Y | internal fall_power (fJ) | tt | 9.35 | 5.56 | 1.68 |
-| A2 -> Y | cell_rise (ps) | tt | 161.6 | 170.3 | 0.95 |
+| A2 -> Y | cell_rise (ps) | tt | 161.7 | 170.3 | 0.95 |
 | A2 -> Y | cell_fall (ps) | tt | 126.8 | 131.8 | 0.96 |
-| A2 -> Y | rise_transition (ps) | tt | 176.5 | 178.1 | 0.99 |
-| A2 -> Y | fall_transition (ps) | tt | 115.5 | 124.6 | 0.93 |
+| A2 -> Y | rise_transition (ps) | tt | 176.6 | 178.2 | 0.99 |
+| A2 -> Y | fall_transition (ps) | tt | 115.6 | 124.7 | 0.93 |
 | A2 -> Y | internal rise_power (fJ) | tt | 10.40 | 9.39 | 1.11 |
 | A2 -> Y | internal fall_power (fJ) | tt | 13.77 | 8.87 | 1.55 |
-| B1 -> Y | cell_rise (ps) | tt | 171.6 | 161.8 | 1.06 |
+| B1 -> Y | cell_rise (ps) | tt | 171.7 | 161.9 | 1.06 |
 | B1 -> Y | cell_fall (ps) | tt | 88.2 | 78.9 | 1.12 |
-| B1 -> Y | rise_transition (ps) | tt | 175.5 | 179.1 | 0.98 |
+| B1 -> Y | rise_transition (ps) | tt | 175.7 | 179.1 | 0.98 |
 | B1 -> Y | fall_transition (ps) | tt | 81.3 | 73.3 | 1.11 |
-| B1 -> Y | internal rise_power (fJ) | tt | 19.71 | 4.95 | 3.98 |
+| B1 -> Y | internal rise_power (fJ) | tt | 19.70 | 4.95 | 3.98 |
 | B1 -> Y | internal fall_power (fJ) | tt | 15.72 | 3.55 | 4.43 |
-| A1 -> Y | cell_rise (ps) | ss | 225.6 | 244.3 | 0.92 |
-| A1 -> Y | cell_fall (ps) | ss | 189.1 | 197.1 | 0.96 |
-| A1 -> Y | rise_transition (ps) | ss | 254.8 | 262.0 | 0.97 |
-| A1 -> Y | fall_transition (ps) | ss | 192.9 | 202.5 | 0.95 |
+| A1 -> Y | cell_rise (ps) | ss | 225.7 | 244.4 | 0.92 |
+| A1 -> Y | cell_fall (ps) | ss | 189.2 | 197.1 | 0.96 |
+| A1 -> Y | rise_transition (ps) | ss | 255.0 | 262.2 | 0.97 |
+| A1 -> Y | fall_transition (ps) | ss | 193.1 | 202.6 | 0.95 |
 | A1 -> Y | internal rise_power (fJ) | ss | 8.19 | 7.23 | 1.13 |
 | A1 -> Y | internal fall_power (fJ) | ss | 7.71 | 4.80 | 1.61 |
-| A2 -> Y | cell_rise (ps) | ss | 240.5 | 256.0 | 0.94 |
+| A2 -> Y | cell_rise (ps) | ss | 240.5 | 256.1 | 0.94 |
 | A2 -> Y | cell_fall (ps) | ss | 199.4 | 203.8 | 0.98 |
-| A2 -> Y | rise_transition (ps) | ss | 268.2 | 273.8 | 0.98 |
-| A2 -> Y | fall_transition (ps) | ss | 191.9 | 201.8 | 0.95 |
-| A2 -> Y | internal rise_power (fJ) | ss | 8.63 | 7.50 | 1.15 |
-| A2 -> Y | internal fall_power (fJ) | ss | 11.02 | 7.27 | 1.52 |
-| B1 -> Y | cell_rise (ps) | ss | 257.0 | 241.8 | 1.06 |
-| B1 -> Y | cell_fall (ps) | ss | 130.6 | 114.7 | 1.14 |
-| B1 -> Y | rise_transition (ps) | ss | 267.8 | 274.2 | 0.98 |
-| B1 -> Y | fall_transition (ps) | ss | 127.7 | 113.9 | 1.12 |
+| A2 -> Y | rise_transition (ps) | ss | 268.5 | 273.9 | 0.98 |
+| A2 -> Y | fall_transition (ps) | ss | 192.1 | 201.9 | 0.95 |
+| A2 -> Y | internal rise_power (fJ) | ss | 8.62 | 7.50 | 1.15 |
+| A2 -> Y | internal fall_power (fJ) | ss | 11.02 | 7.27 | 1.51 |
+| B1 -> Y | cell_rise (ps) | ss | 257.1 | 241.9 | 1.06 |
+| B1 -> Y | cell_fall (ps) | ss | 130.7 | 114.7 | 1.14 |
+| B1 -> Y | rise_transition (ps) | ss | 268.0 | 274.3 | 0.98 |
+| B1 -> Y | fall_transition (ps) | ss | 127.8 | 114.0 | 1.12 |
 | B1 -> Y | internal rise_power (fJ) | ss | 15.45 | 4.04 | 3.83 |
 | B1 -> Y | internal fall_power (fJ) | ss | 12.86 | 2.86 | 4.49 |
 
@@ -93,20 +93,20 @@ Kit side of the upset bench: sg13g2_a21oi_1 (the mission names sg13g2_a21oi_1 fo
 
 | state | corner | Qcrit exg_a21oi_2 (fC) | Qcrit sg13g2_a21oi_1 (fC) | ours / kit |
 |---|---|---|---|---|
-| A1=0,A2=0,B1=0 | ss | 31.8 | 15.5 | 2.05 |
+| A1=0,A2=0,B1=0 | ss | 31.9 | 15.5 | 2.05 |
 | A1=0,A2=0,B1=1 | ss | 40.7 | 20.8 | 1.95 |
-| A1=0,A2=1,B1=0 | ss | 26.8 | 14.1 | 1.90 |
-| A1=0,A2=1,B1=1 | ss | 40.3 | 20.8 | 1.94 |
-| A1=1,A2=0,B1=0 | ss | 27.0 | 14.2 | 1.90 |
+| A1=0,A2=1,B1=0 | ss | 26.9 | 14.1 | 1.90 |
+| A1=0,A2=1,B1=1 | ss | 40.3 | 20.8 | 1.93 |
+| A1=1,A2=0,B1=0 | ss | 27.0 | 14.3 | 1.90 |
 | A1=1,A2=0,B1=1 | ss | 43.9 | 22.2 | 1.98 |
-| A1=1,A2=1,B1=0 | ss | 29.8 | 16.2 | 1.83 |
-| A1=1,A2=1,B1=1 | ss | 52.9 | 26.8 | 1.97 |
+| A1=1,A2=1,B1=0 | ss | 29.8 | 16.3 | 1.83 |
+| A1=1,A2=1,B1=1 | ss | 52.9 | 26.9 | 1.97 |
 | A1=0,A2=0,B1=0 | tt | 44.6 | 21.9 | 2.04 |
 | A1=0,A2=0,B1=1 | tt | 63.1 | 31.6 | 2.00 |
-| A1=0,A2=1,B1=0 | tt | 37.1 | 19.5 | 1.90 |
+| A1=0,A2=1,B1=0 | tt | 37.1 | 19.6 | 1.90 |
 | A1=0,A2=1,B1=1 | tt | 62.3 | 31.6 | 1.97 |
 | A1=1,A2=0,B1=0 | tt | 37.5 | 19.8 | 1.89 |
-| A1=1,A2=0,B1=1 | tt | 67.2 | 33.3 | 2.01 |
+| A1=1,A2=0,B1=1 | tt | 67.2 | 33.4 | 2.01 |
 | A1=1,A2=1,B1=0 | tt | 44.0 | 23.6 | 1.86 |
 | A1=1,A2=1,B1=1 | tt | 84.3 | 41.9 | 2.01 |
 

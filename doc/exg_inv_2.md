@@ -36,23 +36,23 @@ Capacitance per gate area at tt (fF/um2; the kit's holds its own wiring, which i
 
 One input: no peer to set it beside.
 
-Timing and energy at input slew 50.0 ps and load 37.39 fF (the point
+Timing and energy at input slew 50.0 ps and load 37.40 fF (the point
 verilog/exg_inv_2.v states), interpolated in both Liberty files as STA does:
 
 | arc | figure | corner | exg_inv_2 | sg13g2_inv_2 | ours / kit |
 |---|---|---|---|---|---|
-| A -> Y | cell_rise (ps) | tt | 77.9 | 85.5 | 0.91 |
+| A -> Y | cell_rise (ps) | tt | 78.0 | 85.5 | 0.91 |
 | A -> Y | cell_fall (ps) | tt | 83.3 | 76.5 | 1.09 |
-| A -> Y | rise_transition (ps) | tt | 75.4 | 85.7 | 0.88 |
+| A -> Y | rise_transition (ps) | tt | 75.4 | 85.8 | 0.88 |
 | A -> Y | fall_transition (ps) | tt | 73.4 | 66.4 | 1.11 |
-| A -> Y | internal rise_power (fJ) | tt | 5.16 | 3.28 | 1.57 |
+| A -> Y | internal rise_power (fJ) | tt | 5.15 | 3.29 | 1.57 |
 | A -> Y | internal fall_power (fJ) | tt | 4.20 | 3.08 | 1.37 |
-| A -> Y | cell_rise (ps) | ss | 110.6 | 121.8 | 0.91 |
+| A -> Y | cell_rise (ps) | ss | 110.6 | 121.9 | 0.91 |
 | A -> Y | cell_fall (ps) | ss | 124.2 | 111.4 | 1.11 |
 | A -> Y | rise_transition (ps) | ss | 111.6 | 128.0 | 0.87 |
-| A -> Y | fall_transition (ps) | ss | 117.0 | 103.6 | 1.13 |
+| A -> Y | fall_transition (ps) | ss | 117.1 | 103.7 | 1.13 |
 | A -> Y | internal rise_power (fJ) | ss | 4.21 | 2.75 | 1.53 |
-| A -> Y | internal fall_power (fJ) | ss | 3.53 | 2.56 | 1.38 |
+| A -> Y | internal fall_power (fJ) | ss | 3.52 | 2.56 | 1.38 |
 
 Single-event upset, simulation only (no beam data): worst Qcrit over the sensitive nodes of each
 state; double-exponential strike, tau_r 5.0 ps, tau_f 50.0 ps, each output loaded

@@ -41,33 +41,33 @@ neither a ring nor the route pulls one away. Each input's difference from the ot
 - A -0.3 %: -0.03 fF; wiring -0.03 fF (2.11 against 2.14), gate area +0.00 fF (0.541 against 0.541 um2 at 13.1 fF/um2), left over +0.00 fF.
 - B +0.3 %: +0.03 fF; wiring +0.03 fF (2.14 against 2.11), gate area +0.00 fF (0.541 against 0.541 um2 at 13.1 fF/um2), left over +0.00 fF.
 
-Timing and energy at input slew 50.0 ps and load 36.77 fF (the point
+Timing and energy at input slew 50.0 ps and load 36.78 fF (the point
 verilog/exg_nand2_2.v states), interpolated in both Liberty files as STA does:
 
 | arc | figure | corner | exg_nand2_2 | sg13g2_nand2_2 | ours / kit |
 |---|---|---|---|---|---|
-| A -> Y | cell_rise (ps) | tt | 85.5 | 87.2 | 0.98 |
+| A -> Y | cell_rise (ps) | tt | 85.6 | 87.2 | 0.98 |
 | A -> Y | cell_fall (ps) | tt | 139.2 | 121.3 | 1.15 |
 | A -> Y | rise_transition (ps) | tt | 82.6 | 87.3 | 0.95 |
-| A -> Y | fall_transition (ps) | tt | 133.9 | 120.5 | 1.11 |
+| A -> Y | fall_transition (ps) | tt | 134.0 | 120.6 | 1.11 |
 | A -> Y | internal rise_power (fJ) | tt | 6.32 | 3.57 | 1.77 |
 | A -> Y | internal fall_power (fJ) | tt | 10.57 | 4.99 | 2.12 |
-| B -> Y | cell_rise (ps) | tt | 85.6 | 91.6 | 0.93 |
+| B -> Y | cell_rise (ps) | tt | 85.6 | 91.7 | 0.93 |
 | B -> Y | cell_fall (ps) | tt | 139.2 | 125.1 | 1.11 |
-| B -> Y | rise_transition (ps) | tt | 82.7 | 91.0 | 0.91 |
-| B -> Y | fall_transition (ps) | tt | 133.9 | 119.0 | 1.13 |
-| B -> Y | internal rise_power (fJ) | tt | 6.33 | 3.99 | 1.59 |
+| B -> Y | rise_transition (ps) | tt | 82.7 | 91.1 | 0.91 |
+| B -> Y | fall_transition (ps) | tt | 134.0 | 119.0 | 1.13 |
+| B -> Y | internal rise_power (fJ) | tt | 6.32 | 3.99 | 1.59 |
 | B -> Y | internal fall_power (fJ) | tt | 10.57 | 8.15 | 1.30 |
-| A -> Y | cell_rise (ps) | ss | 121.2 | 124.3 | 0.98 |
+| A -> Y | cell_rise (ps) | ss | 121.3 | 124.3 | 0.98 |
 | A -> Y | cell_fall (ps) | ss | 220.4 | 184.9 | 1.19 |
 | A -> Y | rise_transition (ps) | ss | 122.4 | 130.2 | 0.94 |
-| A -> Y | fall_transition (ps) | ss | 222.8 | 193.6 | 1.15 |
-| A -> Y | internal rise_power (fJ) | ss | 5.16 | 2.89 | 1.79 |
+| A -> Y | fall_transition (ps) | ss | 222.9 | 193.6 | 1.15 |
+| A -> Y | internal rise_power (fJ) | ss | 5.16 | 2.89 | 1.78 |
 | A -> Y | internal fall_power (fJ) | ss | 8.71 | 4.14 | 2.10 |
 | B -> Y | cell_rise (ps) | ss | 121.3 | 130.5 | 0.93 |
-| B -> Y | cell_fall (ps) | ss | 220.4 | 192.8 | 1.14 |
-| B -> Y | rise_transition (ps) | ss | 122.4 | 135.7 | 0.90 |
-| B -> Y | fall_transition (ps) | ss | 222.8 | 192.8 | 1.16 |
+| B -> Y | cell_fall (ps) | ss | 220.4 | 192.9 | 1.14 |
+| B -> Y | rise_transition (ps) | ss | 122.5 | 135.7 | 0.90 |
+| B -> Y | fall_transition (ps) | ss | 222.9 | 192.8 | 1.16 |
 | B -> Y | internal rise_power (fJ) | ss | 5.17 | 3.38 | 1.53 |
 | B -> Y | internal fall_power (fJ) | ss | 8.71 | 6.52 | 1.34 |
 
@@ -80,7 +80,7 @@ by 4xsg13g2_inv_1; upset = an output pin crosses VDD/2 away from its logic level
 | A=0,B=0 | ss | 52.3 | 43.2 | 1.21 |
 | A=0,B=1 | ss | 33.9 | 27.6 | 1.23 |
 | A=1,B=0 | ss | 33.9 | 27.9 | 1.22 |
-| A=1,B=1 | ss | 24.9 | 22.9 | 1.09 |
+| A=1,B=1 | ss | 25.0 | 22.9 | 1.09 |
 | A=0,B=0 | tt | 80.1 | 67.2 | 1.19 |
 | A=0,B=1 | tt | 49.8 | 41.3 | 1.21 |
 | A=1,B=0 | tt | 49.9 | 41.7 | 1.19 |
