@@ -57,8 +57,8 @@ Weakest storage node of sg13g2_dfrbp_1 (a node of the loop that holds, permanent
   on the weakest node that gives the Qcrit of a plain 2 ps step at a third of its time.
 - Corners: tt = mos_tt 1.20V 25C; ss = mos_ss 1.08V 125C; all transients of a corner in one ngspice session (single thread), the two
   corners side by side.
-- Tools: ngspice-45, KLayout 0.30.8, Magic 8.3.629.
-- This run: tt 700 transients in 202.0 s, ss 658 transients in 178.2 s (one core each, side by side).
+- Tools: ngspice-45, KLayout 0.30.12, Magic 8.3.629.
+- This run: tt 700 transients in 232.4 s, ss 658 transients in 199.0 s (one core each, side by side).
 - Checked by tests/test_upset_seq.tcl.
 
 ## Feedback loops found in the netlist
