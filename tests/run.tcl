@@ -35,16 +35,16 @@ if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "run.tcl: -j 
 # that the other files read.
 set first {test_00_kit.tcl test_01_signoff.tcl}
 # Cost of a file's tests in minutes of wall time in a worker (from a clean clone on 2 cores,
-# 2026-12-17: make test after the main job; test_char_seq runs two ngspice sessions at once, one per
-# corner, and slows the other worker while it does); a file not listed counts 1. Files that share what they measure (test_50 takes
-# test_resim's benches, rs::meas; test_resim_seq the Liberty test_char_seq makes, seqT::lib) or
-# write the same build folders (make lvs / dc; make datasheet and the pincap runs) are kept in one
-# worker by the groups below.
+# 2026-12-17, at ee2a964: make test after the main job; test_char_seq runs two ngspice sessions at
+# once, one per corner, and slows the other worker while it does); a file not listed counts 1. Files
+# that share what they measure (test_50 takes test_resim's benches, rs::meas; test_resim_seq the
+# Liberty test_char_seq makes, seqT::lib) or write the same build folders (make lvs / dc; make
+# datasheet and the pincap runs) are kept in one worker by the groups below.
 set run_cost {
-    test_10_drc.tcl 5.5  test_20_lvs.tcl 12  test_30_lef.tcl 1  test_40_xor.tcl 0.5
-    test_50_datasheet.tcl 10  test_block.tcl 1.1  test_char.tcl 0.6  test_function.tcl 0.3
-    test_pex.tcl 0.3  test_pincap.tcl 0.1  test_resim.tcl 2.5  test_tapfill.tcl 1.7  test_upset.tcl 7.5
-    test_char_seq.tcl 7  test_resim_seq.tcl 5  test_upset_seq.tcl 6  test_verilog_seq.tcl 0.1
+    test_10_drc.tcl 1.7  test_20_lvs.tcl 8.5  test_30_lef.tcl 0.3  test_40_xor.tcl 0.1
+    test_50_datasheet.tcl 3.8  test_block.tcl 1.5  test_char.tcl 0.5  test_function.tcl 0.4
+    test_pex.tcl 0.1  test_pincap.tcl 0.1  test_resim.tcl 3  test_tapfill.tcl 0.5  test_upset.tcl 8.1
+    test_char_seq.tcl 5  test_resim_seq.tcl 3.8  test_upset_seq.tcl 4.5  test_verilog_seq.tcl 0.1
 }
 set run_groups {{test_20_lvs.tcl test_tapfill.tcl} {test_50_datasheet.tcl test_pincap.tcl test_resim.tcl}
                 {test_char_seq.tcl test_resim_seq.tcl}}
