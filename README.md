@@ -51,6 +51,25 @@ without `OMP_NUM_THREADS`, so `taskset -c 0,1` gives 2; `J=1` is serial). Each c
 dc tt/ss, char tt/ss (its Liberty), the Verilog check and its datasheet. It exits non-zero if any of
 them failed.
 
+CI time on 2 cores: two clean clones at 50ecff3 run side by side on one 8-core machine, each pinned to
+2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, the other on cores 2,3), took 32.6 and
+33.0 min (the main job 10.2 min, then the two test workers 21-22 min each), 277 tests each; at
+6c660f3 the same run took 84.6 min (main job 27.4 min, workers 48 and 56 min). The time had gone to
+waste, not to checks: the characterizer walked a fast input edge into a large load at the input's time
+step over a window ten output edges long (up to 27,000 steps a point, 60 % of all its steps); every
+ngspice session (char, char_seq, the independent bench) kept each transient's plot, which made each
+later command slower (the bench of exg_a21oi_2 ran its second half 3-4 times slower than its first);
+the project's KLayout Python scripts paid the KLayout application's ~2 s start about 650 times a run
+(they now run in `$PYTHON_EXE`'s klayout module, `scripts/klayout_py.py`); the DRC cases ran both
+decks once per case (now one run per deck, a verdict per damaged copy); and tests re-ran what the main
+job had just run and passed in the same session (a cell's LVS and its case baseline, the fillers'
+DRC, the pin-capacitance bench). Every case, gate and tolerance is as before. The step change moved
+Liberty figures by at most 0.9 % (energy) and 0.2 % (timing), within the 1 % regeneration compare,
+and every Liberty, Verilog model, datasheet, upset report and the block report were regenerated; the
+combinational upset bench bisects in 14 steps (a 0.031 fC bracket), as the storage bench does. A
+machine slower or more loaded than this one takes longer: issue 16 measured the old suite at 88-91 min
+with other jobs on the machine, where its last commit had measured 62.7 min.
+
 Settings: `PDK_ROOT` (default `/opt/pdk`), `KIT` (only `ihp-sg13g2` is known; anything else, or a
 missing kit, stops every step with `nokit: ...` before anything is written), `PYTHON_EXE` (default
 `/opt/eda/bin/python3`), `FLOW_HOME` (ORFS, default `/opt/orfs/flow`). `$PDK` is ignored: the Makefile
@@ -170,6 +189,8 @@ Figures not yet met are rows of `tests/unmet.tsv`. No release is cut while it ho
 
 Every package and tool the mission names is served on this machine kind: Magic 8.3, netgen 1.5,
 KLayout 0.30, ngspice-45, Yosys 0.69 (with `read_slang` built in), OpenROAD/OpenSTA, Icarus Verilog,
-and tcllib for Tcl. No substitute was needed. The flow never copies a kit or ORFS file into the
+and tcllib for Tcl. No substitute was needed. The project's KLayout Python scripts run in the klayout module of
+`$PYTHON_EXE` (0.30.12, the one the kit's run_drc.py and run_lvs.py import); the kit's decks and the
+own Ruby deck run in the KLayout application (0.30.8). The flow never copies a kit or ORFS file into the
 repository: the kit's decks, models and cells, and ORFS's `def2stream.py`, platform `pdn.tcl` and layer
 map, are used where they lie.
