@@ -390,26 +390,23 @@ proc spec::expected {libfile cell} {
             }
         }
     }
-    # setup with hold, recovery with removal: one check each
+    # setup with hold, recovery with removal: one check each, its two limits in that order
     dict for {k v} $cons {
         lassign $k kind i e rel re
-        switch -- $kind {
-            setup - hold {
-                set key "setuphold $re $rel $e $i"
-                if {![dict exists $cons [list setup $i $e $rel $re]] || ![dict exists $cons [list hold $i $e $rel $re]]} {
-                    error "$cell/$i: $kind of $e $i against $re $rel without its pair (setup and hold)"
-                }
-                set vals [list [dict get $cons [list setup $i $e $rel $re]] [dict get $cons [list hold $i $e $rel $re]]]
-                set what "\$setuphold($re $rel, $e $i)"
+        set pair [expr {$kind in {setup hold} ? {setup hold} : {recovery removal}}]
+        set vals {}
+        foreach p $pair {
+            if {![dict exists $cons [list $p $i $e $rel $re]]} {
+                error "$cell/$i: $kind of $e $i against $re $rel without its pair ([join $pair { and }])"
             }
-            recovery - removal {
-                set key "recrem $e $i $re $rel"
-                if {![dict exists $cons [list recovery $i $e $rel $re]] || ![dict exists $cons [list removal $i $e $rel $re]]} {
-                    error "$cell/$i: $kind of $e $i against $re $rel without its pair (recovery and removal)"
-                }
-                set vals [list [dict get $cons [list recovery $i $e $rel $re]] [dict get $cons [list removal $i $e $rel $re]]]
-                set what "\$recrem($e $i, $re $rel)"
-            }
+            lappend vals [dict get $cons [list $p $i $e $rel $re]]
+        }
+        if {$kind in {setup hold}} {
+            set key "setuphold $re $rel $e $i"
+            set what "\$setuphold($re $rel, $e $i)"
+        } else {
+            set key "recrem $e $i $re $rel"
+            set what "\$recrem($e $i, $re $rel)"
         }
         if {[lsearch -exact -index 1 $checks $key] < 0} { lappend checks [dict create key $key values $vals what $what] }
     }
