@@ -13,9 +13,14 @@
 #    GDS's <top>_cells) and must report zero.
 # 3. scripts/kit_xor.py: no cell of CELLS equals a kit cell in Activ, GatPoly and Metal1 (any
 #    orientation); a cell of CELLS missing from the GDS, or no comparison at all, is a fail.
+# Before the kit deck runs, scripts/drc_array_check.py (written apart from abut_array.py) reads the
+# GDS and confirms each cell's abutment array is in what the deck is given: a cell whose array is
+# missing or not as described fails, so "cell + array" is said only of arrays that were checked.
 # Every violation is put on the cell it belongs to (its layout cell, or where it lies, from the
-# GDS's regions.tsv). Writes OUTDIR/drc_report.txt with one verdict line per cell,
-# "DRC <cell>: PASS|FAIL ...", and exits 0 when every cell is clean.
+# GDS's regions.tsv), and marked "in the array" when it lies in the array's own geometry (between
+# copies, or against a kit cell): a fault that the cell alone does not show. Writes
+# OUTDIR/drc_report.txt with one verdict line per cell, "DRC <cell>: PASS|FAIL ...", and exits 0
+# when every cell is clean.
 set here [file dirname [file normalize [info script]]]
 set top [file dirname $here]
 source [file join $here kit.tcl]
@@ -84,31 +89,52 @@ foreach line [split [slurp $regfile] \n] {
     }
 }
 
-# The cell a violation belongs to: the owner of the layout cell it is reported in (deep mode;
-# ":r0" etc. name orientation variants), else the area its first point lies in (10 um margin:
+# The cell a violation belongs to, and where: {cell cell|array}. The owner of the layout cell it is
+# reported in (deep mode; ":r0", ":m90" etc. name orientation and context variants). "array" when
+# that is the array cell or one of its kit cell copies (<cell>__<kit cell>), or when it is the cell
+# itself and a point of the violation lies outside the cell's prBoundary (the deck pushes a fault
+# between neighbours down into a context variant of the cell; its other side lies in what abuts
+# it); the cell alone does not show these. Else the area its first point lies in (10 um margin:
 # areas lie 20 um apart).
-proc owner_of {layoutcell x y} {
-    global owner areas
+set cellbox [dict create]
+proc owner_of {layoutcell points} {
+    global owner areas cellbox
     regsub {:[^:]*$} $layoutcell {} name
-    if {[dict exists $owner $name]} { return [dict get $owner $name] }
-    if {$x eq ""} { return "(no cell)" }
-    foreach a $areas {
-        lassign $a c - x1 y1 x2 y2
-        if {$x >= $x1 - 10 && $x <= $x2 + 10 && $y >= $y1 - 10 && $y <= $y2 + 10} { return $c }
+    if {[dict exists $owner $name]} {
+        set c [dict get $owner $name]
+        set where cell
+        if {$name eq "${c}_array" || [string match "${c}__*" $name]} { set where array }
+        if {$name eq $c && [dict exists $cellbox $c]} {
+            lassign [dict get $cellbox $c] x1 y1 x2 y2
+            foreach {x y} $points {
+                if {$x < $x1 - 0.0005 || $x > $x2 + 0.0005 || $y < $y1 - 0.0005 || $y > $y2 + 0.0005} { set where array }
+            }
+        }
+        return [list $c $where]
     }
-    return "(no cell)"
+    if {![llength $points]} { return [list "(no cell)" cell] }
+    lassign $points x y
+    foreach a $areas {
+        lassign $a c what x1 y1 x2 y2
+        if {$x >= $x1 - 10 && $x <= $x2 + 10 && $y >= $y1 - 10 && $y <= $y2 + 10} {
+            return [list $c [expr {$what eq "array" ? "array" : "cell"}]]
+        }
+    }
+    return [list "(no cell)" cell]
 }
 
-# Violations in a KLayout report database as a dict {rule cell} -> count. Read by element, not position.
+# Violations in a KLayout report database as a dict {rule cell where} -> count. Read by element, not position.
 proc lyrdb_counts {file} {
     set counts [dict create]
     foreach {- item} [regexp -all -inline {<item>(.*?)</item>} [slurp $file]] {
         if {![regexp {<category>'?([^<']*)'?</category>} $item -> rule]} continue
         set lc ""
         regexp {<cell>([^<]*)</cell>} $item -> lc
-        set x "" ; set y ""
-        regexp {<value>[^<(]*\((-?[0-9.eE+-]+),(-?[0-9.eE+-]+)} $item -> x y
-        dict incr counts [list $rule [owner_of $lc $x $y]]
+        set points {}
+        if {[regexp {<value>([^<]*)</value>} $item -> v]} {
+            foreach {- x y} [regexp -all -inline {(-?[0-9.eE+-]+),(-?[0-9.eE+-]+)} $v] { lappend points $x $y }
+        }
+        dict incr counts [list $rule {*}[owner_of $lc $points]]
     }
     return $counts
 }
@@ -122,14 +148,31 @@ proc judge {label short file} {
     dict for {key n} $counts { dict incr byrule [lindex $key 0] $n ; incr total $n }
     dict for {rule n} $byrule { note "  $label $rule: $n" }
     dict for {key n} $counts {
-        lassign $key rule c
-        note "  $label $rule in $c: $n"
-        finding $c "$short $rule $n"
+        lassign $key rule c where
+        set at [expr {$where eq "array" ? " in the array" : ""}]
+        note "  $label $rule in $c$at: $n"
+        finding $c "$short $rule $n$at"
     }
     note "$label: $total violation(s)"
 }
 
 if {$deck in {kit both}} {
+    # the arrays the kit deck is about to check, read back from the GDS
+    set code [catch {exec {*}[kit::kpy] [file join $here drc_array_check.py] -rd gds=$gds -rd top=$topcell \
+        -rd cells=$cells -rd kitcells=$neighbours 2>@1} msg]
+    set seen {}
+    foreach line [split [string trim $msg] \n] {
+        if {[regexp {^box (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> c x1 y1 x2 y2]} { dict set cellbox $c [list $x1 $y1 $x2 $y2] }
+        if {[regexp {^array (\S+): (PASS|FAIL) \((.*)\)$} $line -> c verdict why] && [dict exists $findings $c]} {
+            lappend seen $c
+            note "abutment array of $c: $verdict ($why)"
+            if {$verdict eq "FAIL"} { finding $c "array not checked: $why" }
+        }
+    }
+    foreach c $cells {
+        if {$c ni $seen} { finding $c "array not checked: drc_array_check.py said nothing of it" }
+    }
+    if {$code && [llength $seen] == 0} { finding "(no cell)" "drc_array_check.py failed: [string range $msg 0 300]" }
     note "kit run_drc.py --no_density on $topcell (run folder $out/kit, log $out/kit_run_drc.log)"
     set code [catch {exec $python $drc_py --path=$gds --topcell=$topcell \
         --run_dir=$out/kit --no_density > $out/kit_run_drc.log 2>@1} msg]

@@ -1,7 +1,9 @@
 # DRC gates: the real cell is clean in both decks; each damaged copy in tests/cases/drc_cases.tsv
 # fails with the named rule, and the copy at the rule's limit passes (the copies of one deck go
-# through scripts/drc.tcl in one run, a verdict per copy); `make drc` with no C takes every cell of
-# the layout folder in one run and names the cell a violation belongs to.
+# through scripts/drc.tcl in one run, a verdict per copy); the array rows fail only in the
+# abutment array; a run whose GDS lacks an array, or holds it changed, fails that cell and never
+# says "cell + array"; `make drc` with no C takes every cell of the layout folder in one run and
+# names the cell a violation belongs to.
 
 test drc_exg_inv_2_clean {
     set r [drc_main_report]
@@ -60,8 +62,14 @@ foreach row $drc_rows {
         check {[regexp -line "^DRC $c: (PASS|FAIL.*)$" $r -> verdict]} "no verdict for $c in the run:\n$r"
         if {$expect eq "clean"} {
             check {$verdict eq "PASS"} "expected clean, got: $verdict"
+        } elseif {[regexp {^(.*)@array$} $expect -> rule]} {
+            # only the abutment array shows it: the rule in the array, and no finding outside it
+            check {[regexp "^FAIL \\(.*\\m$deck [string map {. \\.} $rule] \[1-9\]\[0-9\]* in the array" $verdict]} "expected $deck $rule in the array, got: $verdict"
+            set findings [split [string range $verdict 6 end-1] \;]
+            foreach f $findings { check {[string match "* in the array" $f]} "expected only findings in the array, got: $verdict" }
         } else {
-            check {[regexp "^FAIL \\(.*\\m$deck [string map {. \\.} $expect] \[1-9\]" $verdict]} "expected $deck $expect, got: $verdict"
+            # the cell alone shows it: a finding of the rule not (only) in the array
+            check {[regexp "^FAIL \\(.*\\m$deck [string map {. \\.} $expect] \[1-9\]\[0-9\]*(;|\\)$)" $verdict]} "expected $deck $expect, got: $verdict"
         }
     }} $name $deck $expect]
 }
@@ -91,4 +99,46 @@ test drc_library_one_damaged_cell {
     }
     check {![regexp {not put on a cell} $r]} "a violation was put on no cell:\n$r"
     check {[regexp {kit XOR: PASS, no cell equals a kit cell \(3 cell\(s\)} $r]} "the kit XOR did not compare all three cells:\n$r"
+}
+
+# The arrays themselves: a copy of scripts/ whose abut_array.py builds exg_inv_2's array but no
+# longer puts it under the top cell the kit deck checks must fail the cell, naming the array, and
+# must not say "cell + array"; builders that change the array (the middle column R0 instead of MY;
+# the kit cells of the odd rows left out) fail scripts/drc_array_check.py, whose verdict drc.tcl
+# takes; the copy's unchanged builder passes it.
+test drc_array_dropped_or_changed {
+    make_ok cell C=exg_inv_2
+    set d [rundir drc_array_dropped]
+    file copy [file join $::top scripts] $d/scripts
+    set builder [slurp $d/scripts/abut_array.py]
+    set variants [list \
+        dropped     [list {    place(top, arr, 0, y, "R0")} {    pass}] \
+        middle_R0   [list {place(arr, c, L + 2 * W, 0, "MY")} {place(arr, c, L + W, 0, "R0")}] \
+        odd_kit_out [list {place(arr, k, xl - w, (row + 1) * H, "MX")} {pass}] \
+        unchanged   {}]
+    set kitgds [sh tclsh $::top/scripts/kit.tcl path stdgds]
+    foreach {name map} $variants {
+        set text [string map $map $builder]
+        check {($text ne $builder) == ($name ne "unchanged")} "variant $name: the edit [expr {$name eq "unchanged" ? "changed" : "did not change"}] the builder"
+        spit $d/scripts/abut_array.py $text
+        if {$name eq "dropped"} {
+            # the issue's case through the whole DRC run
+            lassign [sh_status tclsh $d/scripts/drc.tcl exg_inv_2 $d/run -deck kit -build $::top/build] code out
+            set r [slurp $d/run/drc_report.txt]
+            check {$code != 0} "drc.tcl passed with the array dropped:\n$r"
+            check {[regexp -line {^DRC exg_inv_2: FAIL \(array not checked: no 3 x 2 block} $r]} "the verdict does not name the missing array:\n$r"
+            check {![string match "*cell + array*" $r]} "the report says 'cell + array' with no array checked:\n$r"
+            continue
+        }
+        sh {*}[kit::kpy] $d/scripts/abut_array.py -rd cells=exg_inv_2 -rd cellgds=$::top/build/exg_inv_2/exg_inv_2.gds \
+            -rd top=t_drc -rd kitgds=$kitgds -rd "kitcells=sg13g2_inv_2 sg13g2_nand2_1" -rd dst=$d/$name.gds
+        lassign [sh_status {*}[kit::kpy] $::top/scripts/drc_array_check.py -rd gds=$d/$name.gds -rd top=t_drc \
+            -rd cells=exg_inv_2 -rd "kitcells=sg13g2_inv_2 sg13g2_nand2_1"] code out
+        if {$name eq "unchanged"} {
+            check {$code == 0 && [regexp -line {^array exg_inv_2: PASS } $out]} "the unchanged builder's array: $out"
+        } else {
+            check {$code != 0 && [regexp -line {^array exg_inv_2: FAIL } $out]} "variant $name passed the array check: $out"
+        }
+        puts "  $name: [lindex [regexp -inline -line {^array .*$} $out] 0]"
+    }
 }

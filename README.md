@@ -80,7 +80,7 @@ sets it to the kit for the kit's own scripts.
 | command | what it does | report |
 |---|---|---|
 | `make cell C=exg_inv_2` | Magic (`-dnull -noconsole`, `scripts/cell.tcl`) loads `layout/<cell>.mag` and checks Magic DRC. It writes the GDS, the LEF, the LVS netlist and the netlist with parasitics (R and C, each capacitance counted once: Magic's extresist copies every coupling to ground, `scripts/cell.tcl` undoes that). `scripts/lvs_marks.py` adds the `sub!` and `well` texts the kit's LVS needs. The LEF must equal `lef/<cell>.lef` (`UPDATE=1` replaces it), must agree with the GDS and the CDL, with each signal pin on both users' routing grids and, on every routing layer, its pin and OBS shapes together covering exactly the GDS's metal (none left out, none added) (`scripts/lef_check.py`), and its width must be the template minimum (`scripts/library.tcl width`). Each net's capacitance in the parasitic netlist must equal a C-only extraction's within 2 %, and its transistors the LVS netlist's (`scripts/pex_check.tcl`) | `build/<cell>/` (`pex_check.txt`) |
-| `make drc` | every cell of `layout/` in one GDS: each cell alone and its abutment array (itself in all orientations, kit cells on both sides in both row parities). One kit `run_drc.py --no_density` run on all of it, one own-deck run (`rules/exg_rules.drc`) on the cells alone, and a KLayout XOR of every cell against every kit cell. Each violation is put on its cell; the report has a verdict line per cell | `build/drc/library/drc_report.txt` |
+| `make drc` | every cell of `layout/` in one GDS: each cell alone and its abutment array (itself in all orientations, kit cells on both sides in both row parities). `scripts/drc_array_check.py` (written apart from the builder) first reads the GDS back and fails a cell whose array is missing or not as described. One kit `run_drc.py --no_density` run on all of it, one own-deck run (`rules/exg_rules.drc`) on the cells alone, and a KLayout XOR of every cell against every kit cell. Each violation is put on its cell, marked "in the array" when the cell alone does not show it (it lies between copies or against a kit cell); the report has a verdict line per cell | `build/drc/library/drc_report.txt` |
 | `make drc C=...` | the same for one cell | `build/drc/<cell>/drc_report.txt` |
 | `make lvs C=...` | the kit's `run_lvs.py` (verdict from the deck log and the cross-reference: every device and net paired exactly, an ambiguous pair (MatchWithWarning) a fail, pins paired, no port mismatch) and netgen (`Final result`, its JSON, and no symmetry left unresolved: "Netlists match with N symmetries", an ambiguous pairing, is a fail even where the final result reads "Circuits match uniquely"), both against `netlist/<cell>.cdl` (netgen: with each ntap1 joined, `scripts/cdl_join_ntap1.tcl`). A filler is compared on a bench (the cell and a probe ptap1 whose WELL, the substrate, is VSS only through its tie strips): neither tool sees a cell with no device | `build/lvs/<cell>/lvs_report.txt` |
 | `make dc C=... CORNER=tt\|ss` | a filler's DC test, in place of a function test: on the extracted netlist, VDD at the corner supply, no more than 1 pA from VDD to VSS, and both supply ports present | `build/dc/<cell>_<corner>/dc.txt` |
@@ -124,7 +124,11 @@ OpenROAD.
 Every gate has a damaged case just past its limit that must fail:
 
 - kit DRC and the own deck: `tests/cases/drc_cases.tsv`. For each own rule there is a case at the limit
-  that passes and one 5 nm past it that fails. Kit M1.b is cut in x and in y.
+  that passes and one 5 nm past it that fails. Kit M1.b is cut in x and in y, and in the abutment
+  array alone: a Metal1 stub 0.085 um from the right or the left edge meets its mirror image 0.170 um
+  away (fails, "M1.b in the array", the cell alone clean), at 0.090 um it passes. A builder that drops
+  the array from the checked GDS fails the cell ("array not checked"); one that turns a copy or leaves
+  out kit cells fails the array check (`drc_array_dropped_or_changed`).
 - tap fillers (`tests/test_tapfill.tcl`; their LVS rows in `tests/cases/lvs_cases.tsv`): LVS on the
   bench fails with both tie strips removed (rails only), with the 8's n+ tie or `well` text removed or
   its ntap1 A off (kit path), and with a VDD-VSS short; one strip removed fails `EXG.tie`; the DC test fails at 1.01 x its bound (passes at 0.99 x)
