@@ -22,6 +22,13 @@
 #                   the worst row (Qcrit: smallest; tap distance: largest; n-p gap: smallest)
 # Damaged pages (x2, /2, rise and fall swapped, the best row taken for the worst, a pin's figures
 # and one pin pushed 6 % from its peers) must fail.
+#   ours / kit      (datasheet_<cell>_ratios, no build: doc/ only) every ratio equals ours / kit of the
+#                   two figures of its row, to the page's 2 decimals and the figures' rounding
+#                   (datasheet_ratio_fails, tests/lib.tcl, written apart from scripts/datasheet.tcl);
+#                   the page written kit / ours, each ratio alone 0.03 high (the area's 0.02), the
+#                   pin table's ss ratio in its tt column and the ss rows' ratios in the tt rows fail,
+#                   naming the rows; so does the issue's page (tests/fixtures/c-datasheet-ratio), and
+#                   pages of the wrong form (no such column, no figures under it, its columns swapped)
 
 # read_spice, net_totals, spice_value; rs::meas (tests/test_resim.tcl) and pc::tsv
 # (tests/test_pincap.tcl) come from their own files, sourced by tests/run.tcl with this one
@@ -419,4 +426,91 @@ foreach {cell twin} [ds::cells] {
         }
         puts "  $cell: $n damaged pages, each caught"
     }} $cell $twin]
+}
+
+# ---- the "ours / kit" column (issue 22): every ratio of the committed page is ours / kit of its row
+# (datasheet_ratio_fails, tests/lib.tcl, written apart from the writer). Read from doc/ only, no build.
+# A copy of TEXT with the ratio at line LINE (from 0), column COL raised by BY.
+proc ds::ratio_raised {text line col by} {
+    return [datasheet_ratio_map $text [list apply {{at col by line cells rc} {
+        set v [lindex $cells $rc]
+        if {$line != $at || $rc != $col} { return $v }
+        return [format %.2f [expr {$v + $by}]]
+    }} $line $col $by]]
+}
+
+foreach cell [exg::logic_cells] {
+    test datasheet_${cell}_ratios [list apply {{cell} {
+        set page doc/$cell.md
+        set text [slurp [file join $::top $page]]
+        set fails [datasheet_ratio_fails $page $text]
+        check {![llength $fails]} "the committed page's ratios:\n[join $fails \n]"
+        # a writer printing kit / ours
+        set inverted [llength [datasheet_ratio_caught $page $text [datasheet_inverted $text]]]
+        # each ratio alone 0.03 high, and the area's 0.02 high
+        set alone 0
+        foreach c [datasheet_ratio_cells $text] {
+            lassign $c line cells rc
+            if {![string is double -strict [lindex $cells $rc]]} continue
+            datasheet_ratio_caught $page $text [ds::ratio_raised $text $line $rc 0.03]
+            incr alone
+            if {[lindex $cells 0] eq "area (um2)"} {
+                set f [datasheet_ratio_caught $page $text [ds::ratio_raised $text $line $rc 0.02]]
+                check {[llength $f] == 1 && [string match "*row \"area (um2)\"*" $f]} "area 0.02 high:\n[join $f \n]"
+            }
+        }
+        # ratios of the wrong pair: the pin table's ss ratio in its tt column; the ss row's ratio in
+        # the tt row of the same arc and figure, or state (timing, Qcrit)
+        set pin_ss [datasheet_ratio_map $text {apply {{line cells rc} {
+            if {[string match "pin *" [lindex $cells 0]] && $rc == 3} { return [lindex $cells 6] }
+            return [lindex $cells $rc]
+        }}}]
+        set ss {}
+        foreach c [datasheet_ratio_cells $text] {
+            lassign $c line cells rc
+            set labels [lrange $cells 0 $rc-3]
+            if {"ss" in $labels} { dict set ss [lmap x $labels {expr {$x eq "ss" ? "tt" : $x}}] [lindex $cells $rc] }
+        }
+        set rows_ss [datasheet_ratio_map $text [list apply {{ss line cells rc} {
+            set k [lrange $cells 0 $rc-3]
+            if {[dict exists $ss $k]} { return [dict get $ss $k] }
+            return [lindex $cells $rc]
+        }} $ss]]
+        set pairs [llength [datasheet_ratio_caught $page $text $pin_ss]]
+        incr pairs [llength [datasheet_ratio_caught $page $text $rows_ss]]
+        puts "  $cell: inverted page: $inverted ratios named; $alone ratios each caught alone; wrong pair: $pairs named"
+    }} $cell]
+}
+
+# The issue's own page (tests/fixtures/c-datasheet-ratio): exg_a21oi_2's, its ratios written kit / ours.
+test datasheet_exg_a21oi_2_ratios_fixture_inverted {
+    set page doc/exg_a21oi_2.md
+    set bad [slurp [file join $::top tests fixtures c-datasheet-ratio exg_a21oi_2_ratio_inverted.md]]
+    set fails [datasheet_ratio_caught $page [slurp [file join $::top $page]] $bad]
+    check {[string match "*row \"area (um2)\"*: 0.24, but ours / kit = 61.69 / 14.52 = 4.249*" $fails]} \
+        "the area row (0.24 for 4.25) is not named:\n[join $fails \n]"
+    puts "  [llength $fails] ratios named"
+}
+
+# Pages of the wrong form fail too, each for its reason: no "ours / kit" column; a column with no row
+# of two figures; the two columns left of it not ours and the kit's; a ratio not to 2 decimals, or
+# not "-" where the kit's figure is 0, or beside a figure that is no number.
+test datasheet_page_ratios_form {
+    set head "| | exg_x | sg13g2_x | ours / kit |\n|---|---|---|---|\n"
+    set area "| area (um2) | 61.69 | 14.52 | 4.25 |\n"
+    foreach {name text want} [list \
+        no_column     "| | exg_x | sg13g2_x | ours/kit |\n|---|---|---|---|\n$area"   {no "ours / kit" column} \
+        no_figures    "$head| size (um) | 8.160 x 7.560 | 3.84 x 3.78 | |\n"            {no row of two figures} \
+        swapped_heads "| | sg13g2_x | exg_x | ours / kit |\n|---|---|---|---|\n$area" {not ours and the kit's} \
+        one_decimal   "$head| area (um2) | 61.69 | 14.52 | 4.2 |\n"                    {no ratio to 2 decimals} \
+        kit_zero      "$head| leakage | 1.0 | 0.0 | 0.00 |\n"                          {'-' wanted} \
+        dash          "$head| area (um2) | 61.69 | 14.52 | - |\n"                      {no ratio to 2 decimals} \
+        no_number     "$head| size (um) | 8.160 x 7.560 | 3.84 x 3.78 | 2.12 |\n$area" {beside a figure that is no number} \
+        short_row     "$head| area (um2) | 61.69 | 4.25 |\n$area"                       {cells under a header of 4} \
+    ] {
+        set fails [datasheet_ratio_fails $name $text]
+        check {[llength $fails] == 1 && [string match "*$want*" $fails]} "$name: [join $fails \n]"
+    }
+    check {![llength [datasheet_ratio_fails good "$head$area| leakage | 0.0 | 0.0 | - |\n| ours 0 | 0.0 | 2.0 | 0.00 |\n"]]} \
+        "a good page fails"
 }

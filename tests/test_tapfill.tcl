@@ -1,6 +1,7 @@
 # The tap fillers (exg_tap_fill_*, doc/template.md, Tap fillers): every gate that applies to a cell
 # with no logic: the DC test with its bound and a VDD-VSS short; the own deck's EXG.tie on a filler;
-# the filler's LEF class; its Liberty, Verilog and datasheet. (LVS on the bench, clean and damaged,
+# the filler's LEF class; its Liberty, Verilog and datasheet, the datasheet's "ours / kit" ratios
+# against their rows (written kit / ours: fails). (LVS on the bench, clean and damaged,
 # is in test_20_lvs.tcl: lvs_<filler>_clean and the fillers' rows of tests/cases/lvs_cases.tsv.)
 
 namespace eval tapfill {
@@ -137,5 +138,18 @@ foreach c $tapfill::cells {
         lassign [sh_status tclsh $::top/scripts/verilog.tcl -check $c $d/$c.v] code out
         check {$code != 0 && [string match "*ports (VDD)*" $out]} "a filler model with a port passed:\n$out"
         make_ok datasheet C=$c
+    }} $c]
+}
+
+# ---- the datasheet's "ours / kit" column (issue 22; datasheet_ratio_fails, tests/lib.tcl): the
+# committed page's ratios are ours / kit of their rows, and the page with them written kit / ours
+# fails. Read from doc/ only, no build ----
+foreach c $tapfill::cells {
+    test tapfill_ratios_$c [list apply {{c} {
+        set page doc/$c.md
+        set text [slurp [file join $::top $page]]
+        set fails [datasheet_ratio_fails $page $text]
+        check {![llength $fails]} "the committed page's ratios:\n[join $fails \n]"
+        datasheet_ratio_caught $page $text [datasheet_inverted $text]
     }} $c]
 }

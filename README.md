@@ -90,7 +90,7 @@ sets it to the kit for the kit's own scripts.
 | `make function C=... CORNER=...` | post-layout function: every input vector on the extracted netlist in ngspice against the Verilog model in Icarus. A flip-flop (`scripts/resim_seq.tcl`): clocked sequences with every D transition at clock edges, the clear asserted while the clock runs and while it is held low and high, release and recapture; Q and Q_N sampled mid-cycle in ngspice and Icarus must agree. `make function C=sg13g2_dfrbp_1` runs it on the kit cell's netlist | `build/resim/` |
 | `make resim C=... CORNER=...` | an independent bench re-simulates every Liberty entry type. A flip-flop (`scripts/resim_seq.tcl`, written apart from `char_seq.tcl`): the clock edge, next state and clear sense found by simulation and held against the `ff` group and the timing types; clock->output at three table points (5 % or 2 ps); setup, hold, recovery, removal and min_pulse_width by its own plain bisection (within one bisection step plus the stated 1 ps); clear arcs in both clock states; internal power, capacitance and leakage per state. `make resim C=sg13g2_dfrbp_1 CORNER=..` checks the Liberty `make char` wrote of the kit cell | `build/resim/` |
 | `make upset C=...` | double-exponential strikes on every source/drain node (outputs and the inner nodes of the stacks, named by function: `n(A/B)` lies between the A NMOS at the output and the B NMOS at VSS) in every input state at tt and ss; Qcrit by bisection where the node's ON group sits across VDD/2 from the strike's rail, one run at the top charge everywhere else (the screen); the same bench on the kit side (the Liberty twin, or the cell `scripts/upset.tcl` names instead: exg_a21oi_2 beside sg13g2_a21oi_1), matched node by node by function, with each node's capacitance and the output's restoring drive to explain where ours falls below; drain-to-tap and drain-to-drain spacing measured from both GDS files. `tclsh scripts/upset.tcl kit sg13g2_<cell> OUTDIR` runs the bench on a kit cell alone. A flip-flop gets the storage bench (`scripts/upset_seq.tcl`): each latch struck while it holds (the master while CLK=1, the slave while CLK=0; the loops found from the netlist's structure, not from names), both stored values, tau_r 5 ps, tau_f 50 ps; a permanent flip read at Q 2 ns after the strike, a glitch for nodes outside every loop; 14 bisection steps. `make upset C=sg13g2_dfrbp_1` runs it on the kit cell alone | `doc/upset/<cell>.md` |
-| `make datasheet C=...` | the one-page datasheet beside the kit twin. It reads figures and computes none; first it measures each input's capacitance another way than the Liberty's (`scripts/resim.tcl pincap`: the small-signal input admittance over the input's DC levels, ours and the kit twin's, tt and ss, into `build/resim/pincap_*`), which the page sets beside the Liberty with each pin's gate area and wiring | `doc/<cell>.md` |
+| `make datasheet C=...` | the one-page datasheet beside the kit twin. From the figures it reads it computes the area (LEF width x height), the width in sites, the "ours / kit" ratios, delay, transition and energy interpolated in both Liberty files at the Verilog model's point, the worst Qcrit and spacing of the upset report, and per input the gate area, the wiring and its share, the capacitance per gate area and the difference from the other inputs' mean. First it measures each input's capacitance another way than the Liberty's (`scripts/resim.tcl pincap`: the small-signal input admittance over the input's DC levels, ours and the kit twin's, tt and ss, into `build/resim/pincap_*`), which the page sets beside the Liberty with each pin's gate area and wiring | `doc/<cell>.md` |
 | `make block` | Yosys, then OpenROAD (`-site CoreSite -additional_sites exg_site`): the exg cells in exg rows (a fence), the kit cells around them, placed and routed, the exg rows filled with exg_tap_fill_*, the kit rows with kit fillers. Then the merged GDS through the kit's DRC and LVS, a rail audit (rails and exg rows), OpenSTA at tt and ss, and ngspice of STA's worst paths. Everything follows `block/spec.tcl` | `block/report.md` |
 | `make bench` | wall time of `make signoff` for the library and for it plus 3 copies of exg_inv_2 under other names, at J=1 and J=2, in scratch copies under `build/bench/`; the wall time and ngspice transients of each step of exg_inv_2; and the sequential characterisation of the kit's sg13g2_dfrbp_1 (full tables, tt and ss side by side): transients and wall time per corner and per part (`tclsh scripts/bench.tcl doc/bench.md -parts seq` runs that part alone) | `doc/bench.md` |
 
@@ -155,6 +155,10 @@ Every gate has a damaged case just past its limit that must fail:
   differs from the regenerated one; on every cell, its OBS block removed, its first Metal1 RECT 5 nm
   shorter, a Metal1 OBS outside the cell's metal and a Metal2 OBS (the GDS has none), and the two
   damaged LEFs of `tests/fixtures/c-lef-obs` (no OBS; one OBS RECT 5 nm short).
+- Datasheet ratios (`tests/test_50_datasheet.tcl` `datasheet_<cell>_ratios`, `test_tapfill.tcl`): every
+  "ours / kit" cell is ours / kit of its row's two figures, by a check that reads the page only; the
+  page written kit / ours (and `tests/fixtures/c-datasheet-ratio`), one ratio 0.03 high, and the
+  other corner's ratios fail, naming the rows.
 - Verilog against the Liberty by the independent check (`tests/test_char.tcl` `char_verilog_independent`,
   `test_verilog_seq.tcl`): every committed model passes; the `ifnone` path given the smallest state's
   delays fails, the fastest state's `if` path given the unconditioned group's fails, each naming its path;
