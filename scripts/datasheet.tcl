@@ -3,7 +3,9 @@
 #   tclsh scripts/datasheet.tcl CELL OUT.md ?BUILD?
 #
 # A filler (exg::is_filler) gets a page of its own (filler_page).
-# Every figure is read, not computed anew: area from the LEF SIZE (ours: lef/CELL.lef, the kit's:
+# The figures are read; what the page computes from them is the ratios (ours / kit), the area and
+# width in sites, the Liberty tables interpolated at one point, the worst upset row, and per input the
+# gate area, wiring share, capacitance per gate area and difference from its peers. Area from the LEF SIZE (ours: lef/CELL.lef, the kit's:
 # its stdcell LEF), the width beside the template minimum (exg::min_width, scripts/library.tcl); pin capacitance, delay, transition, internal power and leakage from the Liberty
 # (ours: lib/exg_<corner>/CELL.lib, the kit's Liberty of the same corner), looked up at the point the
 # Verilog model states, from each arc's unconditioned group (with side inputs: the worst state, the
