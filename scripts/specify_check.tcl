@@ -18,6 +18,13 @@
 # capacitance at the load), bilinear, extrapolated from the edge segment outside the index.
 # Constraint tables at constrained- and related-pin slew 0.05 ns. Values to the model's 1 ps
 # rounding (0.5 ps).
+# Time unit. A specify value is a number in the unit of the `timescale in force where the module
+# is declared (IEEE 1364: the last `timescale before it, none after a `resetall), rounded to that
+# directive's precision, as a simulator reads it; the Liberty's are in its time_unit (1ns). A model
+# with no `timescale, or an invalid one, fails; each value is compared in ns after that conversion
+# and rounding, so a model in ps with ps numbers passes and one whose numbers keep the ns values
+# under `timescale 1ps/1ps fails (1000 times too small), as does a precision coarser than 1 ps
+# where it moves a value.
 #   combinational group with `when` W      if (C) (IN => OUT) = (cell_rise, cell_fall), C the same
 #                                          Boolean function of the pins as W (truth table)
 #   unconditioned group of an input that also has `when` groups: ifnone (IN => OUT) = (...)
@@ -415,6 +422,43 @@ proc spec::expected {libfile cell} {
 }
 
 # ---------------------------------------------------------------------------------- the model
+# A time literal of `timescale ("1ns", "10 ps", "100us") in ns; "" when it is not one of 1, 10, 100
+# times s, ms, us, ns, ps or fs.
+proc spec::time_ns {lit} {
+    if {![regexp {^\s*(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*$} $lit -> n u]} { return "" }
+    return [expr {$n * [dict get {s 1e9 ms 1e6 us 1e3 ns 1.0 ps 1e-3 fs 1e-6} $u]}]
+}
+
+# The `timescale in force at `module CELL` in the text (comments dropped): {unit precision text}
+# in ns, or an error naming what is wrong.
+proc spec::timescale {code cell} {
+    if {![regexp -indices "\\mmodule\\s+$cell\\M" $code m]} { error "no module $cell" }
+    set ts ""
+    foreach {d} [regexp -all -inline -indices {`(?:timescale[^\n]*|resetall)} [string range $code 0 [lindex $m 0]]] {
+        set line [string trim [string range $code {*}$d]]
+        if {$line eq "`resetall"} { set ts "" } else { set ts $line }
+    }
+    if {$ts eq ""} { error "no `timescale in force at module $cell: its delays have no unit (the Liberty's time_unit is 1ns)" }
+    if {![regexp {^`timescale\s+([^/]+)/\s*(.+?)\s*$} $ts -> u p] || [set un [spec::time_ns $u]] eq "" || [set pn [spec::time_ns $p]] eq ""} {
+        error "'$ts' is not a valid `timescale (unit/precision, each 1, 10 or 100 s, ms, us, ns, ps or fs)"
+    }
+    if {$pn > $un} { error "'$ts': the precision is coarser than the unit" }
+    return [list $un $pn $ts]
+}
+
+# A model's delay value in ns: the number in UNIT (ns) rounded to PREC (ns), as a simulator reads it.
+proc spec::in_ns {v unit prec} {
+    return [expr {round($v * $unit / $prec) * $prec}]
+}
+
+# A model's value G as a difference names it: "G ns" when it is read as it stands, else with the
+# `timescale that turns it into NS.
+proc spec::shown {g ns unit tsline} {
+    if {$ns eq ""} { return $g }
+    if {$unit == 1.0 && abs($ns - $g) < 1e-12} { return "$g ns" }
+    return [format "%s (%s: %.5g ns)" $g $tsline $ns]
+}
+
 # The statements of the model's specify block (comments and preprocessor lines dropped).
 proc spec::specify_statements {text} {
     regsub -all -line {//.*$} $text "" text
@@ -486,7 +530,14 @@ proc spec::differences {cell vtext libfile} {
     set out {}
     set ins [dict get $x ports in] ; set outs [dict get $x ports out]
     set code $vtext
+    regsub -all {/\*.*?\*/} $code " " code
     regsub -all -line {//.*$} $code "" code
+    # the time unit of the model's numbers (values below are compared in ns)
+    if {[catch {spec::timescale $code $cell} ts]} {
+        lappend out $ts
+        set ts [list 1.0 0.001 "(none)"]
+    }
+    lassign $ts unit prec tsline
     # ports and directions
     if {![regexp "\\mmodule\\s+$cell\\s*\\((\[^)\]*)\\)" $code -> portlist]} { return [list "no module $cell ( ... )"] }
     set got [lsort [regexp -all -inline {\w+} $portlist]]
@@ -547,8 +598,9 @@ proc spec::differences {cell vtext libfile} {
         }
         set names [lmap v [list [dict get $p rise] [dict get $p fall]] n {rise fall} { expr {$v eq "" ? [continue] : $n} }]
         foreach n $names g $vals w $want_vals {
-            if {![string is double -strict $g] || abs($g - $w) > $tol + 1e-9} {
-                lappend out [format "%s: %s %s ns in the model, the Liberty gives %.4f ns %s" [dict get $p what] $n $g $w $at]
+            set ns [expr {[string is double -strict $g] ? [spec::in_ns $g $unit $prec] : ""}]
+            if {$ns eq "" || abs($ns - $w) > $tol + 1e-9} {
+                lappend out [format "%s: %s %s in the model, the Liberty gives %.4f ns %s" [dict get $p what] $n [spec::shown $g $ns $unit $tsline] $w $at]
             }
         }
     }
@@ -562,8 +614,9 @@ proc spec::differences {cell vtext libfile} {
         set wants [dict get $c values]
         set names [dict get {setuphold {setup hold} recrem {recovery removal} width width} [lindex [dict get $c key] 0]]
         foreach g [lrange $vals 0 [llength $wants]-1] w $wants n $names {
-            if {![string is double -strict $g] || abs($g - $w) > $tol + 1e-9} {
-                lappend out [format "%s: %s %s ns in the model, the Liberty gives %.4f ns at slew %.3f ns" [dict get $c what] $n $g $w [dict get $want slew]]
+            set ns [expr {[string is double -strict $g] ? [spec::in_ns $g $unit $prec] : ""}]
+            if {$ns eq "" || abs($ns - $w) > $tol + 1e-9} {
+                lappend out [format "%s: %s %s in the model, the Liberty gives %.4f ns at slew %.3f ns" [dict get $c what] $n [spec::shown $g $ns $unit $tsline] $w [dict get $want slew]]
             }
         }
     }

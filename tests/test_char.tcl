@@ -599,6 +599,131 @@ charT::test char_verilog_independent {
     }
 }
 
+# --- the Verilog gate's own limits (scripts/specify_check.tcl) ---
+# The lines of a model's specify block that hold a path or a timing check, each matched to the
+# item of spec::expected it states: a list of {line-index kind item} (kind path|check), matched as
+# the check matches them (key; an `if` path by the truth table of its condition).
+proc charT::spec_items {text x} {
+    set out {}
+    set lines [split $text \n]
+    set in 0
+    set used {}
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set l [string trim [regsub {//.*$} [lindex $lines $k] ""]]
+        if {[regexp {^specify\M} $l]} { set in 1 ; continue }
+        if {[regexp {^endspecify\M} $l]} { set in 0 ; continue }
+        if {!$in || ![string match "*;" $l] || [string match "`*" $l]} continue
+        set st [spec::read_statement [string range $l 0 end-1] {}]
+        set hit ""
+        if {[dict get $st type] eq "check"} {
+            foreach c [dict get $x checks] { if {[dict get $c key] eq [dict get $st key]} { set hit [list check $c] } }
+        } else {
+            foreach p [dict get $x paths] {
+                set arc "[dict get $p in] => [dict get $p out]"
+                switch -- [dict get $p kind] {
+                    if { set ok [expr {[dict get $st head] eq "if" && [dict get $st key] eq $arc
+                                       && [spec::same_function [dict get $p cond] [dict get $st cond]]}] }
+                    ifnone { set ok [expr {[dict get $st head] eq "ifnone" && [dict get $st key] eq $arc}] }
+                    default { set ok [expr {[dict get $st head] eq "plain" && [dict get $st key] eq [string map {"if <" "" "ifnone " ""} [dict get $p key]]}] }
+                }
+                if {$ok} { set hit [list path $p] }
+            }
+        }
+        check {$hit ne ""} "the model's line '$l' matches no item of the Liberty"
+        lappend out [list $k {*}$hit]
+    }
+    return $out
+}
+
+# TEXT with every value of the items of KIND (path|check) set by the command prefix CMD (called with
+# the Liberty's value in ns appended; returns the model's number) and the `timescale set to TS.
+# Returns {text count}.
+proc charT::spec_set {text x kind ts cmd} {
+    set lines [split $text \n]
+    set n 0
+    foreach it [charT::spec_items $text $x] {
+        lassign $it k what item
+        if {$what ne $kind} continue
+        set l [lindex $lines $k]
+        if {$kind eq "path"} {
+            set want [lmap v [list [dict get $item rise] [dict get $item fall]] { expr {$v eq "" ? [continue] : [{*}$cmd $v]} }]
+            regexp {^(.*=\s*)(\([^()]*\)|[-0-9.]+)(\s*;.*)$} $l -> a - b
+            set l "$a[expr {[llength $want] > 1 ? "([join $want {, }])" : [lindex $want 0]}]$b"
+        } else {
+            # the check's limits are its arguments after the reference and data events ($width: after the reference)
+            regexp {^(\s*\$\w+\()(.*)(\)\s*;.*)$} $l -> a args b
+            set args [lmap s [split $args ,] {string trim $s}]
+            set first [expr {[string match "*\$width*" $a] ? 1 : 2}]
+            set vals [dict get $item values]
+            for {set i 0} {$i < [llength $vals]} {incr i} { lset args [expr {$first + $i}] [{*}$cmd [lindex $vals $i]] }
+            set l "$a[join $args {, }]$b"
+        }
+        lset lines $k $l
+        incr n [expr {$kind eq "path" ? [llength $want] : [llength [dict get $item values]]}]
+    }
+    set text [join $lines \n]
+    check {[regsub -line {^`timescale .*$} $text "`timescale $ts" text] == 1} "no `timescale line in the model"
+    return [list $text $n]
+}
+
+# The differences specify_check finds between model TEXT of CELL and LIBFILE that name a value
+# ("... in the model, the Liberty gives ...").
+proc charT::value_diffs {cell text libfile} {
+    return [lsearch -all -inline [spec::differences $cell $text $libfile] "* in the model, the Liberty gives *"]
+}
+
+# The model's time unit: a specify value is a number in the unit of the `timescale in force at its
+# module, rounded to that directive's precision. The case c-verilog-units (tests/fixtures): the
+# exg_a21oi_2 model under `timescale 1ps/1ps, and with no `timescale, fail naming it. On every
+# committed model: the same two; a `resetall after the `timescale; `timescale 1ns/10ps where a value
+# is not a multiple of 10 ps; a precision coarser than the unit; all fail. The model rewritten in ps
+# (`timescale 1ps/1ps, every value x 1000) and in 100 ps units (x 10) passes, as does
+# `timescale 1 ns / 1 ps written with spaces.
+charT::test char_verilog_time_unit {
+    set f [file join $::top tests fixtures c-verilog-units]
+    set spec [file join $::top scripts specify_check.tcl]
+    foreach {v want} {exg_a21oi_2_timescale_1ps.v {`timescale 1ps/1ps: 0 ns} exg_a21oi_2_no_timescale.v {no `timescale in force}} {
+        lassign [sh_status tclsh $spec exg_a21oi_2 $f/$v [charT::lib tt exg_a21oi_2]] code out
+        check {$code == 1 && [string first $want $out] >= 0} "c-verilog-units: $v: exit $code, expected a fail naming '$want':\n$out"
+    }
+    foreach cell [charT::cells] {
+        set lib [charT::lib tt $cell]
+        set text [slurp [file join $::top verilog $cell.v]]
+        set x [spec::expected $lib $cell]
+        check {[llength [spec::differences $cell $text $lib]] == 0} "$cell: the model as written: [spec::differences $cell $text $lib]"
+        set ts {`timescale 1ns/1ps}
+        check {[string first $ts $text] >= 0} "$cell: the model has no '$ts'"
+        set n [llength [charT::spec_items $text $x]]
+        # a value off a 10 ps grid
+        set coarse 0
+        foreach it [charT::spec_items $text $x] {
+            lassign $it - what item
+            set vals [expr {$what eq "path" ? [list [dict get $item rise] [dict get $item fall]] : [dict get $item values]}]
+            foreach w $vals { if {$w ne "" && abs(round($w * 100) / 100.0 - $w) > 0.0006} { set coarse 1 } }
+        }
+        set cases [list \
+            "`timescale 1ps/1ps, ns numbers" [string map [list $ts {`timescale 1ps/1ps}] $text] "`timescale 1ps/1ps: " \
+            "no `timescale" [string map [list "$ts\n" ""] $text] "no `timescale in force" \
+            "`resetall after the `timescale" [string map [list $ts "$ts\n`resetall"] $text] "no `timescale in force" \
+            "precision coarser than the unit" [string map [list $ts {`timescale 1ps/1ns}] $text] "precision is coarser" \
+            "an invalid unit" [string map [list $ts {`timescale 2ns/1ps}] $text] "not a valid `timescale"]
+        if {$coarse} { lappend cases "`timescale 1ns/10ps" [string map [list $ts {`timescale 1ns/10ps}] $text] "`timescale 1ns/10ps: " }
+        foreach {what bad want} $cases {
+            set diffs [spec::differences $cell $bad $lib]
+            check {[llength $diffs] > 0 && [string first $want [join $diffs \n]] >= 0} "$cell ($what): specify_check does not fail naming '$want':\n[join $diffs \n]"
+        }
+        foreach {what scale unit} {"in ps" 1000 {`timescale 1ps/1ps} "in 100 ps" 10 {`timescale 100ps/1ps}} {
+            set good [string map [list $ts $unit] $text]
+            set good [lindex [charT::spec_set $good $x path [lindex [split $unit " "] 1] [list apply {{k x} { format %.10g [expr {round($x * 1000) * $k / 1000.0}] }} $scale]] 0]
+            set good [lindex [charT::spec_set $good $x check [lindex [split $unit " "] 1] [list apply {{k x} { format %.10g [expr {round($x * 1000) * $k / 1000.0}] }} $scale]] 0]
+            check {[llength [spec::differences $cell $good $lib]] == 0} "$cell: the model $what fails:\n[join [spec::differences $cell $good $lib] \n]"
+        }
+        set spaced [string map [list $ts {`timescale 1 ns / 1 ps}] $text]
+        check {[llength [spec::differences $cell $spaced $lib]] == 0} "$cell: '`timescale 1 ns / 1 ps' fails: [spec::differences $cell $spaced $lib]"
+        puts "  $cell: [expr {[llength $cases] / 3}] models with a wrong or missing unit fail; in ps and in 100 ps they pass"
+    }
+}
+
 # Icarus (-gspecify) runs the Verilog model VFILE of CELL against its Liberty LIBFILE: in every
 # sensitizing side state of every arc, each input edge changes the output by the function after
 # the delay of that state's path (its `if` path where the arc has several states, else the plain

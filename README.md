@@ -86,7 +86,7 @@ sets it to the kit for the kit's own scripts.
 | `make dc C=... CORNER=tt\|ss` | a filler's DC test, in place of a function test: on the extracted netlist, VDD at the corner supply, no more than 1 pA from VDD to VSS, and both supply ports present | `build/dc/<cell>_<corner>/dc.txt` |
 | `make char C=... CORNER=tt\|ss` | ngspice, one session per corner, on the extracted netlist: NLDM delay and transition, pin capacitance, internal power (the kit's convention), leakage per state, limits. Table indices are the kit twin's. An input with side inputs gets a `when` group per sensitizing state and an unconditioned group that is the worst of them (`non_unate` where the states' senses differ), as the kit writes them; `tclsh scripts/char.tcl sg13g2_<cell> tt -points "1,1 3,3 5,5"` runs the same on a kit cell in place. A flip-flop (an `ff` group: the kit Liberty's, or `ff(IQ,IQN):clocked_on=CLK,next_state=D,clear=!RESET_B` in cells.tsv) goes to `scripts/char_seq.tcl`: clock->output and clear/preset->output tables (the latter the larger of the two clock states), setup and hold of both data edges and recovery/removal as 4x4 constraint tables (pass: the output's 50 % and 90 % points no more than 20 % later than with the data long before; removal: the output within 10 % of VDD of the cleared level; a search from the kit twin's value, regula falsi on the log of the push-out, to 1 ps), min_pulse_width (no less than 1.65 x slew), the output arcs' and each input's own internal power (a `when` group per state of the other inputs and the stored value, scalar 0 where the edge moves an output), leakage per state (held 100 us), the `ff` group; every transient starts with the clear active (a unique operating point) and loads the state it needs with ideal edges, the measured edges come from two calibrated drivers. `make char C=sg13g2_dfrbp_1 CORNER=tt\|ss` runs it on the kit cell's own netlist and sets every table beside the kit's (`scripts/kit_proof.tcl` -> `doc/kitproof/`). A filler gets what the kit writes for its fill cells: area, leakage (DC operating point), `dont_use`, `is_filler_cell`, pg_pins. The result is compared with `lib/exg_<corner>/<cell>.lib` (1 %, or 0.5 ps); `UPDATE=1` installs it only from committed inputs, and the header names that commit | `build/char/` |
 | `make corners C=...` | the same at `mos_ff` (1.32 V, -40 C), `mos_sf` and `mos_fs` (1.20 V, 25 C); not in CI | `lib/exg_{ff,sf,fs}/` |
-| `make verilog` | `verilog/<cell>.v`: function plus a specify path per Liberty timing group (`if (state)` paths and an `ifnone` worst case for side inputs: the Liberty's unconditioned group) from the tt Liberty at the point the file states, then held to the Liberty by `scripts/specify_check.tcl`, a check written apart from the writer that shares no code with it (its own Liberty reader, interpolation, `when`-to-`if` matching by truth table, reading of the Verilog text); the sign-off's Verilog step runs both it and `verilog.tcl -check`; a filler: an empty module, as the kit's fill cells. A flip-flop (a Liberty `ff` group) gets a UDP of its own (`<cell>_udp`: loads next_state on the clocked_on edge, clear/preset force the state, x where an x input leaves it unknown, a notifier change gives x unless a control holds the state), edge paths `(posedge CLK => (Q +: D))` and clear/preset paths `(negedge RESET_B => (Q +: 1'b0))` at the same delay point, and the timing checks `$setuphold` (each data edge), `$recrem` and `$width` (min_pulse_width) with the Liberty's constraints at constrained- and related-pin slew 0.05 ns, on delayed signals where a limit is negative, as the Verilog standard has them. Icarus runs no timing checks: under `` `ifdef __ICARUS__ `` the model runs the same checks in always blocks, so that a violation sets Q to x there too (`tests/test_verilog_seq.tcl`) | |
+| `make verilog` | `verilog/<cell>.v`: function plus a specify path per Liberty timing group (`if (state)` paths and an `ifnone` worst case for side inputs: the Liberty's unconditioned group) from the tt Liberty at the point the file states, then held to the Liberty by `scripts/specify_check.tcl`, a check written apart from the writer that shares no code with it (its own Liberty reader, interpolation, `when`-to-`if` matching by truth table, reading of the Verilog text, and of its time unit: each value is taken in the unit of the `` `timescale `` in force at the module and rounded to its precision, as a simulator reads it, then held to the Liberty's `time_unit` (1ns) to 0.5 ps; a model with no `` `timescale `` fails); the sign-off's Verilog step runs both it and `verilog.tcl -check`; a filler: an empty module, as the kit's fill cells. A flip-flop (a Liberty `ff` group) gets a UDP of its own (`<cell>_udp`: loads next_state on the clocked_on edge, clear/preset force the state, x where an x input leaves it unknown, a notifier change gives x unless a control holds the state), edge paths `(posedge CLK => (Q +: D))` and clear/preset paths `(negedge RESET_B => (Q +: 1'b0))` at the same delay point, and the timing checks `$setuphold` (each data edge), `$recrem` and `$width` (min_pulse_width) with the Liberty's constraints at constrained- and related-pin slew 0.05 ns, on delayed signals where a limit is negative, as the Verilog standard has them. Icarus runs no timing checks: under `` `ifdef __ICARUS__ `` the model runs the same checks in always blocks, so that a violation sets Q to x there too (`tests/test_verilog_seq.tcl`) | |
 | `make function C=... CORNER=...` | post-layout function: every input vector on the extracted netlist in ngspice against the Verilog model in Icarus. A flip-flop (`scripts/resim_seq.tcl`): clocked sequences with every D transition at clock edges, the clear asserted while the clock runs and while it is held low and high, release and recapture; Q and Q_N sampled mid-cycle in ngspice and Icarus must agree. `make function C=sg13g2_dfrbp_1` runs it on the kit cell's netlist | `build/resim/` |
 | `make resim C=... CORNER=...` | an independent bench re-simulates every Liberty entry type. A flip-flop (`scripts/resim_seq.tcl`, written apart from `char_seq.tcl`): the clock edge, next state and clear sense found by simulation and held against the `ff` group and the timing types; clock->output at three table points (5 % or 2 ps); setup, hold, recovery, removal and min_pulse_width by its own plain bisection (within one bisection step plus the stated 1 ps); clear arcs in both clock states; internal power, capacitance and leakage per state. `make resim C=sg13g2_dfrbp_1 CORNER=..` checks the Liberty `make char` wrote of the kit cell | `build/resim/` |
 | `make upset C=...` | double-exponential strikes on every source/drain node (outputs and the inner nodes of the stacks, named by function: `n(A/B)` lies between the A NMOS at the output and the B NMOS at VSS) in every input state at tt and ss; Qcrit by bisection where the node's ON group sits across VDD/2 from the strike's rail, one run at the top charge everywhere else (the screen); the same bench on the kit side (the Liberty twin, or the cell `scripts/upset.tcl` names instead: exg_a21oi_2 beside sg13g2_a21oi_1), matched node by node by function, with each node's capacitance and the output's restoring drive to explain where ours falls below; drain-to-tap and drain-to-drain spacing measured from both GDS files. `tclsh scripts/upset.tcl kit sg13g2_<cell> OUTDIR` runs the bench on a kit cell alone. A flip-flop gets the storage bench (`scripts/upset_seq.tcl`): each latch struck while it holds (the master while CLK=1, the slave while CLK=0; the loops found from the netlist's structure, not from names), both stored values, tau_r 5 ps, tau_f 50 ps; a permanent flip read at Q 2 ns after the strike, a glitch for nodes outside every loop; 14 bisection steps. `make upset C=sg13g2_dfrbp_1` runs it on the kit cell alone | `doc/upset/<cell>.md` |
@@ -166,6 +166,10 @@ Every gate has a damaged case just past its limit that must fail:
   added, a Liberty whose `when` tables are 3 % higher, and a writer with the min-for-max fault of
   `tests/fixtures/c-verilog-ifnone` all fail; on the flip-flop model, swapped setup/hold, edges,
   senses and widths fail. The Icarus benches take their expected delays from the same independent reading.
+  The time unit (`char_verilog_time_unit`):
+  the models of `tests/fixtures/c-verilog-units` (`` `timescale 1ps/1ps `` with ns numbers; none) fail, so do a
+  `` `resetall `` after the directive, a 10 ps precision that moves a value and an invalid directive; the
+  same model written in ps or in 100 ps units passes.
 - Liberty, Verilog, upset, block: see `tests/test_char.tcl`, `test_resim.tcl`, `test_function.tcl`,
   `test_upset.tcl`, `test_block.tcl`.
 - Flip-flops, proven on the kit's sg13g2_dfrbp_1 (`tests/test_char_seq.tcl`, `test_resim_seq.tcl`,
