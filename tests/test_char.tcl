@@ -672,6 +672,60 @@ proc charT::value_diffs {cell text libfile} {
     return [lsearch -all -inline [spec::differences $cell $text $libfile] "* in the model, the Liberty gives *"]
 }
 
+# The gate at its 0.5 ps limit on each side, for paths and timing checks apart, on every committed
+# model and on the kit flip-flop's (written here by verilog.tcl from the kit's Liberty): with
+# `timescale 1ns/1fs (so that a value below 1 ps stands as written), every path value, or every
+# check value, set to the Liberty's + and - 0.45 ps passes, and + and - 0.55 ps fails naming each
+# value; at the model's own `timescale 1ns/1ps, every value one 1 ps step past its rounding (the
+# Liberty's, rounded, + and - 1 ps) fails naming each. The case c-verilog-limit (tests/fixtures):
+# a model 1.04 ps off fails; a Liberty x1.0056 (0.40 ps from the model) passes, x1.0082 (0.60 ps)
+# fails. A gate looser or tighter than 0.5 ps fails one of them.
+charT::test char_verilog_limit {
+    set d [rundir char_vlimit]
+    set kitcell sg13g2_dfrbp_1
+    sh tclsh [file join $::top scripts verilog.tcl] $kitcell -lib [kit::path libtt] -out $d/$kitcell.v
+    set models [lmap c [charT::cells] {list $c [file join $::top verilog $c.v] [charT::lib tt $c]}]
+    lappend models [list $kitcell $d/$kitcell.v [kit::path libtt]]
+    set kinds_seen {}
+    foreach m $models {
+        lassign $m cell v lib
+        set text [slurp $v]
+        set x [spec::expected $lib $cell]
+        check {[llength [charT::value_diffs $cell $text $lib]] == 0} "$cell: the model as written: [spec::differences $cell $text $lib]"
+        foreach kind {path check} {
+            foreach {dps expect} {0.45 pass -0.45 pass 0.55 fail -0.55 fail} {
+                lassign [charT::spec_set $text $x $kind 1ns/1fs [list apply {{d x} { expr {$x + $d * 0.001} }} $dps]] bad n
+                if {$n == 0} continue
+                dict set kinds_seen $kind 1
+                set diffs [charT::value_diffs $cell $bad $lib]
+                if {$expect eq "pass"} {
+                    check {[llength $diffs] == 0} "$cell: every $kind value $dps ps from the Liberty fails the 0.5 ps gate:\n[join $diffs \n]"
+                } else {
+                    check {[llength $diffs] == $n} "$cell: $n $kind values $dps ps from the Liberty, [llength $diffs] named:\n[join $diffs \n]"
+                }
+            }
+            foreach step {0.001 -0.001} {
+                lassign [charT::spec_set $text $x $kind 1ns/1ps [list apply {{step x} {
+                    format %.3f [expr {round($x * 1000) / 1000.0 + $step}] }} $step]] bad n
+                if {$n == 0} continue
+                set diffs [charT::value_diffs $cell $bad $lib]
+                check {[llength $diffs] == $n} "$cell: $n $kind values 1 ps step off (${step} ns), [llength $diffs] named:\n[join $diffs \n]"
+            }
+        }
+        puts "  $cell: [llength [dict get $x paths]] paths, [llength [dict get $x checks]] checks held at 0.45 / 0.55 ps and one 1 ps step"
+    }
+    check {[dict size $kinds_seen] == 2} "the cases did not reach both paths and checks: [dict keys $kinds_seen]"
+    # the case c-verilog-limit
+    set f [file join $::top tests fixtures c-verilog-limit]
+    set spec [file join $::top scripts specify_check.tcl]
+    foreach {v lib expect} [list exg_inv_2.v exg_inv_2_tt.lib 0 exg_inv_2_rise_plus_1ps.v exg_inv_2_tt.lib 1 \
+                                 exg_inv_2.v exg_inv_2_cell_rise_x1.0056.lib 0 exg_inv_2.v exg_inv_2_cell_rise_x1.0082.lib 1] {
+        lassign [sh_status tclsh $spec exg_inv_2 $f/$v $f/$lib] code out
+        check {$code == $expect} "c-verilog-limit: $v against $lib: exit $code, expected $expect:\n$out"
+        if {$expect} { check {[regexp {\(A => Y\): rise 0\.07[89] ns in the model} $out]} "c-verilog-limit: $v against $lib does not name the rise of (A => Y):\n$out" }
+    }
+}
+
 # The model's time unit: a specify value is a number in the unit of the `timescale in force at its
 # module, rounded to that directive's precision. The case c-verilog-units (tests/fixtures): the
 # exg_a21oi_2 model under `timescale 1ps/1ps, and with no `timescale, fail naming it. On every

@@ -166,7 +166,10 @@ Every gate has a damaged case just past its limit that must fail:
   added, a Liberty whose `when` tables are 3 % higher, and a writer with the min-for-max fault of
   `tests/fixtures/c-verilog-ifnone` all fail; on the flip-flop model, swapped setup/hold, edges,
   senses and widths fail. The Icarus benches take their expected delays from the same independent reading.
-  The time unit (`char_verilog_time_unit`):
+  The 0.5 ps limit on each side (`char_verilog_limit`), paths and timing checks apart, on every committed
+  model and the kit flip-flop's: every value set to the Liberty's +-0.45 ps passes, +-0.55 ps fails naming
+  each, one 1 ps step past the rounding fails; and `tests/fixtures/c-verilog-limit` (a model 1.04 ps off
+  fails, a Liberty 0.40 ps from the model passes, 0.60 ps fails). The time unit (`char_verilog_time_unit`):
   the models of `tests/fixtures/c-verilog-units` (`` `timescale 1ps/1ps `` with ns numbers; none) fail, so do a
   `` `resetall `` after the directive, a 10 ps precision that moves a value and an invalid directive; the
   same model written in ps or in 100 ps units passes.
