@@ -64,8 +64,15 @@ the project's KLayout Python scripts paid the KLayout application's ~2 s start a
 decks once per case (now one run per deck, a verdict per damaged copy); and tests re-ran what the main
 job had just run and passed in the same session (a cell's LVS and its case baseline, the fillers'
 DRC, the pin-capacitance bench). Every case, gate and tolerance is as before. The step change moved
-Liberty figures by at most 0.9 % (energy) and 0.2 % (timing), within the 1 % regeneration compare,
-and every Liberty, Verilog model, datasheet, upset report and the block report were regenerated; the
+Liberty figures, compared number by number between the 35 files at 6c660f3 and at 4429d92 (the same
+structure; `tclsh scripts/libcompare.tcl OLD NEW -rel R -time 0` lists what moves by more than R), by at
+most 0.19 % in timing (transitions; delays 0.05 %, pin capacitance 0.05 %, leakage not at all) and, in
+internal energy, by up to 1.33 % at tt, 1.58 % at ss, 1.29 % at ff, 1.78 % at sf and 1.13 % at fs (of the
+old value; the largest at exg_inv_2's largest loads). That is beyond the 1 % that `make char`'s compare
+with the committed file allows for energy (scripts/libcompare.tcl: 1 % of every figure, or 0.5 ps for a
+time): the old files would fail it against the new characterizer, which is why all of them were
+regenerated and installed (`UPDATE=1`) rather than compared. Every Liberty, Verilog model, datasheet,
+upset report and the block report were regenerated; the
 combinational upset bench bisects in 14 steps (a 0.031 fC bracket), as the storage bench does. A
 machine slower or more loaded than this one takes longer: issue 16 measured the old suite at 88-91 min
 with other jobs on the machine, where its last commit had measured 62.7 min.
