@@ -4,10 +4,13 @@
 #   tclsh scripts/signoff.tcl ?-j N? ?-build DIR? ?-layout DIR?
 #
 # Cells: every <cell>.mag of the layout folder (-layout, default layout/). Per cell, one after the
-# other: make cell, lvs, char tt, char ss, the Verilog check, function tt, function ss, upset,
-# datasheet. A filler (exg::is_filler: no logic pins) has no function to test and no node to upset:
-# make cell, lvs (on its bench), dc tt, dc ss (the DC test in place of the function test), char tt,
-# char ss (its Liberty), the Verilog check, datasheet. Up to N cells run at once (-j; default: the cores this process may run on, i.e. what
+# other: make cell, lvs, char tt, char ss, the supply check, the Verilog check, function tt,
+# function ss, upset, datasheet. A filler (exg::is_filler: no logic pins) has no function to test
+# and no node to upset: make cell, lvs (on its bench), dc tt, dc ss (the DC test in place of the
+# function test), char tt, char ss (its Liberty), the supply check, the Verilog check, datasheet.
+# The supply check (scripts/supply_check.tcl) holds the pg_pins and each signal pin's related
+# supplies in the cell's committed Liberty files of every corner and in the two the job just made.
+# Up to N cells run at once (-j; default: the cores this process may run on, i.e. what
 # `nproc` says without OMP_NUM_THREADS, which GNU nproc would return instead; N = 1 is serial).
 # When every cell is done: `make drc` (all cells in one run, a verdict per cell) and `make block`
 # (only when every cell passed), side by side when N > 1.
@@ -68,6 +71,16 @@ proc verilog_checks {c} {
     return [list sh -c "[shq [list tclsh [file join $top scripts verilog.tcl] -check $c $v]] && [shq [list tclsh \
         [file join $top scripts specify_check.tcl] $c $v [file join $top lib exg_tt $c.lib]]]"]
 }
+# The supply step: scripts/supply_check.tcl (written apart from the writer and its reader) on the
+# cell's committed Liberty files of every corner and on the tt and ss files the char step just made:
+# each pg_pin typed by its voltage (VDD primary_power at the corner's supply, VSS primary_ground at
+# 0 V), the CDL's supply ports and no others, every signal pin related to them. Text only: a second.
+proc supply_checks {c} {
+    global top build
+    set libs [lsort [glob -nocomplain -directory [file join $top lib] exg_*/$c.lib]]
+    foreach k {tt ss} { lappend libs [file join $build char ${c}_$k $c.lib] }
+    return [list tclsh [file join $top scripts supply_check.tcl] $c [file join $top netlist $c.cdl] {*}$libs]
+}
 proc cell_steps {c} {
     global top
     if {[exg::is_filler $c]} {
@@ -78,6 +91,7 @@ proc cell_steps {c} {
             "dc ss"     [mk dc C=$c CORNER=ss] \
             "char tt"   [mk char C=$c CORNER=tt] \
             "char ss"   [mk char C=$c CORNER=ss] \
+            supply      [supply_checks $c] \
             verilog     [verilog_checks $c] \
             datasheet   [mk datasheet C=$c]]
     }
@@ -88,6 +102,7 @@ proc cell_steps {c} {
         cell        [mk cell C=$c] \
         lvs         [mk lvs C=$c] \
         "char tt+ss, upset" [at_once [mk char C=$c CORNER=tt] [mk char C=$c CORNER=ss] [mk upset C=$c]] \
+        supply      [supply_checks $c] \
         verilog     [verilog_checks $c] \
         "function tt" [mk function C=$c CORNER=tt] \
         "function ss" [mk function C=$c CORNER=ss] \

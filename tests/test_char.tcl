@@ -1,4 +1,5 @@
-# Characterisation: the Liberty files in lib/, the comparator, the Verilog models.
+# Characterisation: the Liberty files in lib/, the comparator, the Verilog models; the supply pins
+# of every cell's Liberty files, fillers' too (scripts/supply_check.tcl).
 #
 # Cells: every cell of netlist/cells.tsv (each needs a committed lib/exg_<corner>/<cell>.lib and
 # verilog/<cell>.v). Corners in CI: tt, ss. Run folders: build/tests/char_*.
@@ -8,6 +9,8 @@ source [file join $::top scripts verilog.tcl]
 source [file join $::top scripts char.tcl]
 # the independent check of a model against its Liberty (shares no code with verilog.tcl/liberty.tcl)
 source [file join $::top scripts specify_check.tcl]
+# the independent check of the supply pins (pg_pin, related_power_pin/related_ground_pin)
+source [file join $::top scripts supply_check.tcl]
 
 namespace eval charT {
     variable corners {tt ss}
@@ -1203,4 +1206,136 @@ charT::test char_liberty_header_commit {
     spit $d/untracked.txt x
     set p [dict get [char::provenance $::top [list scripts/char.tcl [file join build tests char_header_commit untracked.txt]]] dirty]
     check {$p eq [list [file join build tests char_header_commit untracked.txt]]} "an untracked input not seen as uncommitted: $p"
+}
+
+# --- the supply pins: scripts/supply_check.tcl, written apart from char.tcl and liberty.tcl ---
+# (issue 26: a writer that typed VDD as ground and VSS as power passed every test)
+proc charT::cdl {cell} { return [file join $::top netlist $cell.cdl] }
+
+# The damaged copy TEXT of CELL's committed CORNER file (COMMITTED, its text) fails supply_check
+# with a line naming each of WANTS (glob patterns), every line naming the cell and the file. The
+# copy lies in DIR/exg_CORNER/, so that its folder names its corner as lib/'s do. WHAT names the damage.
+proc charT::supply_fails {cell corner dir what text committed wants} {
+    check {$text ne $committed} "$cell $corner, $what: the edit changed nothing"
+    set f [file join $dir exg_$corner $cell.lib]
+    file mkdir [file dirname $f]
+    spit $f $text
+    set diffs [supply::differences $cell [charT::cdl $cell] $f]
+    check {[llength $diffs]} "$cell $corner, $what: supply_check passed it"
+    foreach w $wants {
+        check {[lsearch -glob $diffs "*$w*"] >= 0} "$cell $corner, $what: no line naming '$w':\n[join $diffs \n]"
+    }
+    foreach line $diffs {
+        check {[string first "$cell ($f): " $line] == 0} "$cell $corner, $what: a line naming not the cell and the file: $line"
+    }
+}
+
+charT::test char_liberty_supply_committed {
+    # every committed Liberty file of every cell (lib/exg_*/, fillers too) passes supply_check
+    # against the cell's CDL: pg_pins VDD primary_power at the corner's supply, VSS primary_ground
+    # at 0 V, every signal pin related to them; each cell has its CI corners' files at least
+    set n 0
+    foreach f [lsort [glob -directory [file join $::top lib] exg_*/*.lib]] {
+        set cell [file rootname [file tail $f]]
+        set diffs [supply::differences $cell [charT::cdl $cell] $f]
+        check {![llength $diffs]} "$f:\n[join $diffs \n]"
+        incr n
+    }
+    foreach cell [exg::cells] {
+        foreach corner $charT::corners {
+            check {[file exists [charT::lib $corner $cell]]} "no lib/exg_$corner/$cell.lib"
+        }
+    }
+    puts "  $n committed Liberty files pass supply_check"
+}
+
+charT::test char_liberty_supply_fixture {
+    # the case of issue 26 (tests/fixtures/c-liberty-pg): exg_inv_2's tt file with the two pg_types
+    # swapped, every figure the committed one's, fails naming the cell, VDD and VSS; the committed
+    # file passes
+    set committed [charT::lib tt exg_inv_2]
+    check {![llength [supply::differences exg_inv_2 [charT::cdl exg_inv_2] $committed]]} "the committed $committed fails"
+    set f [file join $::top tests fixtures c-liberty-pg exg_inv_2_pg_swapped.lib]
+    set diffs [supply::differences exg_inv_2 [charT::cdl exg_inv_2] $f]
+    foreach w {"pg_pin VDD is primary_ground, but VDD is at 1.2 V*primary_power"
+               "pg_pin VSS is primary_power, but VSS is at 0 V*primary_ground"} {
+        check {[lsearch -glob $diffs "exg_inv_2 (*): $w"] >= 0} "the fixture: no line '$w':\n[join $diffs \n]"
+    }
+}
+
+# Damaged copies of each cell's committed files, each failing by the pin it damages.
+foreach cell [exg::cells] {
+    charT::test char_liberty_supply_damaged_$cell [list apply {{cell} {
+        set d [rundir char_liberty_supply_$cell]
+        set cdl [charT::cdl $cell]
+        foreach corner $charT::corners {
+            check {![llength [supply::differences $cell $cdl [charT::lib $corner $cell]]]} "the committed lib/exg_$corner/$cell.lib fails"
+        }
+        set tt [slurp [charT::lib tt $cell]]
+        set ss [slurp [charT::lib ss $cell]]
+        set pg_vdd "pg_pin (VDD) \{\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    \}"
+        set pg_vss "pg_pin (VSS) \{\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    \}"
+        check {[string first $pg_vdd $tt] >= 0 && [string first $pg_vss $tt] >= 0} "$cell: the committed pg_pin groups are not as this test edits them"
+        set damages [list \
+            "the pg_types swapped" \
+                [string map {"pg_type : primary_power;" "pg_type : primary_ground;" "pg_type : primary_ground;" "pg_type : primary_power;"} $tt] \
+                {"pg_pin VDD is primary_ground, but VDD is at 1.2 V" "pg_pin VSS is primary_power, but VSS is at 0 V"} \
+            "voltage_map (VDD, 0)" [string map {"voltage_map (VDD, 1.2);" "voltage_map (VDD, 0);"} $tt] \
+                {"pg_pin VDD is primary_power, but VDD is at 0 V" "no voltage_map name at 1.2 V"} \
+            "VDD's voltage_name naming no voltage_map" [string map [list $pg_vdd [string map {{"VDD"} {"VDDA"}} $pg_vdd]] $tt] \
+                {"pg_pin VDD has voltage_name VDDA, which is no voltage_map name"} \
+            "pg_pin VSS missing" [string map [list $pg_vss ""] $tt] {"no pg_pin VSS, a supply port of the CDL"} \
+            "an extra pg_pin VDDB" [string map [list $pg_vss "$pg_vss\n    [string map {(VDD) (VDDB)} $pg_vdd]"] $tt] \
+                {"pg_pin VDDB is not a supply port of the CDL"} \
+            ]
+        foreach {what text wants} $damages { charT::supply_fails $cell tt $d $what $text $tt $wants }
+        # an ss file at tt's supply, every voltage in it moved together: only the corner's supply
+        # (scripts/library.tcl) tells it
+        set vss [dict get [exg::corner ss] vdd]
+        set vtt [expr {[dict get [exg::corner tt] vdd] + 0}]
+        set n [regsub -all "\\m(nom_voltage : |voltage : |voltage_map \\(VDD, )[string map {. \\.} [expr {$vss + 0}]]\\M" $ss "\\1$vtt" at_tt]
+        check {$n == 3} "$cell: $n of ss's 3 supply voltages (nom_voltage, voltage_map, operating_conditions) moved"
+        charT::supply_fails $cell ss $d "nom_voltage $vtt, not ss's" $at_tt $ss [list "nom_voltage $vtt is not the supply of corner ss, $vss V"]
+        if {[exg::is_filler $cell]} return
+        # a signal pin's supplies: the first pin group's related pins swapped; its power pin named VDDX
+        regexp {\n\s*pin \((\w+)\)} $tt -> pin
+        set span [lib_pin_span $tt $cell $pin]
+        set body [string range $tt {*}$span]
+        set rel {related_power_pin : "VDD";}
+        set gnd {related_ground_pin : "VSS";}
+        foreach {what new wants} [list \
+                "$pin's related pins swapped" [string map [list $rel {related_power_pin : "VSS";} $gnd {related_ground_pin : "VDD";}] $body] \
+                    [list "pin $pin has related_power_pin VSS, but the primary_power pg_pin is VDD" \
+                          "pin $pin has related_ground_pin VDD, but the primary_ground pg_pin is VSS"] \
+                "$pin's related_power_pin VDDX" [string map [list $rel {related_power_pin : "VDDX";}] $body] \
+                    [list "pin $pin has related_power_pin VDDX, which is no pg_pin of the cell"]] {
+            charT::supply_fails $cell tt $d $what [string replace $tt {*}$span $new] $tt $wants
+        }
+    }} $cell]
+}
+
+charT::test char_liberty_supply_command {
+    # the command line: exit 0 and PASS on every committed file of a cell, 1 and FAIL naming the
+    # file on a damaged one among them, 2 on a usage error
+    set sc [file join $::top scripts supply_check.tcl]
+    foreach cell [exg::cells] {
+        set libs [lsort [glob -directory [file join $::top lib] exg_*/$cell.lib]]
+        lassign [sh_status tclsh $sc $cell [charT::cdl $cell] {*}$libs] code out
+        check {$code == 0 && [string match "*supply check $cell: PASS*" $out]} "$cell's committed files: exit $code\n$out"
+    }
+    set d [rundir char_liberty_supply_command]
+    file mkdir $d/exg_tt
+    spit $d/exg_tt/exg_nand2_2.lib [string map {{related_ground_pin : "VSS";} {related_ground_pin : "VDD";}} [slurp [charT::lib tt exg_nand2_2]]]
+    lassign [sh_status tclsh $sc exg_nand2_2 [charT::cdl exg_nand2_2] [charT::lib ss exg_nand2_2] $d/exg_tt/exg_nand2_2.lib] code out
+    check {$code == 1 && [string match "*supply check exg_nand2_2: FAIL*" $out]
+           && [string match "*exg_nand2_2 ($d/exg_tt/exg_nand2_2.lib): pin * has related_ground_pin VDD*" $out]} "a damaged file: exit $code\n$out"
+    check {[string first "exg_nand2_2 ([charT::lib ss exg_nand2_2])" $out] < 0} "the committed ss file named as failing:\n$out"
+    # a run folder as the main job's char step leaves it (build/char/<cell>_<corner>/): the corner
+    # is the library's name
+    file mkdir $d/exg_nand2_2_tt
+    file copy -force [charT::lib tt exg_nand2_2] $d/exg_nand2_2_tt/exg_nand2_2.lib
+    lassign [sh_status tclsh $sc exg_nand2_2 [charT::cdl exg_nand2_2] $d/exg_nand2_2_tt/exg_nand2_2.lib] code out
+    check {$code == 0 && [string match "*supply check exg_nand2_2: PASS*" $out]} "the committed tt file in a run folder: exit $code\n$out"
+    lassign [sh_status tclsh $sc exg_nand2_2 [charT::cdl exg_nand2_2]] code out
+    check {$code == 2 && [string match "*usage*" $out]} "no Liberty file: exit $code\n$out"
 }

@@ -111,7 +111,8 @@ test tapfill_lef_class {
 }
 
 # ---- Liberty, Verilog, datasheet: regenerated views equal the committed ones; the Liberty is a
-# filler's (no pin, is_filler_cell, dont_use, the supply pins, the LEF's area) and OpenSTA reads it;
+# filler's (no pin, is_filler_cell, dont_use, the LEF's area; its supply pins are held by
+# scripts/supply_check.tcl, tests/test_char.tcl char_liberty_supply_*) and OpenSTA reads it;
 # a Verilog model with a port fails its check ----
 foreach c $tapfill::cells {
     test tapfill_views_$c [list apply {{c} {
@@ -126,8 +127,6 @@ foreach c $tapfill::cells {
             check {[dict get $a cell_leakage_power] == 0} "$c $k: leakage [dict get $a cell_leakage_power]"
             regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} [slurp $::top/lef/$c.lef] -> w h
             check {abs([dict get $a area] - $w * $h) < 1e-6} "$c $k: area [dict get $a area], LEF $w x $h"
-            set lib [slurp $::top/lib/exg_$k/$c.lib]
-            check {[string match "*pg_pin (VDD)*primary_power*pg_pin (VSS)*primary_ground*" $lib]} "$c $k: no supply pins"
         }
         set d [rundir tapfill_views_$c]
         spit $d/sta.tcl "read_liberty $::top/lib/exg_tt/$c.lib\nreport_lib_cell $c\n"

@@ -48,7 +48,9 @@ with apt-get, and the kit scripts' Python modules (klayout, docopt) with pip int
 without `OMP_NUM_THREADS`, so `taskset -c 0,1` gives 2; `J=1` is serial). Each cell's steps go to
 `build/signoff/<cell>.log`; at the end a table names each cell's result, time and log (also
 `build/signoff/summary.tsv`), then come the library DRC and the block. A filler's steps are cell, lvs,
-dc tt/ss, char tt/ss (its Liberty), the Verilog check and its datasheet. It exits non-zero if any of
+dc tt/ss, char tt/ss (its Liberty), the supply check, the Verilog check and its datasheet. The supply
+step (`scripts/supply_check.tcl`, after every cell's characterisation) holds the supply pins (pg_pins,
+each pin's related ones) of the cell's committed Liberty files, every corner, and of the two the job made. It exits non-zero if any of
 them failed.
 
 CI time on 2 cores: two clean clones at 50ecff3 run side by side on one 8-core machine, each pinned to
@@ -180,6 +182,14 @@ Every gate has a damaged case just past its limit that must fail:
   the models of `tests/fixtures/c-verilog-units` (`` `timescale 1ps/1ps `` with ns numbers; none) fail, so do a
   `` `resetall `` after the directive, a 10 ps precision that moves a value and an invalid directive; the
   same model written in ps or in 100 ps units passes.
+- Liberty supply pins by `scripts/supply_check.tcl CELL CDL LIBFILE...`, a check written apart from
+  the writer and its reader (`tests/test_char.tcl` `char_liberty_supply_*`): in every committed file the
+  pg_pins are the CDL's supply ports, the one at the corner's supply (`nom_voltage`, the operating
+  conditions and `scripts/library.tcl` agree) in `voltage_map` primary_power, the one at 0 V
+  primary_ground, and every signal pin's related_power_pin / related_ground_pin name them. The types
+  swapped (every cell, and `tests/fixtures/c-liberty-pg`), a pin's related pins swapped or naming no
+  pg_pin, `voltage_map (VDD, 0)`, a voltage_name naming no voltage_map, a pg_pin missing or not in the
+  CDL, and an ss file at tt's supply fail, each naming the cell, the file and the pin (or nom_voltage).
 - Liberty, Verilog, upset, block: see `tests/test_char.tcl`, `test_resim.tcl`, `test_function.tcl`,
   `test_upset.tcl`, `test_block.tcl`.
 - Flip-flops, proven on the kit's sg13g2_dfrbp_1 (`tests/test_char_seq.tcl`, `test_resim_seq.tcl`,
