@@ -41,7 +41,7 @@ set first {test_00_kit.tcl test_01_signoff.tcl}
 # Liberty test_char_seq makes, seqT::lib) or write the same build folders (make lvs / dc; make
 # datasheet and the pincap runs) are kept in one worker by the groups below.
 set run_cost {
-    test_10_drc.tcl 1.7  test_20_lvs.tcl 8.5  test_30_lef.tcl 0.3  test_40_xor.tcl 0.1
+    test_10_drc.tcl 2.2  test_20_lvs.tcl 8.5  test_30_lef.tcl 0.3  test_40_xor.tcl 0.1
     test_50_datasheet.tcl 3.8  test_block.tcl 1.5  test_char.tcl 0.5  test_function.tcl 0.4
     test_pex.tcl 0.1  test_pincap.tcl 0.1  test_resim.tcl 3  test_tapfill.tcl 0.5  test_upset.tcl 8.1
     test_char_seq.tcl 5  test_resim_seq.tcl 3.8  test_upset_seq.tcl 4.5  test_verilog_seq.tcl 0.1
