@@ -522,6 +522,21 @@ proc spec::read_statement {s vars} {
     return [dict create type path head $head cond $cond key $key values $values text $s]
 }
 
+# Does the model's statement ST (spec::read_statement) state the expected path P (spec::expected)?
+# Same key; an `if` path by the truth table of its condition.
+proc spec::states_path {st p} {
+    if {[dict get $st type] ne "path"} { return 0 }
+    set arc "[dict get $p in] => [dict get $p out]"
+    switch -- [dict get $p kind] {
+        if {
+            if {[dict get $st head] ne "if" || [dict get $st key] ne $arc} { return 0 }
+            return [expr {![catch {spec::same_function [dict get $p cond] [dict get $st cond]} same] && $same}]
+        }
+        ifnone { return [expr {[dict get $st head] eq "ifnone" && [dict get $st key] eq $arc}] }
+        default { return [expr {[dict get $st head] eq "plain" && [dict get $st key] eq [string map {"if <" "" "ifnone " ""} [dict get $p key]]}] }
+    }
+}
+
 # Differences between the model text VTEXT of CELL and the Liberty LIBFILE (a list of lines; empty:
 # they agree).
 proc spec::differences {cell vtext libfile} {
@@ -576,15 +591,7 @@ proc spec::differences {cell vtext libfile} {
         set hit -1
         for {set k 0} {$k < [llength $model]} {incr k} {
             set st [lindex $model $k]
-            if {[dict get $st type] ne "path" || [dict exists $used $k]} continue
-            if {[dict get $p kind] eq "if"} {
-                if {[dict get $st head] ne "if" || [dict get $st key] ne "[dict get $p in] => [dict get $p out]"} continue
-                if {[catch {spec::same_function [dict get $p cond] [dict get $st cond]} same] || !$same} continue
-            } elseif {[dict get $p kind] eq "ifnone"} {
-                if {[dict get $st head] ne "ifnone" || [dict get $st key] ne "[dict get $p in] => [dict get $p out]"} continue
-            } else {
-                if {[dict get $st head] ne "plain" || [dict get $st key] ne [string map {"if <" "" "ifnone " ""} [dict get $p key]]} continue
-            }
+            if {[dict exists $used $k] || ![spec::states_path $st $p]} continue
             set hit $k
             break
         }

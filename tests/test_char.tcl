@@ -605,7 +605,7 @@ charT::test char_verilog_independent {
 # --- the Verilog gate's own limits (scripts/specify_check.tcl) ---
 # The lines of a model's specify block that hold a path or a timing check, each matched to the
 # item of spec::expected it states: a list of {line-index kind item} (kind path|check), matched as
-# the check matches them (key; an `if` path by the truth table of its condition).
+# the check matches them (spec::states_path; a check by its key).
 proc charT::spec_items {text x} {
     set out {}
     set lines [split $text \n]
@@ -621,16 +621,7 @@ proc charT::spec_items {text x} {
         if {[dict get $st type] eq "check"} {
             foreach c [dict get $x checks] { if {[dict get $c key] eq [dict get $st key]} { set hit [list check $c] } }
         } else {
-            foreach p [dict get $x paths] {
-                set arc "[dict get $p in] => [dict get $p out]"
-                switch -- [dict get $p kind] {
-                    if { set ok [expr {[dict get $st head] eq "if" && [dict get $st key] eq $arc
-                                       && [spec::same_function [dict get $p cond] [dict get $st cond]]}] }
-                    ifnone { set ok [expr {[dict get $st head] eq "ifnone" && [dict get $st key] eq $arc}] }
-                    default { set ok [expr {[dict get $st head] eq "plain" && [dict get $st key] eq [string map {"if <" "" "ifnone " ""} [dict get $p key]]}] }
-                }
-                if {$ok} { set hit [list path $p] }
-            }
+            foreach p [dict get $x paths] { if {[spec::states_path $st $p]} { set hit [list path $p] } }
         }
         check {$hit ne ""} "the model's line '$l' matches no item of the Liberty"
         lappend out [list $k {*}$hit]
